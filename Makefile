@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DESIGN = designs/opamp_ifc
 
-.PHONY: all netlist layout signoff test check clean
+.PHONY: all netlist layout tables mismatch signoff test check clean
 
 all: signoff
 
@@ -24,6 +24,14 @@ build/gds/opamp_ifc.gds build/lef/opamp_ifc.lef: layout/opamp_ifc.tcl layout/sta
 
 layout: netlist build/gds/opamp_ifc.gds
 
+# Build the gm/ID tables
+tables:
+	tclsh tcl/make.tcl tables
+
+# Fit the Pelgrom coefficients
+mismatch:
+	tclsh tcl/make.tcl mismatch
+
 # Sign off the block
 signoff: layout
 	signoff run signoff/opamp_ifc.toml
@@ -31,9 +39,11 @@ signoff: layout
 test: layout
 	tclsh tests/all.tcl
 
-# Run the tests and every sign-off, then fail on either
+# Run the tests, the data steps and every sign-off, then fail on any
 check: layout
 	status=0; \
+	$(MAKE) tables || status=1; \
+	$(MAKE) mismatch || status=1; \
 	signoff run signoff/opamp_ifc.toml || status=1; \
 	tclsh tests/all.tcl || status=1; \
 	exit $$status

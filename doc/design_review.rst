@@ -28,8 +28,10 @@ the extracted first cut.
      - high
      - Both pairs are ``pfet_01v8_lvt`` in an n-well tied to their source.
      - Rows dc_gain, ugf and pm at 0.7 V and ss_cold in the signoff run
-       (82.0 dB, 10.74 MHz, 74.0°). The tables test
-       that sweeps ``pfet_01v8_lvt`` does not exist yet.
+       (82.0 dB, 10.74 MHz, 74.0°). The tables tests
+       ``tables-pfet-svt-headroom`` and ``tables-pfet-lvt-headroom`` give
+       1.243 V for ``pfet_01v8`` 20/2 at 5 µA and 0.783 V for
+       ``pfet_01v8_lvt`` at ss −40 °C.
    * - 2
      - The input range of 0.4 V to 0.7 V missed the PTAT core's low end, and
        a follower bench with the output at the input level measures the
@@ -96,8 +98,10 @@ the extracted first cut.
      - medium
      - The project's tables reach 8 um. This cut uses L = 6 um for the pair
        and L = 8 um in the regulating amplifier.
-     - Row sigma_vos in the signoff run (1.84 mV). The sizer test that
-       refuses an out-of-table length does not exist yet.
+     - Row sigma_vos in the signoff run (1.84 mV). ``make tables`` builds
+       L = 0.5 µm to 8 µm, and the tables test ``lookup-length-outside``
+       refuses a length without a table. The sizer test that refuses an
+       out-of-table length does not exist yet.
    * - 11
      - The PTAT core's own loop has no phase margin with 1 µA branches.
      - high

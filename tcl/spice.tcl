@@ -1,0 +1,142 @@
+# ngspice runner
+
+namespace eval fujis::spice {
+    variable root build/run
+}
+
+# Find the first error line
+proc fujis::spice::first_error {output} {
+    set lines [split $output \n]
+    set index 0
+    foreach line $lines {
+        incr index
+        if {[regexp -nocase {^\s*(error|fatal)\M|\merror:|could not find a valid modelname|simulation interrupted|^\s*no such vector} $line]} {
+            set line [string trim $line]
+
+            # Join a header to its cause
+            if {[string index $line end] eq ":"} {
+                foreach next [lrange $lines $index end] {
+                    if {[string trim $next] ne ""} {
+                        append line " " [string trim $next]
+                        break
+                    }
+                }
+            }
+            return $line
+        }
+    }
+    return ""
+}
+
+# Read name = number lines
+proc fujis::spice::values {output where} {
+    set values [dict create]
+    foreach line [split $output \n] {
+        if {![regexp {^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {[regexp -nocase {^[-+]?(nan|inf)} $value]} {
+            error "ngspice printed $name = $value for $where, which is not a finite number"
+        }
+        if {[fujis::finite $value]} {
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+# Write the run's init file
+proc fujis::spice::init {folder kit} {
+    set lines {}
+    set spinit [file join [dict get $kit models] spinit]
+    if {![file readable $spinit]} {
+        error "kit [dict get $kit name] has no spinit at $spinit"
+    }
+    set channel [open $spinit]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^\s*set\s} $line]} {
+            lappend lines [string trim $line]
+        }
+    }
+    close $channel
+    lappend lines "set num_threads=1"
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Run one deck in its own folder
+proc fujis::spice::run {deck args} {
+    variable root
+    set options [fujis::options $args [list -name "" -corner "" -expect {} -kit "" -root $root] fujis::spice::run]
+    set name [dict get $options -name]
+    if {![regexp {^[\w.-]+$} $name]} {
+        error "fujis::spice::run needs -name, a word that names its run folder, got \"$name\""
+    }
+    set kit [fujis::kit [dict get $options -kit]]
+    set folder [file join [dict get $options -root] $name]
+    set deckfile [file join $folder deck.sp]
+    set where "$deckfile at corner [expr {[dict get $options -corner] eq "" ? "none" : [dict get $options -corner]}]"
+
+    # Prepare the run folder
+    file delete -force $folder
+    file mkdir $folder
+    init $folder $kit
+    set channel [open $deckfile w]
+    puts $channel $deck
+    close $channel
+
+    # Run ngspice with one thread
+    set here [pwd]
+    set start [clock milliseconds]
+    cd $folder
+    set saved [expr {[info exists ::env(OMP_NUM_THREADS)] ? $::env(OMP_NUM_THREADS) : ""}]
+    set ::env(OMP_NUM_THREADS) 1
+    try {
+        set failed [catch {exec ngspice -b deck.sp 2>@1} output]
+    } finally {
+        cd $here
+        if {$saved eq ""} {
+            unset -nocomplain ::env(OMP_NUM_THREADS)
+        } else {
+            set ::env(OMP_NUM_THREADS) $saved
+        }
+    }
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    set channel [open [file join $folder ngspice.log] w]
+    puts $channel $output
+    close $channel
+
+    # Refuse a failed run
+    set cause [first_error $output]
+    if {$failed || $cause ne ""} {
+        if {$cause eq ""} {
+            set cause [lindex [split [string trim $output] \n] end]
+        }
+        error "ngspice failed on $where: $cause"
+    }
+    set values [values $output $where]
+    foreach wanted [dict get $options -expect] {
+        if {![dict exists $values $wanted]} {
+            error "ngspice printed no $wanted for $where"
+        }
+    }
+    return [dict create folder $folder values $values seconds $seconds]
+}
+
+# Time one bare model load
+proc fujis::spice::bare_load {args} {
+    set options [fujis::options $args {-corner tt -kit "" -root ""} fujis::spice::bare_load]
+    set kit [fujis::kit [dict get $options -kit]]
+    set corner [dict get $options -corner]
+    fujis::temperature $corner 27
+    set deck [join [list \
+        "* bare model load" \
+        ".lib [dict get $kit library] $corner" \
+        "rload a 0 1k" \
+        "vload a 0 1" \
+        ".control" "op" "print i(vload)" ".endc" ".end"] \n]
+    set extra [expr {[dict get $options -root] eq "" ? {} : [list -root [dict get $options -root]]}]
+    set result [run $deck -name bare_load_$corner -corner $corner -kit [dict get $kit name] {*}$extra]
+    return [dict get $result seconds]
+}

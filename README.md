@@ -2,7 +2,7 @@
 
 Fujis sizes two-stage SKY130 op-amps with indirect feedback compensation, after "Indirect Feedback Compensation of CMOS Op-Amps" (Saxena and Baker), and proves each answer on a real block that is drawn, extracted and signed off. Its first block, `opamp_ifc`, is the amplifier that forces equal voltages on the PTAT core of an on-die temperature monitor. It holds a `pfet_01v8_lvt` input pair, a split-length NMOS mirror load with the compensation capacitor fed into the node between the split devices, an NMOS common-source second stage, and its own regulated-drain beta-multiplier reference.
 
-This first cut is sized from a hand calculation and schematic runs, which the `opamp_ifc` user guide in `doc/opamp_ifc.md` gives. The sizer, `fujis::size`, comes in a later release.
+This first cut is sized from a hand calculation and schematic runs, which the `opamp_ifc` user guide in `doc/opamp_ifc.md` gives. The sizer, `fujis::size`, comes in a later release. Its data, the gm/ID tables and the Pelgrom coefficients of the kit, are measured by the `fujis` Tcl package in `tcl/`.
 
 ## Set-up
 
@@ -14,7 +14,7 @@ You need the machine's EDA tools on `PATH` and the sky130A PDK under `PDK_ROOT` 
 | ngspice 45 | benches and tests |
 | Magic 8.3 | the layout generator `layout/opamp_ifc.tcl` |
 | Netgen, KLayout | called by `signoff` for LVS and DRC |
-| tclsh 8.6 with tcltest 2.5 | the netlist writer, the reference-loop bench and the tests |
+| tclsh 8.6 with tcltest 2.5 | the `fujis` package, the netlist writer, the reference-loop bench and the tests |
 | GNU make | the two set-up commands |
 
 Two commands cover the project.
@@ -22,11 +22,58 @@ Two commands cover the project.
 | Command | What it does |
 |---|---|
 | `make` | the main job: checks the netlist against `sizing.tcl`, draws the layout into `build/gds` and `build/lef`, and runs `signoff run signoff/opamp_ifc.toml` |
-| `make check` | the tests in `tests/` and every `signoff run`, failing when either fails |
+| `make check` | the tables, the mismatch step, the tests in `tests/` and every `signoff run`, failing when any of them fails |
 
 `.ci/run` installs what it uses and runs `make check`, then prints `signoff/pending`.
 
 Every built file goes under `build/`. After you change `designs/opamp_ifc/sizing.tcl`, run `tclsh designs/opamp_ifc/netlist.tcl` to write the schematic netlist again, and copy `build/lef/opamp_ifc.lef` to `lef/` when the layout has changed, because `signoff` holds the committed LEF equal to the built one.
+
+## The fujis package
+
+You load the package from the repository root in `tclsh`.
+
+```tcl
+lappend auto_path tcl
+package require fujis
+fujis::tables -devices {nfet_01v8 pfet_01v8} -L {0.5 1 2} -corners {tt ss ff}
+fujis::lookup nfet_01v8 -L 1 -gmid 15 -corner tt -vds 0.9
+fujis::mismatch -devices {nfet_01v8 pfet_01v8 pfet_01v8_lvt} -corner tt
+```
+
+| Command | What it gives |
+|---|---|
+| `fujis::tables` | one table per device and length under `build/tables/CORNER_TEMP/`, holding ID/W, gm/ID, gm/gds, fT = gm/(2π·Cgg) and VDSAT against VGS at each VDS. Options `-devices`, `-L`, `-corners`, `-temp`, `-vds`, `-vgs {start stop step}` and `-w` (µm) |
+| `fujis::lookup` | every quantity of a table at one of `-gmid`, `-idw` (A/µm) or `-vgs`, at `-L`, `-corner` and `-vds` (default 0.9 V) |
+| `fujis::mismatch` | the Pelgrom coefficient of each device from σ(VGS) at `-sizes` (default 2/2, 4/4 and 8/8), with `-samples` per size (default 400), `-seed` (default 1) and `-current` (default 2 µA), written to `build/mismatch/CORNER/pelgrom.tsv` |
+
+Each corner runs at the specification's temperature (tt at 27 °C, ss at −40 °C, ff at 125 °C) unless you give `-temp`. PMOS tables are given in magnitudes. A lookup outside a table is an error, never an extrapolation: a length without a table, a VDS or target beyond the sweep, a corner that has not been built, an unknown device or a kit other than sky130A.
+
+Every ngspice run of the package gets its own folder under `build/run/`, one thread and the kit's `spinit` settings. A run that prints an error, misses a value or prints a non-finite one raises an error that names the deck, the corner and the first error line.
+
+`make tables` builds the project's set (`nfet_01v8`, `pfet_01v8` and `pfet_01v8_lvt` at L = 0.5, 1, 2, 4 and 8 µm, W = 5 µm) at tt, ss and ff. `make mismatch` runs the mismatch step at tt and fails when a coefficient is more than 25% from the kit's matching constant, or when the coefficient at the largest size is more than 12% from the constant times the threshold sensitivity that the step measures.
+
+### Pelgrom coefficients
+
+The mismatch step places 400 diode-connected devices of each size in one `tt_mm` netlist, biased at 2 µA each, and fits σ(VGS) = A_VT/√(WL) of a single device. A second run at tt shifts each device's threshold parameter by 10 mV and measures how far |VGS| moves, at 8/8. The figures below come from `make mismatch` on 2026-12-25 (seed 1).
+
+| Device | Fitted A_VT | Kit constant | Ratio | Threshold sensitivity | A_VT at 8/8 | Kit × sensitivity |
+|---|---|---|---|---|---|---|
+| `nfet_01v8` | 3.64 mV·µm | 3.356 mV·µm | 1.08 | 1.000 | 3.61 mV·µm | 3.36 mV·µm |
+| `pfet_01v8` | 6.00 mV·µm | 5.856 mV·µm | 1.02 | 1.022 | 5.89 mV·µm | 5.99 mV·µm |
+| `pfet_01v8_lvt` | 8.47 mV·µm | 10.89 mV·µm | 0.78 | 0.770 | 8.62 mV·µm | 8.39 mV·µm |
+
+The kit's constants are per device, so σ(ΔVT) of a pair is the constant times √(2/WL). `pfet_01v8_lvt` comes out 22% under its constant because its |VGS| moves by only 0.77 of a threshold shift, so you should size the pair from the fitted value and not from the constant. `nfet_01v8` multiplies its mismatch term by the same geometry factor as its threshold (1.13 at 2/2), so its small devices scatter more than 1/√(WL) predicts.
+
+### Benchmark
+
+The table set is timed against one bare model load of the combined library at tt, on this machine (8 cores, one thread a run).
+
+| Run | Bare model load | Project table set, 3 corners | Ratio |
+|---|---|---|---|
+| `make tables`, 2026-12-25 | 3.8 s | 11.6 s | 3.1 |
+| `make tables`, 2026-12-25, again | 4.1 s | 12.3 s | 3.0 |
+
+A ratio near three shows that each corner loads the models once, with the 15 devices and six VDS sweeps in the same process.
 
 ## Sign-off
 
@@ -36,6 +83,7 @@ Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off. A run 
 
 | Path | Contents |
 |---|---|
+| `tcl/` | the `fujis` package: ngspice runner, tables, lookups and the mismatch step, with `make.tcl` for the make targets |
 | `designs/opamp_ifc/` | `sizing.tcl`, the netlist writer `netlist.tcl` and the netlist it writes |
 | `layout/` | the Magic Tcl layout generator |
 | `benches/` | ngspice decks and the reference-loop bench that `signoff` runs |
