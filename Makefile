@@ -2,27 +2,33 @@
 
 PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DESIGN = designs/opamp_ifc
+
+# Blocks with a netlist, and those with a layout
+BLOCKS = opamp_ifc
+DRAWN = opamp_ifc
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlist layout tables mismatch signoff test check clean
 
 all: signoff
 
-# Check the committed netlist against its sizing
-build/opamp_ifc/opamp_ifc.spice: $(DESIGN)/sizing.tcl $(DESIGN)/netlist.tcl $(DESIGN)/opamp_ifc.spice
+.SECONDEXPANSION:
+
+# Check each committed netlist against its sizing
+build/%/netlist.spice: designs/%/sizing.tcl designs/%/topology.tcl tcl/netlist.tcl designs/$$*/$$*.spice
 	@mkdir -p $(@D)
-	tclsh $(DESIGN)/netlist.tcl $(DESIGN)/sizing.tcl $@
-	@cmp -s $@ $(DESIGN)/opamp_ifc.spice || { echo "$(DESIGN)/opamp_ifc.spice is stale: run tclsh $(DESIGN)/netlist.tcl"; exit 1; }
+	tclsh tcl/netlist.tcl $* designs/$*/sizing.tcl $@
+	@cmp -s $@ designs/$*/$*.spice || { echo "designs/$*/$*.spice is stale: run tclsh tcl/netlist.tcl $*"; exit 1; }
 
-netlist: build/opamp_ifc/opamp_ifc.spice
+netlist: $(foreach block,$(BLOCKS),build/$(block)/netlist.spice)
 
-# Draw the layout
-build/gds/opamp_ifc.gds build/lef/opamp_ifc.lef: layout/opamp_ifc.tcl layout/stack.tcl $(DESIGN)/sizing.tcl $(DESIGN)/netlist.tcl
+# Draw each layout
+build/gds/%.gds build/lef/%.lef: designs/%/layout.tcl tcl/layout.tcl tcl/netlist.tcl designs/%/sizing.tcl designs/%/topology.tcl
 	@mkdir -p build
-	$(MAGIC) layout/opamp_ifc.tcl > build/magic_opamp_ifc.log 2>&1 || { tail -20 build/magic_opamp_ifc.log; exit 1; }
-	@test -s build/gds/opamp_ifc.gds && test -s build/lef/opamp_ifc.lef
+	$(MAGIC) designs/$*/layout.tcl > build/magic_$*.log 2>&1 || { tail -20 build/magic_$*.log; exit 1; }
+	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
 
-layout: netlist build/gds/opamp_ifc.gds
+layout: netlist $(foreach block,$(DRAWN),build/gds/$(block).gds)
 
 # Build the gm/ID tables
 tables:
@@ -32,9 +38,11 @@ tables:
 mismatch:
 	tclsh tcl/make.tcl mismatch
 
-# Sign off the block
+# Sign off every block
 signoff: layout
-	signoff run signoff/opamp_ifc.toml
+	status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	exit $$status
 
 test: layout
 	tclsh tests/all.tcl
@@ -44,7 +52,7 @@ check: layout
 	status=0; \
 	$(MAKE) tables || status=1; \
 	$(MAKE) mismatch || status=1; \
-	signoff run signoff/opamp_ifc.toml || status=1; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	tclsh tests/all.tcl || status=1; \
 	exit $$status
 

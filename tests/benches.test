@@ -6,11 +6,11 @@ source tests/loops.tcl
 proc run_bench {bench standin parameters} {
     set folder [tcltest::makeDirectory bench[incr ::run]]
     set deckfile [file join $folder run.sp]
-    set channel [open benches/$bench]
+    set channel [open designs/opamp_ifc/benches/$bench]
     set deck [read $channel]
     close $channel
     if {[file pathtype $standin] ne "absolute"} {
-        set standin tests/cases/$standin
+        set standin tests/cases/opamp_ifc/$standin
     }
     set channel [open $standin]
     set cell [read $channel]
@@ -52,7 +52,7 @@ tcltest::test bench-ac-hand {the hand calculation of the stand-in lies where exp
 } -result {1 1}
 
 tcltest::test bench-ac-swapped {swapped inputs give no phase margin} -body {
-    set channel [open tests/cases/standin_twopole.spice]
+    set channel [open tests/cases/opamp_ifc/standin_twopole.spice]
     set cell [string map {"g1 0 n1 inp inn" "g1 0 n1 inn inp"} [read $channel]]
     close $channel
     set swapped [tcltest::makeFile $cell standin_swapped.spice]
@@ -72,9 +72,10 @@ tcltest::test bench-cc {the cc deck gives only the capacitance between out and i
 } -result 1
 
 tcltest::test bench-cc-nets {the cc deck holds every inner net of the cell at AC ground} -body {
-    source designs/opamp_ifc/netlist.tcl
+    source tcl/netlist.tcl
+    set topology [netlist::topology opamp_ifc]
     set nets {}
-    foreach table [list $opamp_ifc::mosfets $opamp_ifc::capacitors $opamp_ifc::resistors] {
+    foreach table [list [dict get $topology mosfets] [dict get $topology capacitors] [dict get $topology resistors]] {
         foreach pins [dict values $table] {
             foreach net $pins {
                 if {$net ni {inp inn out vdd vss} && $net ni $nets} {
@@ -83,7 +84,7 @@ tcltest::test bench-cc-nets {the cc deck holds every inner net of the cell at AC
             }
         }
     }
-    set channel [open benches/cc.sp]
+    set channel [open designs/opamp_ifc/benches/cc.sp]
     set forced [lsort [regexp -all -inline -line {xdut\.\w+} [read $channel]]]
     close $channel
     expr {[lsort [lmap net $nets {string cat xdut. $net}]] eq $forced}

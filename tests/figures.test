@@ -1,7 +1,7 @@
 # Block figures against a hand calculation and a second simulation
 
-source designs/opamp_ifc/netlist.tcl
-set sizing [opamp_ifc::read_sizing designs/opamp_ifc/sizing.tcl]
+source tcl/netlist.tcl
+set sizing [netlist::read_sizing designs/opamp_ifc/sizing.tcl]
 
 # Run one bench through signoff and read its figures
 proc simulate {bench args} {

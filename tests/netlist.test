@@ -1,10 +1,11 @@
 # Netlist writer tests
 
-source designs/opamp_ifc/netlist.tcl
+source tcl/netlist.tcl
 
 # Read the project sizing
-set sizing [opamp_ifc::read_sizing designs/opamp_ifc/sizing.tcl]
-set text [opamp_ifc::netlist $sizing]
+set topology [netlist::topology opamp_ifc]
+set sizing [netlist::read_sizing designs/opamp_ifc/sizing.tcl]
+set text [netlist::write $topology $sizing designs/opamp_ifc/sizing.tcl]
 
 # Copy the sizing with one value changed
 proc changed {args} {
@@ -53,43 +54,43 @@ tcltest::test netlist-committed {the committed netlist is the one the sizing giv
 
 tcltest::test netlist-missing-key {a device without a length names the cause} -body {
     set broken [dict remove [dict get $sizing devices m6] l]
-    opamp_ifc::netlist [changed devices m6 $broken]
+    netlist::write $topology [changed devices m6 $broken] designs/opamp_ifc/sizing.tcl
 } -returnCodes error -result {sizing has no l for devices m6}
 
 tcltest::test netlist-missing-section {a sizing without capacitors names the cause} -body {
-    opamp_ifc::netlist [dict remove $sizing capacitors]
+    netlist::write $topology [dict remove $sizing capacitors] designs/opamp_ifc/sizing.tcl
 } -returnCodes error -result {sizing has no capacitors section}
 
 tcltest::test netlist-unknown-device {a device that the cell does not hold is refused} -body {
-    opamp_ifc::netlist [changed devices m9 [dict get $sizing devices m6]]
+    netlist::write $topology [changed devices m9 [dict get $sizing devices m6]] designs/opamp_ifc/sizing.tcl
 } -returnCodes error -result {sizing names devices m9, which opamp_ifc does not hold}
 
 tcltest::test netlist-nokit {a model of no kit is refused} -body {
-    opamp_ifc::netlist [changed devices m6 model nokit_nfet]
+    netlist::write $topology [changed devices m6 model nokit_nfet] designs/opamp_ifc/sizing.tcl
 } -returnCodes error -result {sizing gives devices m6 the unknown model 'nokit_nfet'}
 
 tcltest::test netlist-bad-number {a width that is no number is refused} -body {
-    opamp_ifc::netlist [changed devices m6 w 12u]
+    netlist::write $topology [changed devices m6 w 12u] designs/opamp_ifc/sizing.tcl
 } -returnCodes error -result {sizing gives devices m6 w = '12u', which is not a positive number}
 
 tcltest::test netlist-zero-units {a unit count of zero is refused} -body {
-    opamp_ifc::netlist [changed devices m6 units 0]
+    netlist::write $topology [changed devices m6 units 0] designs/opamp_ifc/sizing.tcl
 } -returnCodes error -result {sizing gives devices m6 units = '0', which is not a positive number}
 
 tcltest::test netlist-garbled {a garbled sizing file names the cause} -body {
-    opamp_ifc::read_sizing tests/cases/sizing_garbled.tcl
-} -returnCodes error -match glob -result {sizing file tests/cases/sizing_garbled.tcl is garbled: *}
+    netlist::read_sizing tests/cases/opamp_ifc/sizing_garbled.tcl
+} -returnCodes error -match glob -result {sizing file tests/cases/opamp_ifc/sizing_garbled.tcl is garbled: *}
 
 tcltest::test netlist-not-dict {a sizing that is no dict is refused} -body {
-    opamp_ifc::read_sizing tests/cases/sizing_odd.tcl
-} -returnCodes error -result {sizing file tests/cases/sizing_odd.tcl is garbled: sizing is not a dict}
+    netlist::read_sizing tests/cases/opamp_ifc/sizing_odd.tcl
+} -returnCodes error -result {sizing file tests/cases/opamp_ifc/sizing_odd.tcl is garbled: sizing is not a dict}
 
 tcltest::test netlist-missing-file {a missing sizing file names the cause} -body {
-    opamp_ifc::read_sizing tests/cases/no_such_sizing.tcl
-} -returnCodes error -result {sizing file tests/cases/no_such_sizing.tcl can't be read}
+    netlist::read_sizing tests/cases/opamp_ifc/no_such_sizing.tcl
+} -returnCodes error -result {sizing file tests/cases/opamp_ifc/no_such_sizing.tcl can't be read}
 
 tcltest::test netlist-script-fails {the script exits non-zero on a bad sizing} -body {
-    list [catch {exec [info nameofexecutable] designs/opamp_ifc/netlist.tcl tests/cases/sizing_garbled.tcl \
+    list [catch {exec [info nameofexecutable] tcl/netlist.tcl opamp_ifc tests/cases/opamp_ifc/sizing_garbled.tcl \
         [file join [tcltest::temporaryDirectory] garbled.spice]} message] \
-        [string match {*netlist.tcl: sizing file tests/cases/sizing_garbled.tcl is garbled*} $message]
+        [string match {*netlist.tcl: sizing file tests/cases/opamp_ifc/sizing_garbled.tcl is garbled*} $message]
 } -result {1 1}

@@ -1,11 +1,11 @@
 # Reference loop bench tests
 
-source benches/refloop.tcl
+source designs/opamp_ifc/benches/refloop.tcl
 source tests/loops.tcl
 
 # Read a case file
 proc case {name} {
-    set channel [open tests/cases/$name]
+    set channel [open tests/cases/opamp_ifc/$name]
     set text [read $channel]
     close $channel
     return $text
@@ -18,7 +18,7 @@ proc ideal_poles {} {
 }
 
 # Run the deck on a netlist
-proc run_loop {netlist {header tests/cases/empty_header.spice}} {
+proc run_loop {netlist {header tests/cases/opamp_ifc/empty_header.spice}} {
     set folder [tcltest::makeDirectory refloop[incr ::run]]
     set deckfile [file join $folder refloop.sp]
     set channel [open $deckfile w]
@@ -83,7 +83,7 @@ tcltest::test refloop-missing-env {the command refuses to run without its enviro
 
 tcltest::test refloop-missing-netlist {the command fails on a missing netlist} -body {
     set saved [array get ::env SIGNOFF_*]
-    array set ::env [list SIGNOFF_NETLIST tests/cases/no_such.spice SIGNOFF_HEADER tests/cases/empty_header.spice \
+    array set ::env [list SIGNOFF_NETLIST tests/cases/opamp_ifc/no_such.spice SIGNOFF_HEADER tests/cases/opamp_ifc/empty_header.spice \
         SIGNOFF_DIR [tcltest::temporaryDirectory] SIGNOFF_VDD 1.8]
     set code [catch refloop::main message]
     foreach name [array names ::env SIGNOFF_*] {

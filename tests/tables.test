@@ -140,20 +140,20 @@ foreach {name pattern} {
     table_empty {*no rows}
 } {
     tcltest::test garbled-$name "the garbled table $name is refused" -body {
-        fujis::table::read tests/cases/$name.tsv
-    } -returnCodes error -match glob -result "garbled table tests/cases/$name.tsv$pattern"
+        fujis::table::read tests/cases/fujis/$name.tsv
+    } -returnCodes error -match glob -result "garbled table tests/cases/fujis/$name.tsv$pattern"
 }
 
 tcltest::test garbled-lookup {a lookup through a garbled table fails} -body {
     set folder [file join $dir garbled tt_27]
     file mkdir $folder
-    file copy -force tests/cases/table_text_value.tsv [file join $folder nfet_01v8_l1.tsv]
+    file copy -force tests/cases/fujis/table_text_value.tsv [file join $folder nfet_01v8_l1.tsv]
     fujis::lookup nfet_01v8 -L 1 -gmid 12 -corner tt -dir [file join $dir garbled]
 } -returnCodes error -match glob -result {garbled table *line 12*}
 
 tcltest::test table-missing-file {a missing table file fails} -body {
-    fujis::table::read tests/cases/no_such_table.tsv
-} -returnCodes error -result {no table tests/cases/no_such_table.tsv}
+    fujis::table::read tests/cases/fujis/no_such_table.tsv
+} -returnCodes error -result {no table tests/cases/fujis/no_such_table.tsv}
 
 # Review row 1 at ss, -40 C
 set cold [file join $dir cold]

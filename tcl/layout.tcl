@@ -1,6 +1,7 @@
 # Row stack placer and router
 
 namespace eval stack {
+    variable prefix ""
     variable cells {}
     variable items {}
     variable channels {}
@@ -79,7 +80,7 @@ proc stack::measure {types {area {}}} {
 # Draw one transistor cell
 proc stack::mos_cell {model width length fingers} {
     variable cells
-    set name [cell_name opamp_ifc_$model $width $length $fingers]
+    set name [cell_name $stack::prefix$model $width $length $fingers]
     if {[dict exists $cells $name]} {
         return $name
     }
@@ -134,7 +135,7 @@ proc stack::mos_cell {model width length fingers} {
 # Draw one tap column
 proc stack::tap_cell {type height} {
     variable cells
-    set name [cell_name opamp_ifc_${type}tap [expr {$height / 200.0}]]
+    set name [cell_name ${stack::prefix}${type}tap [expr {$height / 200.0}]]
     if {[dict exists $cells $name]} {
         return $name
     }
@@ -163,7 +164,7 @@ proc stack::tap_cell {type height} {
 # Draw one poly resistor
 proc stack::res_cell {model length} {
     variable cells
-    set name [cell_name opamp_ifc_$model $length]
+    set name [cell_name $stack::prefix$model $length]
     if {[dict exists $cells $name]} {
         return $name
     }
@@ -189,7 +190,7 @@ proc stack::res_cell {model length} {
 # Draw one MIM capacitor
 proc stack::cap_cell {model width length} {
     variable cells
-    set name [cell_name opamp_ifc_$model $width $length]
+    set name [cell_name $stack::prefix$model $width $length]
     if {[dict exists $cells $name]} {
         return $name
     }

@@ -1,8 +1,9 @@
 # opamp_ifc layout generator
 
-set here [file dirname [file normalize [info script]]]
-source [file join $here stack.tcl]
-source designs/opamp_ifc/netlist.tcl
+source tcl/layout.tcl
+source tcl/netlist.tcl
+set topology [netlist::topology opamp_ifc]
+set stack::prefix opamp_ifc_
 
 # Take other inputs and outputs from the environment when set
 set sizing_file designs/opamp_ifc/sizing.tcl
@@ -13,13 +14,13 @@ if {[info exists env(OPAMP_IFC_SIZING)]} {
 if {[info exists env(OPAMP_IFC_BUILD)]} {
     set build $env(OPAMP_IFC_BUILD)
 }
-set sizing [opamp_ifc::read_sizing $sizing_file]
+set sizing [netlist::read_sizing $sizing_file]
 snap internal
 puts "opamp_ifc: drawing from $sizing_file"
 
 # Read one device size
 proc size {name key} {
-    return [opamp_ifc::need $::sizing devices $name $key]
+    return [netlist::need $::topology $::sizing devices $name $key]
 }
 
 # Draw the unit cell of a device
@@ -29,7 +30,7 @@ proc unit_cell {name} {
 
 # List one slot for every unit of a device
 proc unit_slots {name} {
-    lassign [dict get $opamp_ifc::mosfets $name] drain gate source body
+    lassign [dict get [dict get $::topology mosfets] $name] drain gate source body
     set cell [unit_cell $name]
     set slots {}
     for {set unit 0} {$unit < [size $name units]} {incr unit} {
@@ -144,10 +145,10 @@ set slots [concat [unit_slots mra] [unit_slots mrb]]
 set tap [tap_for n ta $slots]
 set reference_lvt [stack::pack $slots $limit $tap]
 set slots {}
-dict for {name pins} $opamp_ifc::resistors {
-    set cell [stack::res_cell [opamp_ifc::need $sizing resistors $name model] \
-        [opamp_ifc::need $sizing resistors $name l]]
-    for {set unit 0} {$unit < [opamp_ifc::need $sizing resistors $name units]} {incr unit} {
+dict for {name pins} [dict get $topology resistors] {
+    set cell [stack::res_cell [netlist::need $topology $sizing resistors $name model] \
+        [netlist::need $topology $sizing resistors $name l]]
+    for {set unit 0} {$unit < [netlist::need $topology $sizing resistors $name units]} {incr unit} {
         lappend slots [stack::net_slot $cell [lrange $pins 0 1]]
     }
 }
@@ -155,9 +156,9 @@ set reference_res [stack::pack $slots $limit]
 
 # Draw the capacitors
 set caps {}
-dict for {name pins} $opamp_ifc::capacitors {
-    set cell [stack::cap_cell [opamp_ifc::need $sizing capacitors $name model] \
-        [opamp_ifc::need $sizing capacitors $name w] [opamp_ifc::need $sizing capacitors $name l]]
+dict for {name pins} [dict get $topology capacitors] {
+    set cell [stack::cap_cell [netlist::need $topology $sizing capacitors $name model] \
+        [netlist::need $topology $sizing capacitors $name w] [netlist::need $topology $sizing capacitors $name l]]
     lappend caps [stack::net_slot $cell $pins]
 }
 
@@ -238,8 +239,8 @@ foreach port [dict keys $ports] {
         dict set pins $port [list {} $bottom [expr {$bottom + 160}]]
     }
 }
-stack::plan_trunks $left $right [list {*}[dict get $opamp_ifc::capacitors cc] \
-    {*}[dict get $opamp_ifc::capacitors cm] {*}[dict keys $ports]]
+stack::plan_trunks $left $right [list {*}[dict get $topology capacitors cc] \
+    {*}[dict get $topology capacitors cm] {*}[dict keys $ports]]
 
 # Draw everything into the top cell
 cellname create opamp_ifc

@@ -12,7 +12,7 @@ You need the machine's EDA tools on `PATH` and the sky130A PDK under `PDK_ROOT` 
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction and every specification row |
 | ngspice 45 | benches and tests |
-| Magic 8.3 | the layout generator `layout/opamp_ifc.tcl` |
+| Magic 8.3 | the layout generator of each block, `designs/NAME/layout.tcl` |
 | Netgen, KLayout | called by `signoff` for LVS and DRC |
 | tclsh 8.6 with tcltest 2.5 | the `fujis` package, the netlist writer, the reference-loop bench and the tests |
 | GNU make | the two set-up commands |
@@ -21,12 +21,12 @@ Two commands cover the project.
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: checks the netlist against `sizing.tcl`, draws the layout into `build/gds` and `build/lef`, and runs `signoff run signoff/opamp_ifc.toml` |
+| `make` | the main job: checks each netlist against its `sizing.tcl`, draws each layout into `build/gds` and `build/lef`, and runs `signoff run` on every configuration in `signoff/` |
 | `make check` | the tables, the mismatch step, the tests in `tests/` and every `signoff run`, failing when any of them fails |
 
 `.ci/run` installs what it uses and runs `make check`, then prints `signoff/pending`.
 
-Every built file goes under `build/`. After you change `designs/opamp_ifc/sizing.tcl`, run `tclsh designs/opamp_ifc/netlist.tcl` to write the schematic netlist again, and copy `build/lef/opamp_ifc.lef` to `lef/` when the layout has changed, because `signoff` holds the committed LEF equal to the built one.
+Every built file goes under `build/`. After you change `designs/opamp_ifc/sizing.tcl`, run `tclsh tcl/netlist.tcl opamp_ifc` to write the schematic netlist again, and copy `build/lef/opamp_ifc.lef` to `lef/` when the layout has changed, because `signoff` holds the committed LEF equal to the built one.
 
 ## The fujis package
 
@@ -77,17 +77,15 @@ A ratio near three shows that each corner loads the models once, with the 15 dev
 
 ## Sign-off
 
-Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on items that `signoff/pending` lists, and each row there gives the reason and the figure reached. No release is cut while that list holds a row. The limits themselves are locked in `signoff/opamp_ifc.limits.toml` and `signoff/ptat_core.limits.toml` and never change. `signoff/opamp_ifc.toml` adds the cell, the benches and the project's own rows.
+Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on items that `signoff/pending` lists, and each row there gives the reason and the figure reached. No release is cut while that list holds a row. The limits themselves are locked in `signoff/opamp_ifc.limits.toml` and `signoff/ptat_core.limits.toml` and never change. `signoff/opamp_ifc.toml` adds the cell, the benches and the project's own rows. `signoff/ptat_core.toml` holds the core without a layout, so that its rows are judged, and open, until it is designed.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
-| `tcl/` | the `fujis` package: ngspice runner, tables, lookups and the mismatch step, with `make.tcl` for the make targets |
-| `designs/opamp_ifc/` | `sizing.tcl`, the netlist writer `netlist.tcl` and the netlist it writes |
-| `layout/` | the Magic Tcl layout generator |
-| `benches/` | ngspice decks and the reference-loop bench that `signoff` runs |
+| `tcl/` | the `fujis` package (ngspice runner, tables, lookups and the mismatch step, with `make.tcl` for the make targets), the netlist writer `netlist.tcl` and the Magic Tcl layout library `layout.tcl` |
+| `designs/NAME/` | one folder per block: `topology.tcl` (the terminals of every device), `sizing.tcl`, the netlist `NAME.spice` written from them, the layout generator `layout.tcl` and the block's `benches/` |
 | `signoff/` | configurations, locked limits and the pending list |
 | `lef/` | the committed LEF view |
 | `doc/` | the `opamp_ifc` user guide and the design review table |
-| `tests/` | tcltest files, run by `tests/all.tcl`, with their inputs in `tests/cases/` |
+| `tests/` | tcltest files, run by `tests/all.tcl`, with their inputs in `tests/cases/NAME/` for each block and `tests/cases/fujis/` for the package |
