@@ -77,26 +77,39 @@ proc stack::measure {types {area {}}} {
     return $found
 }
 
-# Draw one transistor cell
-proc stack::mos_cell {model width length fingers} {
+# Create and load a cell unless it is drawn already
+proc stack::open_cell {name} {
     variable cells
-    set name [cell_name $stack::prefix$model $width $length $fingers]
     if {[dict exists $cells $name]} {
-        return $name
+        return 0
     }
-    if {$fingers > 1 && $length < 0.185} {
-        error "$model with $fingers fingers needs l of at least 0.185 um, not $length"
-    }
-    set finger_width [expr {double($width) / $fingers}]
     cellname create $name
     load $name
     box values 0 0 0 0
+    return 1
+}
+
+# Draw a kit device into the loaded cell
+proc stack::draw_device {model args} {
+    set device sky130::sky130_fd_pr__$model
+    ${device}_draw [dict merge [${device}_defaults] $args]
+}
+
+# Draw one transistor cell
+proc stack::mos_cell {model width length fingers} {
+    variable cells
+    if {$fingers > 1 && $length < 0.185} {
+        error "$model with $fingers fingers needs l of at least 0.185 um, not $length"
+    }
+    set name [cell_name $stack::prefix$model $width $length $fingers]
+    if {![open_cell $name]} {
+        return $name
+    }
+    set finger_width [expr {double($width) / $fingers}]
 
     # Gate pads go on top only, so that strips can drop to the channel below
     # without passing a pad.
-    set device sky130::sky130_fd_pr__$model
-    ${device}_draw [dict merge [${device}_defaults] [dict create \
-        w $finger_width l $length nf $fingers m 1 guard 0 topc 1 botc 0]]
+    draw_device $model w $finger_width l $length nf $fingers m 1 guard 0 topc 1 botc 0
 
     # Locate strips and pads from the drawn diffusion. As the kit draws them,
     # strip centres sit 0.145 um inside each diffusion end and pad centres
@@ -136,11 +149,9 @@ proc stack::mos_cell {model width length fingers} {
 proc stack::tap_cell {type height} {
     variable cells
     set name [cell_name ${stack::prefix}${type}tap [expr {$height / 200.0}]]
-    if {[dict exists $cells $name]} {
+    if {![open_cell $name]} {
         return $name
     }
-    cellname create $name
-    load $name
     if {$type eq "n"} {
         paint_rect nwell -65 -36 65 [expr {$height + 36}]
         set diffusion nsd
@@ -165,14 +176,10 @@ proc stack::tap_cell {type height} {
 proc stack::res_cell {model length} {
     variable cells
     set name [cell_name $stack::prefix$model $length]
-    if {[dict exists $cells $name]} {
+    if {![open_cell $name]} {
         return $name
     }
-    cellname create $name
-    load $name
-    box values 0 0 0 0
-    set device sky130::sky130_fd_pr__$model
-    ${device}_draw [dict merge [${device}_defaults] [dict create l $length guard 0]]
+    draw_device $model l $length guard 0
     select top cell
     lassign [select bbox] x1 y1 x2 y2
     lassign [measure metal1 [list $x1 0 $x2 $y2]] left head right top
@@ -191,14 +198,10 @@ proc stack::res_cell {model length} {
 proc stack::cap_cell {model width length} {
     variable cells
     set name [cell_name $stack::prefix$model $width $length]
-    if {[dict exists $cells $name]} {
+    if {![open_cell $name]} {
         return $name
     }
-    cellname create $name
-    load $name
-    box values 0 0 0 0
-    set device sky130::sky130_fd_pr__$model
-    ${device}_draw [dict merge [${device}_defaults] [dict create w $width l $length]]
+    draw_device $model w $width l $length
     set plate [measure metal3]
     set top [measure mimcap]
     select top cell
@@ -388,22 +391,18 @@ proc stack::pack {slots limit {tap {}}} {
     }
 }
 
-# Add a row of devices to the stack
-proc stack::add_row {name slots args} {
+# Add a row, a guard ring side or the capacitors to the stack
+proc stack::add_item {kind name {slots {}} args} {
     variable items
-    lappend items [dict merge [dict create name $name kind row slots $slots well {} gap 0] $args]
+    lappend items [dict merge [dict create name $name kind $kind slots $slots well {} gap 0] $args]
 }
 
-# Add one side of a guard ring to the stack
-proc stack::add_ring_side {name} {
-    variable items
-    lappend items [dict create name $name kind ring slots {} well {} gap 0]
-}
-
-# Add the capacitors to the stack
-proc stack::add_caps {name slots args} {
-    variable items
-    lappend items [dict merge [dict create name $name kind caps slots $slots well {} gap 0] $args]
+# Add rows named by a prefix and their count from 1
+proc stack::add_rows {prefix rows args} {
+    set k 0
+    foreach row $rows {
+        add_item row $prefix[incr k] $row {*}$args
+    }
 }
 
 # Centre the slots of an item

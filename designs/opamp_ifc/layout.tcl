@@ -120,30 +120,26 @@ set mirror_bottom [framed $slots vss [tap_for p vss $slots]]
 set limit [tcl::mathfunc::max [stack::row_width [lindex $pair_rows 0]] \
     [stack::row_width $mirror_top] [stack::row_width $mirror_bottom]]
 
-# Pack the output stage
-set slots [unit_slots m6]
-set tap [tap_for p vss $slots]
-set output_n [stack::pack $slots $limit $tap]
-set slots [concat [unit_slots m7] [unit_slots mtail]]
-set tap [tap_for n vdd $slots]
-set output_p [stack::pack $slots $limit $tap]
-
-# Pack the reference
-set slots {}
-foreach name {mna mnb mrm mro msn mss} {
-    lappend slots {*}[unit_slots $name]
+# Pack the output stage and the reference
+# Each region sits in its own well when its taps are n-taps, because those
+# taps tie the well to their net.
+set regions {}
+foreach {region names type net} {
+    output_n {m6} p vss
+    output_p {m7 mtail} n vdd
+    reference_n {mna mnb mrm mro msn mss} p vss
+    reference_p {mpa mpb mpt msp} n vdd
+    reference_lvt {mra mrb} n ta
+} {
+    set slots {}
+    foreach name $names {
+        lappend slots {*}[unit_slots $name]
+    }
+    set rows [stack::pack $slots $limit [tap_for $type $net $slots]]
+    lappend regions $region $rows [expr {$type eq "n" ? [list well $net] : {}}]
+    puts "opamp_ifc: packed $region from $names into [llength $rows]\
+        [expr {[llength $rows] == 1 ? "row" : "rows"}]"
 }
-set tap [tap_for p vss $slots]
-set reference_n [stack::pack $slots $limit $tap]
-set slots {}
-foreach name {mpa mpb mpt msp} {
-    lappend slots {*}[unit_slots $name]
-}
-set tap [tap_for n vdd $slots]
-set reference_p [stack::pack $slots $limit $tap]
-set slots [concat [unit_slots mra] [unit_slots mrb]]
-set tap [tap_for n ta $slots]
-set reference_lvt [stack::pack $slots $limit $tap]
 set slots {}
 dict for {name pins} [dict get $topology resistors] {
     set cell [stack::res_cell [netlist::need $topology $sizing resistors $name model] \
@@ -152,7 +148,7 @@ dict for {name pins} [dict get $topology resistors] {
         lappend slots [stack::net_slot $cell [lrange $pins 0 1]]
     }
 }
-set reference_res [stack::pack $slots $limit]
+lappend regions reference_res [stack::pack $slots $limit] {}
 
 # Draw the capacitors
 set caps {}
@@ -163,24 +159,14 @@ dict for {name pins} [dict get $topology capacitors] {
 }
 
 # Stack the regions from the pair upwards
-stack::add_ring_side ring_bottom
-set k 0
-foreach row $pair_rows {
-    stack::add_row pair[incr k] $row well tail
+stack::add_item ring ring_bottom
+stack::add_rows pair $pair_rows well tail
+stack::add_rows mirror [list $mirror_top $mirror_bottom]
+stack::add_item ring ring_top
+foreach {region rows options} $regions {
+    stack::add_rows $region $rows {*}$options
 }
-stack::add_row mirror1 $mirror_top
-stack::add_row mirror2 $mirror_bottom
-stack::add_ring_side ring_top
-foreach {prefix rows options} [list \
-        output_n $output_n {} output_p $output_p {well vdd} \
-        reference_n $reference_n {} reference_p $reference_p {well vdd} \
-        reference_lvt $reference_lvt {well ta} reference_res $reference_res {}] {
-    set k 0
-    foreach row $rows {
-        stack::add_row $prefix[incr k] $row {*}$options
-    }
-}
-stack::add_caps caps $caps gap 600
+stack::add_item caps caps $caps gap 600
 
 # Place rows and plan channels
 set ring_channel mirror1/mirror2

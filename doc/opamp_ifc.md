@@ -1,6 +1,6 @@
 # opamp_ifc user guide
 
-`opamp_ifc` is a two-stage amplifier with indirect feedback compensation and its own bias reference. It forces the two branch nodes of the PTAT core to the same voltage, so it holds its rows with the inputs anywhere from 0.4 V to 0.7 V and a 5 pF load.
+`opamp_ifc` is a two-stage amplifier with indirect feedback compensation and its own bias reference. You use it to force the two branch nodes of the PTAT core to the same voltage, so it holds its rows with the inputs anywhere from 0.4 V to 0.7 V and a 5 pF load.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -12,19 +12,19 @@
 
 ## Circuit
 
-The input pair m1 and m2 is `pfet_01v8_lvt` in its own n-well tied to the common source `tail`. Its load is a split-length mirror of `nfet_01v8_lvt`: on each side a top device in saturation (m3t, m4t) sits on a bottom device of the same width in triode (m3b, m4b). Cc (`cap_mim_m3_1`, top plate on `inj`) runs from `out` to `inj`, the node between m4t and m4b, and the current it feeds there reaches the first-stage output `n1` through m4t. The second stage is the common-source `nfet_01v8` m6 with the `pfet_01v8` current source m7.
+The input pair m1 and m2 is `pfet_01v8_lvt` in its own n-well tied to the common source `tail`. Its load is a split-length mirror of `nfet_01v8_lvt`. On each side a top device in saturation (m3t, m4t) sits on a bottom device of the same width in triode (m3b, m4b). Cc (`cap_mim_m3_1`, top plate on `inj`) runs from `out` to `inj`, the node between m4t and m4b, and the current it feeds there reaches the first-stage output `n1` through m4t. The second stage is the common-source `nfet_01v8` m6 with the `pfet_01v8` current source m7.
 
-The reference is a beta multiplier (mna, mnb with K = 4, rref) whose PMOS mirror mpa and mpb is driven by a regulating amplifier (mra, mrb on `pfet_01v8_lvt`, mrm, mro). The amplifier holds `nb` at the voltage of `na`, so the two NMOS devices and the two PMOS devices see equal drain voltages. Its output `vbp` is the bias line of every PMOS current source. The Miller capacitor cm (`cap_mim_m3_1`, 18 um by 18 um) from `nb` to `vbp` compensates the regulation loop. The start-up branch msp, msn and mss pulls `vbp` low until `na` rises, and then turns off.
+The reference is a beta multiplier (mna, mnb with K = 4, rref) whose PMOS mirror mpa and mpb is driven by a regulating amplifier (mra, mrb on `pfet_01v8_lvt`, mrm, mro). The amplifier holds `nb` at the voltage of `na`, so the two NMOS devices and the two PMOS devices see equal drain voltages. Its output `vbp` is the bias line of every PMOS current source. The Miller capacitor cm (`cap_mim_m3_1`, 18 µm by 18 µm) from `nb` to `vbp` compensates the regulation loop. The start-up branch msp, msn and mss pulls `vbp` low until `na` rises, and then turns off.
 
-The mirror devices are `nfet_01v8_lvt` rather than `nfet_01v8`. At ff_hot with the inputs at 0.4 V the pair's drains must stay below about vcm + |VTH,p| = 0.4 V + 0.16 V, and an `nfet_01v8` top device alone takes 0.5 V there. With `nfet_01v8` the gain at ff_hot and 0.4 V was 55 dB to 63 dB in the sizing runs.
+The mirror devices are `nfet_01v8_lvt` rather than `nfet_01v8`. At ff_hot with the inputs at 0.4 V the pair's drains must stay below about vcm + |VTH,p| = 0.4 V + 0.16 V, and an `nfet_01v8` top device alone takes about 0.5 V there.
 
-## First-cut sizing
+## Sizing
 
-`designs/opamp_ifc/sizing.tcl` holds every size. Each unit is one instance in the netlist and one device in the layout.
+`designs/opamp_ifc/sizing.tcl` holds every size, and `designs/opamp_ifc/topology.tcl` the terminals of every device. After you change either, run `tclsh tcl/netlist.tcl opamp_ifc` to write `designs/opamp_ifc/opamp_ifc.spice` again. Each unit is one instance in the netlist and one device in the layout.
 
-| Device | Model | W/L of a unit (um) | Units | Role |
+| Device | Model | W/L of a unit (µm) | Units | Role |
 |---|---|---|---|---|
-| m1, m2 | `pfet_01v8_lvt` | 4/6 | 4 each | input pair, 96 um² a side |
+| m1, m2 | `pfet_01v8_lvt` | 4/6 | 4 each | input pair, 96 µm² a side |
 | m3t, m4t | `nfet_01v8_lvt` | 10/2.5 | 2 each | mirror top, saturation |
 | m3b, m4b | `nfet_01v8_lvt` | 10/5 | 2 each | mirror bottom, triode |
 | m6 | `nfet_01v8` | 12/0.5 | 2 | second stage |
@@ -40,61 +40,23 @@ The mirror devices are `nfet_01v8_lvt` rather than `nfet_01v8`. At ff_hot with t
 | cm | `cap_mim_m3_1` | 18 by 18 | 1 | reference loop compensation |
 | rref | `res_high_po_0p35` | L = 11 | 1 | reference resistor |
 
-## Hand calculation
+## Runs behind the figures
 
-The sizes came from the hand calculation below and from sweeps of the schematic with `signoff sim --schematic`. The simulated values in the tables come from the study benches `op` and `mirror` (`signoff sim signoff/opamp_ifc.toml op --schematic` and `signoff sim signoff/opamp_ifc.toml mirror --at cload=5p`, the latter on the extracted netlist).
+Every simulated figure in this guide comes from one of these runs of the committed design. Hand figures are marked as such.
 
-### Reference resistor
+| Run | Command | Netlist |
+|---|---|---|
+| sign-off | `signoff run signoff/opamp_ifc.toml` (SIGNOFF PASS, `.ci/run` of 2026-12-25) | extracted |
+| op | `signoff sim signoff/opamp_ifc.toml op --schematic` | schematic |
+| mirror | `signoff sim signoff/opamp_ifc.toml mirror --at vcm=0.4,0.7 --at cload=5p` | extracted |
+| offset, no mismatch | `signoff sim signoff/opamp_ifc.toml offset --samples 0 --at vcm=0.4,0.7` | extracted |
+| mismatch | `make mismatch` (Pelgrom coefficients of the kit, seed 1) | single devices |
 
-The reference current of a beta multiplier in strong inversion is
-
-    I = 2 (1 - 1/sqrt(K))² / (µn Cox (W/L) R²)
-
-so it follows 1/(µ R²). The mobility falls by (398/300)^1.5 = 1.53 from 27 °C to 125 °C. A resistor with a negative temperature coefficient makes this worse, and `res_xhigh_po` (tc1 about −2.5e-3/K) gives 2.2 to 2.9 times the typical current at ff_hot with the low resistor corner. `res_high_po_0p35` is used because its body has tc1 = +0.514e-3/K, which offsets part of the mobility term, and because its 320 Ω/sq keeps the resistor to 11 um. A resistor near +3e-3/K (`res_iso_pw`) would cancel more of it, but it needs a deep n-well and has a voltage coefficient, so it is left for a later cut.
-
-With R = 11.9 kΩ at tt (73 mV across rref at 6.12 µA), K = 4, W/L = 2 and µn Cox ≈ 270 µA/V², the formula gives 6.5 µA, against 6.14 µA simulated. The devices sit in moderate inversion, which is why the simulated spread over the corners (0.73 to 1.47 times tt) is smaller than 1/(µ R²) predicts.
-
-### Branch currents
-
-Every PMOS current source is a multiple of the 8/2 unit that carries half the reference branch current.
-
-| Branch | Hand, tt (µA) | Simulated, tt (µA) | Simulated, ff_hot (µA) |
-|---|---|---|---|
-| reference, two branches | 2 × 6.5 | 2 × 6.14 | 2 × 9.03 |
-| first stage, two sides (4 units) | 2 × 6.5 | 2 × 6.06 | 2 × 8.95 |
-| second stage (6 units) | 19.5 | 18.5 | 27.1 |
-| regulating amplifier and start-up | 1.8 | 1.9 | 2.3 |
-| total | 47.3 | 44.8 | 65.4 |
-
-ff_hot is the corner of highest reference current. The hand total counts the second stage at 3.25 µA a unit. The supply current stays at a third of its 200 µA limit, so the second stage could take more current in a later cut.
-
-### Compensation
-
-The transconductance of one input device is gm1 = 38.5 µS at tt and 38.8 µS at ss_cold (simulated; the square law with µp Cox ≈ 60 µA/V² gives 44 µS). Cc is
-
-    Cc = camimc W L + cpmimc 2 (W + L)
-
-with the kit's constants of 2.0 fF/µm² and 0.19 fF/µm at tt, which gives 815 fF for 20 um by 20 um. The high cap corner (2.23 fF/µm², 0.35 fF/µm) gives 920 fF, and the extracted netlist gives 0.95 pF at ss_cold with the wiring, under the 1 pF limit.
-
-Only the share gm_top/(gm_top + g_triode) of the Cc current reaches `n1`. With gm_top = 112 µS and g_triode = 78 µS at tt (two units each), the share is 0.59, so
-
-    fun = gm1 / (2π · share · Cc)
-
-is 12.8 MHz at tt. At ss_cold, with the reference in the loop and Cc at its high corner, gm_top = 101 µS, g_triode = 74 µS and Cc = 0.914 pF give a share of 0.58 and fun = 11.7 MHz. The extracted ac bench measured 10.67 MHz there, the lowest of all six cases.
-
-The zero sits at fz = (gm_top + g_triode)/(2π Cc) and the unity-gain frequency at gm1/(2π share Cc), so fz/fun = gm_top/gm1. This is 2.9 at tt, 2.6 at ss_cold and 3.2 at ff_hot, above the ratio of 2 that the design rules ask for.
-
-The mirror pole was measured with the `mirror` bench as the −3 dB point of the diode node's impedance. It lies at 12.9 MHz to 14.8 MHz at tt, 11.8 MHz to 12.3 MHz at ss_cold and 15.5 MHz to 24.8 MHz at ff_hot, about 1.1 to 1.9 times the unity-gain frequency. This cut therefore does not keep the mirror pole at 3 fun. The mirror pole and its zero at twice its frequency form a doublet near fun, and the phase margin still holds at 61.5° or more. Note that such a doublet leaves a slow tail in a step response, which the settling row will show once its bench exists.
-
-Larger input pairs lowered the phase margin sharply in the sizing runs (192 um² a side gave 34° to 53° at tt), because the pair's gate capacitance grows against share · Cc. The pair area was set at 96 um² a side for this reason, and the mirror took the offset area instead.
-
-### Offset
-
-The offset was estimated from the kit's matching constants and the sensitivity of the output of a follower to a 1 mV shift of each device's gate, found in operating-point runs of the schematic. The pair, 96 um² a side at 10.89 mV·um, gives 1.11 mV a side. The mirror top devices, 50 um² at 5.456 mV·um with a sensitivity of 1.07, give 0.82 mV a side, and the bottom devices 0.50 mV. The total is 2.1 mV. The kit's own Monte Carlo runs about 20% under the matching constants for `pfet_01v8_lvt`, and the 40 samples of the signoff run gave 1.84 mV.
+The `mirror` bench needs both `vcm` and `cload` on its command line, because it reads both parameters.
 
 ## Results
 
-The figures come from the whole run of `signoff run signoff/opamp_ifc.toml` on the extracted layout (SIGNOFF PASS, `build/signoff/opamp_ifc/report.json`). Each row holds at tt, ss_cold and ff_hot, and the amplifier rows also at inputs of 0.4 V and 0.7 V.
+Each row holds at tt, ss_cold and ff_hot, and the amplifier rows also at inputs of 0.4 V and 0.7 V. The worst case comes from the sign-off run.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -106,9 +68,83 @@ The figures come from the whole run of `signoff run signoff/opamp_ifc.toml` on t
 | Cc | at most 1 pF | 0.950 pF | ss_cold |
 | Reference start-up | 0.95 to 1.05 | 0.9999 | ss_cold |
 | Reference loop phase margin | at least 45° | 70.1° | ff_hot |
-| Area (stretch) | under 20,000 um² | 5,941 um² | |
+| Area (stretch) | under 20,000 µm² | 5,941 µm² | |
 
-The settling and PSRR rows have no bench yet. The margins on the unity-gain frequency (7%), Cc (5%) and σ(Vos) (8%) are thin, and the sizer is meant to widen them.
+The settling and PSRR rows have no bench yet. The margins on the unity-gain frequency (7%), Cc (5%) and σ(Vos) (8%) are thin.
+
+### Offset
+
+The temperature monitor sees the whole offset after its trim, not only its spread, so you should read the systematic part together with σ(Vos).
+
+| Figure | tt, 0.4 V | tt, 0.7 V | ss_cold, 0.4 V | ss_cold, 0.7 V | ff_hot, 0.4 V | ff_hot, 0.7 V | Run |
+|---|---|---|---|---|---|---|---|
+| Systematic offset, no mismatch | +0.92 mV | +0.71 mV | +0.94 mV | +0.87 mV | +1.71 mV | +0.47 mV | offset, no mismatch |
+| Mean of the 40 samples | +1.17 mV | +0.95 mV | | | | | sign-off |
+| σ of the 40 samples | 1.84 mV | 1.84 mV | | | | | sign-off |
+
+The systematic offset comes from `n1` sitting above the mirror's diode node `d1`, because the second stage sets `n1` at the gate-source voltage of m6.
+
+## Hand calculation
+
+The sizes came from the hand calculation below and from sweeps of the schematic with `signoff sim --schematic`. The sweeps are not kept in the repository, so this guide quotes only the runs in the table above.
+
+### Reference resistor
+
+The reference current of a beta multiplier in strong inversion is
+
+    I = 2 (1 - 1/sqrt(K))² / (µn Cox (W/L) R²)
+
+so it follows 1/(µ R²). The mobility falls by (398/300)^1.5 = 1.53 from 27 °C to 125 °C (hand). A resistor with a negative temperature coefficient makes this worse. `res_high_po_0p35` is used because its body has tc1 = +0.514e-3/K, which offsets part of the mobility term, and because its 320 Ω/sq keeps the resistor to 11 µm. A resistor near +3e-3/K (`res_iso_pw`) would cancel more of it, but it needs a deep n-well and has a voltage coefficient, so it is left for a later cut.
+
+With R = 11.9 kΩ at tt, K = 4, W/L = 2 and µn Cox ≈ 270 µA/V², the formula gives 6.5 µA, against 6.14 µA in the op run. The devices sit in moderate inversion, which is why the simulated spread over the corners (0.73 to 1.47 times tt in the op run) is smaller than 1/(µ R²) predicts.
+
+### Branch currents
+
+Every PMOS current source is a multiple of the 8/2 unit that carries half the reference branch current.
+
+| Branch | Hand, tt (µA) | op run, tt (µA) | op run, ff_hot (µA) |
+|---|---|---|---|
+| reference, one branch | 6.5 | 6.14 | 9.03 |
+| first stage, one side | 6.5 | 6.06 | 8.95 |
+| second stage (6 units) | 19.5 | 18.5 | 27.1 |
+| total supply | 47.3 | 44.8 | 65.4 |
+
+ff_hot is the corner of highest reference current. The supply current stays at a third of its 200 µA limit.
+
+### Compensation
+
+The transconductance of one input device is gm1 = 38.5 µS at tt and 38.8 µS at ss_cold in the op run (the square law with µp Cox ≈ 60 µA/V² gives 44 µS). Cc is
+
+    Cc = camimc W L + cpmimc 2 (W + L)
+
+with the kit's constants of 2.0 fF/µm² and 0.19 fF/µm at tt, which gives 815 fF for 20 µm by 20 µm (hand). The high cap corner (2.23 fF/µm², 0.35 fF/µm) gives 920 fF, and the sign-off run measures 0.950 pF at ss_cold with the wiring, under the 1 pF limit.
+
+Only the share gm_top/(gm_top + g_triode) of the Cc current reaches `n1`. With gm_top = 111.8 µS and g_triode = 78.1 µS at tt in the op run (two units each), the share is 0.59, so
+
+    fun = gm1 / (2π · share · Cc)
+
+is 12.8 MHz at tt with the hand value of Cc. At ss_cold, gm_top = 100.7 µS, g_triode = 74.0 µS and Cc = 0.914 pF give a share of 0.58 and fun = 11.7 MHz. The sign-off run measures 10.67 MHz there, the lowest of all six cases.
+
+The zero sits at fz = (gm_top + g_triode)/(2π Cc) and the unity-gain frequency at gm1/(2π share Cc), so fz/fun = gm_top/gm1. This is 2.9 at tt, 2.6 at ss_cold and 3.2 at ff_hot from the op run.
+
+### Mirror pole
+
+The mirror run measures the pole of the diode node `d1` as the −3 dB point of its impedance. Divided by the unity-gain frequency of the sign-off run at the same case, it gives these ratios.
+
+| Case | Mirror pole | Unity-gain frequency | Ratio |
+|---|---|---|---|
+| tt, 0.4 V | 14.8 MHz | 11.48 MHz | 1.29 |
+| tt, 0.7 V | 12.9 MHz | 11.53 MHz | 1.12 |
+| ss_cold, 0.4 V | 12.3 MHz | 10.67 MHz | 1.15 |
+| ss_cold, 0.7 V | 11.8 MHz | 10.74 MHz | 1.10 |
+| ff_hot, 0.4 V | 24.8 MHz | 12.45 MHz | 2.00 |
+| ff_hot, 0.7 V | 15.5 MHz | 13.25 MHz | 1.17 |
+
+This cut therefore does not keep the mirror pole at 3 fun. The mirror pole and its zero at twice its frequency form a doublet near fun, and the phase margin still holds at 61.5° or more. Note that such a doublet leaves a slow tail in a step response.
+
+### Offset estimate
+
+Per device, σ(VT) is the matching constant over √(WL). The mismatch run fits 8.47 mV·µm for `pfet_01v8_lvt`, so the pair gives 8.47/√96 = 0.86 mV a side (hand). The kit's 5.456 mV·µm for `nfet_01v8_lvt` gives 0.77 mV for a 50 µm² mirror top device, and its drain current reaches the output through the degeneration of the triode device, by gm_top·g_triode/(gm_top + g_triode)/gm1 = 1.19 at tt from the op run. This gives 0.92 mV a side. Both sides together give √2 · √(0.86² + 0.92²) = 1.78 mV before the triode devices are counted, against 1.84 mV in the sign-off run.
 
 ## Benches
 
@@ -122,3 +158,5 @@ The settling and PSRR rows have no bench yet. The margins on the unity-gain freq
 | refloop | `vbp` split at the regulating amplifier's output, Tian's two-injection probe | pm_deg |
 | op | operating point of the schematic (study) | branch currents, gm, VDS |
 | mirror | AC current into `d1` (study) | mirror_mhz |
+
+The benches live in `designs/opamp_ifc/benches/`, and `signoff/opamp_ifc.toml` lists them.
