@@ -4,7 +4,8 @@ Design review of opamp_ifc
 The architecture of the first release was reviewed before design work by reviewers who
 had no part in it. Each row below gives the failing case that they showed, its
 severity, the fix, and the test or run that covers it. Rows 1 to 12 come from
-the first review and row 13 from a second review of the design. A row whose test
+the first review, row 13 from a second review of the design, and rows 14 to 22
+from a review of the benches and tests that landed with the first cut. A row whose test
 or run does not exist yet says so, and the pending row ``fujis:design_review``
 stands until every row has one.
 
@@ -129,3 +130,79 @@ the extracted first cut.
        output with the bias line connected, and the project's row ref_pm
        holds 45° at the three corners (70.1° at ff_hot in the signoff run).
        Its tests check the probe against a loop of known margin.
+   * - 14
+     - The start-up bench passed without its supply ramp, and with the
+       start-up device removed, because the stand-in reference ignored
+       ``vdd``.
+     - high
+     - The deck prints the supply at t = 0 (``vdd_start_v``) and refuses a
+       reference under 10 mV at its operating point. The stand-in stays off
+       unless the supply rises from 0 V.
+     - Tests ``bench-startup-no-ramp`` (ratio 0 without the ramp) and
+       ``bench-startup-no-branch`` (ratio 0.239 on the schematic without
+       msp, msn and mss).
+   * - 15
+     - The last-crossing test of ``refloop.tcl`` could not fail, because its
+       loop crossed 0 dB once, and no bench judged the worst of several
+       crossings.
+     - medium
+     - The ac deck and ``refloop.tcl`` print the crossing count and the
+       smallest margin over all crossings (``pm_min_deg``), and the project
+       row pm_min holds it at 55°.
+     - Tests ``refloop-last-crossing``, ``refloop-first-worse``,
+       ``crossings-ac-last-worse`` and ``crossings-ac-first-worse`` on loops
+       that cross three times in each order.
+   * - 16
+     - The cc deck printed 0 pF for a cell without ``inj``, which meets the
+       1 pF maximum.
+     - high
+     - The cc, dc, offset and startup decks print an error and no figure for
+       a missing node, a zero probe current or an open loop.
+     - Tests ``bench-cc-no-inj``, ``bench-cc-floor``, ``bench-dc-no-supply``,
+       ``bench-offset-open-loop`` and ``bench-startup-no-node``, with a case
+       just past each floor.
+   * - 17
+     - The stand-ins drove ``out`` from an ideal source, so a deck with a
+       tenth of the load or the output at 0.6 V passed.
+     - medium
+     - The stand-in has a 15.9 kΩ output resistance, and the ac deck prints
+       the output level ``out_v``.
+     - Tests ``bench-ac-load-cut`` and ``bench-ac-out-level-moved``.
+   * - 18
+     - A test compared the extracted and schematic ac runs through
+       ``signoff``, which re-checked what ``signoff`` judges.
+     - low
+     - The test is removed. The project keeps the comparisons of figures that
+       ``signoff`` does not re-simulate.
+     - Tests ``figures-cc-hand`` (schematic Cc within 2% of the kit
+       constants) and ``figures-ugf-hand`` (fun within 10% of the schematic
+       ugf).
+   * - 19
+     - The ``opamp_ifc`` guide quoted figures without the run behind them and
+       a ``mirror`` command that failed.
+     - low
+     - The guide names the run behind each figure and adds the systematic
+       offset and the mean of the offset samples.
+     - The runs table of the ``opamp_ifc`` user guide.
+   * - 20
+     - The repository held one design only.
+     - medium
+     - Each block has its own folder under ``designs/`` with its topology,
+       sizing, netlist, layout generator and benches, and ``make check`` runs
+       every configuration in ``signoff/``, ptat_core included.
+     - ``signoff run signoff/ptat_core.toml`` in ``make check`` (SIGNOFF OPEN
+       on its pending rows).
+   * - 21
+     - Moving the gate of mra from ``na`` to ``inn`` passed every row,
+       because the reference then regulates ``nb`` to the input level.
+     - high
+     - The ``bias`` bench measures the reference current at inputs of 0.4 V
+       and 0.7 V, and the project row ref_input holds the change under 1%.
+     - The fault ``mra_gate_inn`` in the signoff run (2.6% to 4.2% with the
+       fault, under 0.001% without), and ``tests/faults.test``.
+   * - 22
+     - Near-identical procedures in the layout generator.
+     - low
+     - They are folded into one, with the same drawn layout (equal GDS and
+       LEF).
+     - ``tests/layout.test`` checks every unit placed once and the LEF size.

@@ -6,7 +6,10 @@ source tests/loops.tcl
 proc run_bench {bench standin parameters} {
     set folder [tcltest::makeDirectory bench[incr ::run]]
     set deckfile [file join $folder run.sp]
-    set channel [open designs/opamp_ifc/benches/$bench]
+    if {[file pathtype $bench] ne "absolute"} {
+        set bench designs/opamp_ifc/benches/$bench
+    }
+    set channel [open $bench]
     set deck [read $channel]
     close $channel
     if {[file pathtype $standin] ne "absolute"} {
@@ -29,6 +32,7 @@ proc run_bench {bench standin parameters} {
     close $channel
 
     catch {exec ngspice -b $deckfile 2>@1} output
+    set ::bench_output $output
     set figures {}
     foreach line [split $output \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
@@ -38,8 +42,70 @@ proc run_bench {bench standin parameters} {
     return $figures
 }
 
+# Whether the last run printed an error line, which voids it in signoff
+proc bench_voided {} {
+    regexp -line {^(Error|ERROR)} $::bench_output
+}
+
+# Copy a case with one text replaced, failing when the text is not there
+proc altered {source from to name} {
+    set channel [open $source]
+    set text [read $channel]
+    close $channel
+    if {[string first $from $text] < 0} {
+        error "$source holds no \"$from\""
+    }
+    return [file normalize [tcltest::makeFile [string map [list $from $to] $text] $name]]
+}
+
+# Copy a bench deck with its included bench files written in and one text replaced
+proc altered_deck {bench from to name} {
+    set channel [open designs/opamp_ifc/benches/$bench]
+    set lines {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^\.include\s+(designs/\S+)$} $line -> path]} {
+            set included [open $path]
+            lappend lines [string trimright [read $included] \n]
+            close $included
+        } else {
+            lappend lines $line
+        }
+    }
+    close $channel
+    set text [join $lines \n]
+    if {[string first $from $text] < 0} {
+        error "$bench holds no \"$from\""
+    }
+    return [file normalize [tcltest::makeFile [string map [list $from $to] $text] $name]]
+}
+
+# Second pole of the two-pole stand-in, from its output resistance and the load
+proc load_pole {cload} {
+    expr {1 / (2 * acos(-1) * 15.91549e3 * $cload)}
+}
+
+# Schematic of opamp_ifc with the kit's models at tt
+proc schematic_cell {name {drop {}}} {
+    set pdk /opt/pdk
+    if {[info exists ::env(PDK_ROOT)]} {
+        set pdk $::env(PDK_ROOT)
+    }
+    set channel [open designs/opamp_ifc/opamp_ifc.spice]
+    set lines [split [read $channel] \n]
+    close $channel
+    foreach device $drop {
+        set kept [lsearch -all -inline -not -regexp $lines "^x${device}_\\d+ "]
+        if {[llength $kept] == [llength $lines]} {
+            error "the schematic holds no $device"
+        }
+        set lines $kept
+    }
+    set text ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice tt\n[join $lines \n]"
+    return [file normalize [tcltest::makeFile $text $name]]
+}
+
 tcltest::test bench-ac {the ac deck gives the stand-in's gain, ugf and phase margin} -body {
-    lassign [last_crossing 1e3 {1e3 2e6}] ugf margin
+    lassign [last_crossing 1e3 [list 1e3 [load_pole 5e-12]]] ugf margin
     set figures [run_bench ac.sp standin_twopole.spice {vdd 1.8 vcm 0.4 cload 5p}]
     list [expr {abs([dict get $figures gain_db] - 60) < 0.05}] \
         [expr {abs([dict get $figures ugf_mhz] / $ugf - 1) < 0.01}] \
@@ -47,7 +113,7 @@ tcltest::test bench-ac {the ac deck gives the stand-in's gain, ugf and phase mar
 } -result {1 1 1}
 
 tcltest::test bench-ac-hand {the hand calculation of the stand-in lies where expected} -body {
-    lassign [last_crossing 1e3 {1e3 2e6}] ugf margin
+    lassign [last_crossing 1e3 [list 1e3 [load_pole 5e-12]]] ugf margin
     list [expr {$ugf > 0.85 && $ugf < 0.95}] [expr {$margin > 62 && $margin < 70}]
 } -result {1 1}
 
@@ -66,10 +132,87 @@ tcltest::test bench-ac-no-load {the ac deck refuses to run without a load parame
     dict exists [run_bench ac.sp standin_twopole.spice {vdd 1.8 vcm 0.4}] pm_deg
 } -result 0
 
+tcltest::test bench-ac-out-level {the ac deck gives the output level that its DC loop holds} -body {
+    set figures [run_bench ac.sp standin_twopole.spice {vdd 1.8 vcm 0.4 cload 5p}]
+    set hand [expr {0.9 * 1000 / 1001.0}]
+    puts "two-pole stand-in: output at [dict get $figures out_v] V, [format %.6f $hand] V by hand"
+    expr {abs([dict get $figures out_v] - $hand) < 1e-4}
+} -result 1
+
+tcltest::test bench-ac-out-level-moved {a deck that holds the output at 0.6 V misses the output level} -body {
+    # Deliberate test bug: the copy of the deck holds the output at 0.6 V
+    set deck [altered_deck ac.sp "vshift out fb {0.9 - vcm}" "vshift out fb {0.6 - vcm}" ac_low.sp]
+    set figures [run_bench $deck standin_twopole.spice {vdd 1.8 vcm 0.4 cload 5p}]
+    expr {abs([dict get $figures out_v] - 0.9 * 1000 / 1001.0) < 1e-4}
+} -cleanup {
+    tcltest::removeFile ac_low.sp
+} -result 0
+
+tcltest::test bench-ac-load {a tenth of the load moves the ugf and phase margin to the hand calculation} -body {
+    set result {}
+    foreach cload {5e-12 0.5e-12} {
+        lassign [last_crossing 1e3 [list 1e3 [load_pole $cload]]] ugf margin
+        set figures [run_bench ac.sp standin_twopole.spice [list vdd 1.8 vcm 0.4 cload $cload]]
+        puts "two-pole stand-in at $cload F: [dict get $figures ugf_mhz] MHz and [dict get $figures pm_deg] deg, [format %.4f $ugf] MHz and [format %.2f $margin] deg by hand"
+        lappend result [expr {abs([dict get $figures ugf_mhz] / $ugf - 1) < 0.01}] \
+            [expr {abs([dict get $figures pm_deg] - $margin) < 0.5}]
+        dict set margins $cload $margin
+    }
+    lappend result [expr {[dict get $margins 0.5e-12] - [dict get $margins 5e-12] > 15}]
+} -result {1 1 1 1 1}
+
+tcltest::test bench-ac-load-cut {a deck that divides the load by ten misses the hand calculation at 5 pF} -body {
+    # Deliberate test bug: the copy of the deck loads the output with a tenth of cload
+    set deck [altered_deck ac.sp "cl out 0 {cload}" "cl out 0 {cload / 10}" ac_light.sp]
+    lassign [last_crossing 1e3 [list 1e3 [load_pole 5e-12]]] ugf margin
+    set figures [run_bench $deck standin_twopole.spice {vdd 1.8 vcm 0.4 cload 5p}]
+    list [expr {abs([dict get $figures ugf_mhz] / $ugf - 1) < 0.01}] \
+        [expr {abs([dict get $figures pm_deg] - $margin) < 0.5}]
+} -cleanup {
+    tcltest::removeFile ac_light.sp
+} -result {0 0}
+
+tcltest::test bench-ac-sense {a lag of 85 deg at 1 Hz gives a phase margin and one of 95 deg gives an error} -body {
+    set result {}
+    foreach lag {85 95} {
+        # Two equal poles share the lag at 1 Hz
+        set pole [expr {1 / tan($lag / 2.0 * acos(-1) / 180)}]
+        set figures [run_bench ac.sp standin_lag.spice [list vdd 1.8 vcm 0.4 cload 5p lag $pole]]
+        puts "lag of $lag deg at 1 Hz: pm_deg [expr {[dict exists $figures pm_deg] ? [dict get $figures pm_deg] : "not printed"}]"
+        lappend result [dict exists $figures pm_deg] [bench_voided]
+        if {[dict exists $figures pm_deg]} {
+            # A0 of 10000 crosses where both poles give nearly 90 deg
+            set margin [expr {2 * atan(1 / sqrt(9999)) * 180 / acos(-1)}]
+            lappend result [expr {abs([dict get $figures pm_deg] - $margin) < 0.5}]
+        }
+    }
+    set result
+} -result {1 0 1 0 1}
+
 tcltest::test bench-cc {the cc deck gives only the capacitance between out and inj} -body {
     set figures [run_bench cc.sp standin_caps.spice {vdd 1.8}]
     expr {abs([dict get $figures cc_pf] - 0.5) < 0.001}
 } -result 1
+
+tcltest::test bench-cc-no-inj {a cell without inj gives an error and no capacitance} -body {
+    set cell [altered tests/cases/opamp_ifc/standin_caps.spice inj other standin_no_inj.spice]
+    set figures [run_bench cc.sp $cell {vdd 1.8}]
+    list [dict exists $figures cc_pf] [bench_voided]
+} -cleanup {
+    tcltest::removeFile standin_no_inj.spice
+} -result {0 1}
+
+tcltest::test bench-cc-floor {1.1 fF from out to inj is printed and 0.9 fF gives an error} -body {
+    set result {}
+    foreach cc {1.1f 0.9f} {
+        set cell [altered tests/cases/opamp_ifc/standin_caps.spice "cc inj out 0.5p" "cc inj out $cc" standin_cc.spice]
+        set figures [run_bench cc.sp $cell {vdd 1.8}]
+        lappend result [expr {[dict exists $figures cc_pf] && abs([dict get $figures cc_pf] - 1.1e-3) < 1e-6}] [bench_voided]
+    }
+    set result
+} -cleanup {
+    tcltest::removeFile standin_cc.spice
+} -result {1 0 0 1}
 
 tcltest::test bench-cc-nets {the cc deck holds every inner net of the cell at AC ground} -body {
     source tcl/netlist.tcl
@@ -95,19 +238,129 @@ tcltest::test bench-dc {the dc deck gives the supply current in uA} -body {
     expr {abs([dict get $figures idd_ua] - 42) < 0.01}
 } -result 1
 
+tcltest::test bench-dc-no-supply {a cell that draws nothing from vdd gives an error and no current} -body {
+    set cell [altered tests/cases/opamp_ifc/standin_follower.spice "iload vdd vss 42u\n" "" standin_no_supply.spice]
+    set figures [run_bench dc.sp $cell {vdd 1.8 vcm 0.55}]
+    list [dict exists $figures idd_ua] [bench_voided]
+} -cleanup {
+    tcltest::removeFile standin_no_supply.spice
+} -result {0 1}
+
+tcltest::test bench-dc-floor {1.1 nA from vdd is printed and 0.9 nA gives an error} -body {
+    set result {}
+    foreach current {1.1n 0.9n} {
+        set cell [altered tests/cases/opamp_ifc/standin_follower.spice "iload vdd vss 42u" "iload vdd vss $current" standin_idd.spice]
+        set figures [run_bench dc.sp $cell {vdd 1.8 vcm 0.55}]
+        lappend result [expr {[dict exists $figures idd_ua] && abs([dict get $figures idd_ua] - 1.1e-3) < 1e-6}] [bench_voided]
+    }
+    set result
+} -cleanup {
+    tcltest::removeFile standin_idd.spice
+} -result {1 0 0 1}
+
+tcltest::test bench-dc-no-vcm {the dc deck prints nothing without its input level} -body {
+    set figures [run_bench dc.sp standin_follower.spice {vdd 1.8}]
+    list [dict exists $figures idd_ua] [bench_voided]
+} -result {0 1}
+
 tcltest::test bench-offset {the offset deck gives the input offset with its sign} -body {
     set figures [run_bench offset.sp standin_follower.spice {vdd 1.8 vcm 0.55}]
     expr {abs([dict get $figures vos_mv] - 1.5) < 0.05}
 } -result 1
 
-tcltest::test bench-startup-settled {a reference that returns to its operating point gives a ratio of 1} -body {
+tcltest::test bench-offset-open-loop {a follower that ignores inn gives an error and no offset} -body {
+    set cell [altered tests/cases/opamp_ifc/standin_follower.spice "g1 0 n1 shifted inn 1m" "g1 0 n1 shifted 0 1m" standin_open.spice]
+    set figures [run_bench offset.sp $cell {vdd 1.8 vcm 0.55}]
+    list [dict exists $figures vos_mv] [bench_voided]
+} -cleanup {
+    tcltest::removeFile standin_open.spice
+} -result {0 1}
+
+tcltest::test bench-offset-limit {offsets of 99 mV of either sign are printed and 101 mV give an error} -body {
+    set result {}
+    foreach offset {99m -99m 101m -101m} {
+        set cell [altered tests/cases/opamp_ifc/standin_follower.spice "voff shifted inp 1.5m" "voff shifted inp $offset" standin_offset.spice]
+        set figures [run_bench offset.sp $cell {vdd 1.8 vcm 0.55}]
+        lappend result [dict exists $figures vos_mv] [bench_voided]
+    }
+    set result
+} -cleanup {
+    tcltest::removeFile standin_offset.spice
+} -result {1 0 1 0 0 1 0 1}
+
+tcltest::test bench-offset-no-vcm {the offset deck prints nothing without its input level} -body {
+    set figures [run_bench offset.sp standin_follower.spice {vdd 1.8}]
+    list [dict exists $figures vos_mv] [bench_voided]
+} -result {0 1}
+
+tcltest::test bench-startup-settled {a reference that returns to its operating point gives a ratio of 1 after a ramp from 0 V} -body {
     set figures [run_bench startup.sp standin_reference.spice {vdd 1.8 drop 0}]
-    expr {abs([dict get $figures ref_ratio] - 1) < 1e-6}
-} -result 1
+    list [expr {abs([dict get $figures ref_ratio] - 1) < 1e-6}] [expr {abs([dict get $figures vdd_start_v]) < 1e-9}]
+} -result {1 1}
 
 tcltest::test bench-startup-stuck {a reference that ends at half its operating point gives 0.5} -body {
     set figures [run_bench startup.sp standin_reference.spice {vdd 1.8 drop 0.5}]
     expr {abs([dict get $figures ref_ratio] - 0.5) < 1e-6}
+} -result 1
+
+tcltest::test bench-startup-no-ramp {a deck without the supply ramp fails the settled case} -body {
+    # Deliberate test bug: the copy of the deck starts the transient at the full supply
+    set deck [altered_deck startup.sp " pwl(0 0 10u {vdd})" "" startup_flat.sp]
+    set figures [run_bench $deck standin_reference.spice {vdd 1.8 drop 0}]
+    list [expr {abs([dict get $figures ref_ratio] - 1) < 1e-6}] [expr {abs([dict get $figures vdd_start_v]) < 1e-9}]
+} -cleanup {
+    tcltest::removeFile startup_flat.sp
+} -result {0 0}
+
+tcltest::test bench-startup-floor {10.1 mV on nr at the operating point gives a ratio and 9.9 mV gives an error} -body {
+    set result {}
+    foreach level {0.0101 0.0099} {
+        set cell [altered tests/cases/opamp_ifc/standin_reference.spice "v = 0.1 *" "v = $level *" standin_level.spice]
+        set figures [run_bench startup.sp $cell {vdd 1.8 drop 0}]
+        lappend result [expr {[dict exists $figures ref_ratio] && abs([dict get $figures ref_ratio] - 1) < 1e-6}] [bench_voided]
+    }
+    set result
+} -cleanup {
+    tcltest::removeFile standin_level.spice
+} -result {1 0 0 1}
+
+tcltest::test bench-startup-no-node {a cell without nr gives an error and no ratio} -body {
+    set cell [altered tests/cases/opamp_ifc/standin_reference.spice "bnr nr 0" "bnr other 0" standin_no_nr.spice]
+    set figures [run_bench startup.sp $cell {vdd 1.8 drop 0}]
+    list [dict exists $figures ref_ratio] [dict exists $figures ref_mv] [bench_voided]
+} -cleanup {
+    tcltest::removeFile standin_no_nr.spice
+} -result {0 0 1}
+
+tcltest::test bench-startup-tran-fails {a transient that stops gives an error and no ratio} -body {
+    set cell [altered tests/cases/opamp_ifc/standin_reference.spice "v(armed) > 0.5 : 1" "sqrt(-1) : 1" standin_stops.spice]
+    set figures [run_bench startup.sp $cell {vdd 1.8 drop 0}]
+    list [dict exists $figures ref_ratio] [dict exists $figures ref_mv] [bench_voided]
+} -cleanup {
+    tcltest::removeFile standin_stops.spice
+} -result {0 0 1}
+
+tcltest::test bench-startup-no-vdd {the startup deck prints nothing without its supply} -body {
+    set figures [run_bench startup.sp standin_reference.spice {drop 0}]
+    list [dict exists $figures ref_ratio] [bench_voided]
+} -result {0 1}
+
+tcltest::test bench-startup-schematic {the schematic starts after the ramp from 0 V at tt} -body {
+    set figures [run_bench startup.sp [schematic_cell schematic_tt.spice] {vdd 1.8}]
+    puts "schematic at tt: ref_ratio [dict get $figures ref_ratio], ref_mv [dict get $figures ref_mv]"
+    set ratio [dict get $figures ref_ratio]
+    list [expr {$ratio >= 0.95 && $ratio <= 1.05}] [expr {abs([dict get $figures vdd_start_v]) < 1e-9}]
+} -cleanup {
+    tcltest::removeFile schematic_tt.spice
+} -result {1 1}
+
+tcltest::test bench-startup-no-branch {the schematic without its start-up branch stays off after the ramp} -body {
+    # Deliberate test bug: the copy of the schematic has no start-up devices
+    set figures [run_bench startup.sp [schematic_cell schematic_no_start.spice {msp msn mss}] {vdd 1.8}]
+    puts "schematic without msp, msn and mss at tt: ref_ratio [dict get $figures ref_ratio]"
+    expr {abs([dict get $figures ref_ratio] - 1) > 0.5}
+} -cleanup {
+    tcltest::removeFile schematic_no_start.spice
 } -result 1
 
 tcltest::test bench-mirror {the mirror deck gives the pole and resistance of the diode node} -body {

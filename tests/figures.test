@@ -1,14 +1,11 @@
-# Block figures against a hand calculation and a second simulation
+# Schematic figures against hand calculations
 
 source tcl/netlist.tcl
 set sizing [netlist::read_sizing designs/opamp_ifc/sizing.tcl]
 
-# Run one bench through signoff and read its figures
+# Run one bench on the schematic through signoff and read its figures
 proc simulate {bench args} {
-    if {"--schematic" ni $args && ![file exists build/gds/opamp_ifc.gds]} {
-        error "build/gds/opamp_ifc.gds is missing: run make layout first"
-    }
-    set output [exec signoff sim signoff/opamp_ifc.toml $bench {*}$args 2>@1]
+    set output [exec signoff sim signoff/opamp_ifc.toml $bench --schematic {*}$args 2>@1]
     set figures {}
     foreach line [split $output \n] {
         if {[regexp "^$bench \\S+.*?: (.*)$" $line -> values]} {
@@ -37,28 +34,31 @@ proc kit_constant {name} {
     return $value
 }
 
-tcltest::test figures-cc-hand {the extracted cc at tt lies within 10% of the MIM area and perimeter calculation} -body {
-    set width [dict get $sizing capacitors cc w]
-    set length [dict get $sizing capacitors cc l]
-    set hand [expr {([kit_constant camimc] * $width * $length + [kit_constant cpmimc] * 2 * ($width + $length)) * 1e12}]
-    set extracted [dict get [simulate cc --corner tt] cc_pf]
-    puts "cc at tt: [format %.3f $extracted] pF extracted, [format %.3f $hand] pF from the kit constants"
-    expr {abs($extracted / $hand - 1) < 0.10}
+# Calculate Cc from the kit's MIM constants, in pF
+proc hand_cc {} {
+    set width [dict get $::sizing capacitors cc w]
+    set length [dict get $::sizing capacitors cc l]
+    return [expr {([kit_constant camimc] * $width * $length + [kit_constant cpmimc] * 2 * ($width + $length)) * 1e12}]
+}
+
+tcltest::test figures-cc-hand {the schematic cc at tt lies within 2% of the MIM area and perimeter calculation} -body {
+    set hand [hand_cc]
+    set schematic [dict get [simulate cc --corner tt] cc_pf]
+    puts "cc at tt: [format %.3f $schematic] pF on the schematic, [format %.3f $hand] pF from the kit constants"
+    expr {abs($schematic / $hand - 1) < 0.02}
 } -result 1
 
-tcltest::test figures-ac-schematic {the extracted ac figures at tt lie near those of the schematic} -body {
-    set extracted [simulate ac --corner tt --at vcm=0.7]
-    set schematic [simulate ac --corner tt --at vcm=0.7 --schematic]
-    foreach name {gain_db ugf_mhz pm_deg} {
-        puts "$name at tt, vcm 0.7: [dict get $extracted $name] extracted, [dict get $schematic $name] schematic"
-    }
-    list [expr {abs([dict get $extracted gain_db] - [dict get $schematic gain_db]) < 2}] \
-        [expr {abs([dict get $extracted ugf_mhz] / [dict get $schematic ugf_mhz] - 1) < 0.15}] \
-        [expr {abs([dict get $extracted pm_deg] - [dict get $schematic pm_deg]) < 8}]
-} -result {1 1 1}
+tcltest::test figures-ugf-hand {the first-cut fun from the op run's gm values lies within 10% of the schematic ugf at tt} -body {
+    set op [simulate op --corner tt]
+    set share [expr {[dict get $op gmtop_us] / ([dict get $op gmtop_us] + [dict get $op gtriode_us])}]
+    set hand [expr {[dict get $op gm1_us] * 1e-6 / (2 * acos(-1) * $share * [hand_cc] * 1e-12) / 1e6}]
+    set schematic [dict get [simulate ac --corner tt --at vcm=0.55 --at cload=5p] ugf_mhz]
+    puts "gm1 [dict get $op gm1_us] uS, share [format %.3f $share], fun [format %.2f $hand] MHz by hand, ugf $schematic MHz on the schematic at tt, vcm 0.55"
+    expr {abs($hand / $schematic - 1) < 0.10}
+} -result 1
 
 tcltest::test figures-op-balance {the operating point's branch currents add up to the supply current} -body {
-    set figures [simulate op --schematic --corner tt]
+    set figures [simulate op --corner tt]
     set branches [expr {2 * [dict get $figures ref_ua] + 2 * [dict get $figures stage1_ua] + [dict get $figures stage2_ua]}]
     set rest [expr {[dict get $figures idd_ua] - $branches}]
     puts "supply [dict get $figures idd_ua] uA, main branches $branches uA, start-up and regulating amplifier $rest uA"

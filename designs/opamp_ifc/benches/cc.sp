@@ -22,8 +22,15 @@ vst xdut.st 0 0
 
 .control
 ac lin 1 1meg 1meg
-let cc_pf = imag(i(vinj)) / (2 * pi * 1e6) * 1e12
-let cc_pf = abs(cc_pf)
-echo "cc_pf = $&cc_pf"
+let cc_pf = 0
+let cc_pf = abs(imag(i(vinj))) / (2 * pi * 1e6) * 1e12
+
+* Stop under 1 fF, because inj is then absent or has no capacitor to out, and a zero
+* would meet the maximum.
+if cc_pf < 1m
+  echo "Error: under 1 fF from out to inj, so inj is absent or not coupled to out"
+else
+  echo "cc_pf = $&cc_pf"
+end
 .endc
 .end

@@ -1,14 +1,6 @@
 * opamp_ifc mirror pole, from the impedance of the diode node
-xdut inp inn out vdd vss opamp_ifc
-vvdd vdd 0 {vdd}
-vvss vss 0 0
+.include designs/opamp_ifc/benches/open_loop.sp
 vinp inp 0 {vcm}
-cl out 0 {cload}
-
-* close the loop at DC only, through a level shift
-vshift out fb {0.9 - vcm}
-lfb fb inn 1e9
-cfb inn 0 1
 
 * drive the diode node with an AC current
 iprobe 0 xdut.d1 dc 0 ac 1

@@ -58,9 +58,9 @@ proc refloop::break_line {text {cell opamp_ifc}} {
     return [join $result \n]
 }
 
-# Write the analysis and its measures
-proc refloop::control {} {
-    return {
+# Write the analysis and its sweep file
+proc refloop::control {datafile} {
+    return [string map [list @datafile@ $datafile] {
 .control
 set num_threads = 1
 ac dec 40 1 10g
@@ -75,20 +75,16 @@ let ti = ip / (-ip - 1)
 let t = (tv * ti - 1) / (tv + ti + 2)
 let mag = db(t)
 let ph = 180 / pi * cph(t)
-meas ac loop_db find mag at=1
-meas ac phase_low find ph at=1
-meas ac ugf when mag=0 fall=last
-meas ac phase_ugf find ph at=ugf
-let ugf_mhz = ugf / 1e6
-let pm = 180 + phase_ugf
-echo "REFLOOP $&loop_db $&phase_low $&ugf_mhz $&pm"
+set wr_singlescale
+set wr_vecnames
+wrdata @datafile@ mag ph
 .endc
 .end
-}
+}]
 }
 
 # Write the whole deck
-proc refloop::deck {header netlist vdd} {
+proc refloop::deck {header netlist vdd datafile} {
     return [join [list \
         "* reference loop gain of opamp_ifc" \
         ".include $header" \
@@ -99,7 +95,7 @@ proc refloop::deck {header netlist vdd} {
         "vinp inp 0 0.55" \
         "vprobe xdut.vbp_amp xdut.vbp dc 0 ac 1" \
         "iprobe 0 xdut.vbp dc 0 ac 0" \
-        [control]] \n]
+        [control $datafile]] \n]
 }
 
 # Tell a finite number
@@ -110,8 +106,86 @@ proc refloop::finite {value} {
     return [expr {![catch {expr {abs($value) < 1e300}} small] && $small}]
 }
 
+# Read the sweep, one frequency with its gain in dB and phase in degrees a line
+proc refloop::sweep {datafile} {
+    if {![file readable $datafile]} {
+        error "ngspice wrote no sweep to $datafile"
+    }
+    set channel [open $datafile]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne {frequency mag ph}} {
+        error "$datafile does not begin with the columns frequency, mag and ph"
+    }
+
+    set rows {}
+    set previous 0
+    foreach line [lmap line [lrange $lines 1 end] {string trim $line}] {
+        set row [regexp -all -inline {\S+} $line]
+        if {[llength $row] != 3} {
+            error "unparsed line in $datafile: $line"
+        }
+        foreach value $row {
+            if {![finite $value]} {
+                error "unparsed line in $datafile: $line"
+            }
+        }
+        if {[lindex $row 0] <= $previous} {
+            error "the frequency does not rise in $datafile at: $line"
+        }
+        lappend rows $row
+        set previous [lindex $row 0]
+    }
+    if {[llength $rows] < 2} {
+        error "$datafile holds fewer than two points"
+    }
+    return $rows
+}
+
+# List the frequency and phase margin of every 0 dB crossing
+proc refloop::crossings {rows} {
+    # Interpolate linearly in frequency, as meas does
+    set result {}
+    lassign [lindex $rows 0] frequency gain phase
+    foreach row [lrange $rows 1 end] {
+        lassign $row next_frequency next_gain next_phase
+        if {($gain >= 0) != ($next_gain >= 0)} {
+            set fraction [expr {double($gain) / ($gain - $next_gain)}]
+            lappend result [list [expr {$frequency + ($next_frequency - $frequency) * $fraction}] \
+                [expr {180 + $phase + ($next_phase - $phase) * $fraction}]]
+        }
+        lassign $row frequency gain phase
+    }
+    return $result
+}
+
+# Judge the loop from its sweep
+proc refloop::judge {rows} {
+    lassign [lindex $rows 0] frequency gain phase
+
+    # Refuse positive feedback
+    set wrapped [expr {fmod(abs($phase), 360.0)}]
+    if {$gain <= 0 || ($wrapped > 90 && $wrapped < 270)} {
+        error "the loop is not negative feedback at [format %g $frequency] Hz (gain $gain dB, phase $phase deg)"
+    }
+
+    # Refuse a last crossing beyond the sweep
+    lassign [lindex $rows end] frequency gain
+    if {$gain >= 0} {
+        error "the loop gain is still above 0 dB at [format %g $frequency] Hz, so its last crossing lies outside the sweep"
+    }
+
+    # Give the last crossing and the worst one
+    set found [crossings $rows]
+    lassign [lindex $found end] ugf margin
+    return [dict create loop_db [lindex $rows 0 1] ugf_mhz [expr {$ugf / 1e6}] pm_deg $margin \
+        pm_min_deg [tcl::mathfunc::min {*}[lmap crossing $found {lindex $crossing 1}]] crossings [llength $found]]
+}
+
 # Run ngspice and read the figures
-proc refloop::measure {deckfile} {
+proc refloop::measure {deckfile datafile} {
+    # Delete an old sweep, so that a run that writes none can't pass on it
+    file delete -force $datafile
     set folder [file dirname $deckfile]
     set failed [catch {exec ngspice -b $deckfile 2>@1} output]
     set channel [open [file join $folder refloop.log] w]
@@ -120,22 +194,10 @@ proc refloop::measure {deckfile} {
     if {$failed} {
         error "ngspice failed on $deckfile: [lindex [split [string trim $output] \n] end]"
     }
-
-    if {![regexp {REFLOOP (\S+) (\S+) (\S+) (\S+)} $output -> gain phase ugf margin]} {
-        error "ngspice printed no loop gain for $deckfile"
+    if {[regexp -line -nocase {^.*\merror\M.*$} $output line]} {
+        error "ngspice reported an error on $deckfile: [string trim $line]"
     }
-    foreach value [list $gain $phase $ugf $margin] {
-        if {![finite $value]} {
-            error "ngspice printed a loop figure that is not a finite number: $value"
-        }
-    }
-
-    # Refuse positive feedback
-    set wrapped [expr {fmod(abs($phase), 360.0)}]
-    if {$gain <= 0 || ($wrapped > 90 && $wrapped < 270)} {
-        error "the loop is not negative feedback at 1 Hz (gain $gain dB, phase $phase deg)"
-    }
-    return [dict create loop_db $gain ugf_mhz $ugf pm_deg $margin]
+    return [judge [sweep $datafile]]
 }
 
 # Run as a signoff command bench
@@ -151,11 +213,12 @@ proc refloop::main {} {
 
     puts "refloop: breaking vbp in $::env(SIGNOFF_NETLIST)"
     set deckfile [file join $::env(SIGNOFF_DIR) refloop.sp]
+    set datafile [file join $::env(SIGNOFF_DIR) refloop.data]
     set channel [open $deckfile w]
-    puts $channel [deck $::env(SIGNOFF_HEADER) [break_line $netlist] $::env(SIGNOFF_VDD)]
+    puts $channel [deck $::env(SIGNOFF_HEADER) [break_line $netlist] $::env(SIGNOFF_VDD) $datafile]
     close $channel
 
-    set figures [measure $deckfile]
+    set figures [measure $deckfile $datafile]
     dict for {name value} $figures {
         puts "$name = $value"
     }

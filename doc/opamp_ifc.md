@@ -63,14 +63,16 @@ Each row holds at tt, ss_cold and ff_hot, and the amplifier rows also at inputs 
 | DC gain | at least 65 dB | 67.1 dB | ff_hot, 0.4 V |
 | Unity-gain frequency | at least 10 MHz | 10.67 MHz | ss_cold, 0.4 V |
 | Phase margin | at least 55° | 61.5° | ff_hot, 0.4 V |
+| Least phase margin over all crossings (project row) | at least 55° | 61.5° | ff_hot, 0.4 V |
 | σ(Vos), 40 samples | at most 2 mV | 1.84 mV | tt, 0.7 V |
 | Supply current | at most 200 µA | 65.5 µA | ff_hot, 0.4 V |
 | Cc | at most 1 pF | 0.950 pF | ss_cold |
 | Reference start-up | 0.95 to 1.05 | 0.9999 | ss_cold |
 | Reference loop phase margin | at least 45° | 70.1° | ff_hot |
+| Reference current change from 0.4 V to 0.7 V (project row) | at most 1% | 0.0003% | ff_hot |
 | Area (stretch) | under 20,000 µm² | 5,941 µm² | |
 
-The settling and PSRR rows have no bench yet. The margins on the unity-gain frequency (7%), Cc (5%) and σ(Vos) (8%) are thin.
+Every loop crosses 0 dB once in the sign-off run. The two project rows were added with their benches after the first cut, and their figures come from the sign-off runs that the helpers of that change made on a copy of the tree (SIGNOFF PASS). The settling and PSRR rows have no bench yet. The margins on the unity-gain frequency (7%), Cc (5%) and σ(Vos) (8%) are thin.
 
 ### Offset
 
@@ -150,13 +152,14 @@ Per device, σ(VT) is the matching constant over √(WL). The mismatch run fits 
 
 | Bench | Deck | Figures |
 |---|---|---|
-| ac | open loop, DC feedback through 1 GH with a level shift, output at 0.9 V | gain_db, ugf_mhz, pm_deg |
+| ac | open loop, DC feedback through 1 GH with a level shift, output at 0.9 V | gain_db, ugf_mhz, pm_deg (last crossing), pm_min_deg (worst crossing), crossings, out_v |
 | dc | unity follower | idd_ua |
 | offset | unity follower, one mismatch sample a run | vos_mv |
-| startup | supply ramp from 0 V in 10 µs, reference node `nr` at 55 µs to 60 µs over its operating point | ref_ratio |
+| startup | supply ramp from 0 V in 10 µs, reference node `nr` at 55 µs to 60 µs over its operating point | ref_ratio, ref_mv, vdd_start_v |
 | cc | every net at AC ground but `out`, current into `inj` at 1 MHz | cc_pf |
-| refloop | `vbp` split at the regulating amplifier's output, Tian's two-injection probe | pm_deg |
+| bias | unity follower at inputs of 0.4 V and 0.7 V | ref_shift_pct |
+| refloop | `vbp` split at the regulating amplifier's output, Tian's two-injection probe | pm_deg, pm_min_deg, crossings |
 | op | operating point of the schematic (study) | branch currents, gm, VDS |
 | mirror | AC current into `d1` (study) | mirror_mhz |
 
-The benches live in `designs/opamp_ifc/benches/`, and `signoff/opamp_ifc.toml` lists them.
+The benches live in `designs/opamp_ifc/benches/`, and `signoff/opamp_ifc.toml` lists them. The ac and mirror decks share the open-loop set-up in `open_loop.sp`. A deck that can't measure its figure prints an error and no figure, so that `signoff` fails the run.
