@@ -63,23 +63,30 @@ the extracted first cut.
      - A long triode device puts the mirror pole below fun and costs phase
        margin.
      - high
-     - Not met by this cut. The mirror pole lies at 1.1 to 1.9 times fun,
+     - Not met by this cut. The mirror pole lies at 1.1 to 2.0 times fun,
        where the pole and its zero form a doublet, and the phase margin holds.
-     - Row pm at every corner in the signoff run (61.5° or more), and the
-       ``mirror`` study bench (11.8 MHz to 24.8 MHz). The model test with the
-       mirror pole does not exist yet.
+       ``fujis::model`` holds the mirror node among its exact roots.
+     - Row pm at every corner in the signoff run (61.5° or more), the
+       ``mirror`` study bench (11.8 MHz to 24.8 MHz), and the model test
+       ``model-block-tt``, which predicts the extracted block at tt from its
+       measured node admittances.
    * - 6
      - Equation (3) with three real poles does not describe the circuit,
        whose non-dominant poles form a complex pair.
      - high
-     - The sizer is to predict from the exact roots and ``fujis::verify`` to
-       fit a complex pair.
-     - Not built yet (``fujis:size_indirect``, ``fujis:verify``).
+     - ``fujis::model`` predicts from the exact roots of the full nodal model
+       and reports the non-dominant pair as fn and Q. The fit of a complex
+       pair to ngspice AC data arrives with ``fujis::verify``.
+     - The model tests ``model-notes-pair`` (58.6 MHz, Q 1.22 where
+       equations 6 and 7 give real poles), ``model-pair-by-hand`` and
+       ``model-against-ngspice-series`` (exact roots against an ngspice AC run
+       of the same model within 2%).
    * - 7
      - Exchanging CL and C1 in f2 is invisible on the block.
      - high
      - A model test at a constructed point with Rc·Cc at or above R1·C1.
-     - Not built yet (``fujis:fault:f2_swap``).
+     - The model test ``model-exchange`` at the exchange point, and the fault
+       ``f2_swap`` in the signoff run, which the test catches.
    * - 8
      - Exchanging the split lengths keeps the bottom device in triode, and a
        saturated bottom device leaves the phase margin intact.

@@ -105,7 +105,7 @@ proc fujis::device {name {kit ""}} {
     return $polarity
 }
 
-foreach part {spice tables mismatch} {
+foreach part {spice tables mismatch model} {
     source [file join $fujis::home $part.tcl]
 }
 unset part

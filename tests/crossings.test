@@ -124,7 +124,7 @@ tcltest::test crossings-shared-header {ac.sp and mirror.sp take the amplifier, s
         lappend result [regexp -all -line {^\.include designs/opamp_ifc/benches/open_loop\.sp$} $text] $copies
     }
     set result
-} -result {{xdut vvdd vvss cl vshift lfb cfb} 1 0 1 0}
+} -result {{xdut vvdd vvss cl vshift lfb cfb vfbac} 1 0 1 0}
 
 # Read the [[spec]] rows of a configuration that judge a figure, as dicts of raw values
 proc spec_rows {path figure} {
@@ -155,3 +155,47 @@ tcltest::test crossings-pm-min-row {the least margin is judged against the locke
     list [llength $project] [expr {[dict get [lindex $project 0] min] == [dict get $locked min]}] \
         [expr {[dict get [lindex $project 0] at] eq [dict get $locked at]}]
 } -result {1 1 1}
+
+# Gain margin and follower peaking against the exact response
+lappend auto_path tcl
+package require fujis
+
+# Exact open-loop and follower polynomials of the chain
+proc chain_polynomials {gain poles zeros} {
+    set pi [expr {acos(-1)}]
+    set denominator {1.0}
+    foreach pole $poles {
+        set denominator [fujis::model::pmul $denominator [list 1.0 [expr {1.0 / (2 * $pi * $pole)}]]]
+    }
+    set numerator [list $gain]
+    foreach zero $zeros {
+        set numerator [fujis::model::pmul $numerator [list 1.0 [expr {1.0 / (2 * $pi * $zero)}]]]
+    }
+    return [fujis::model::figures $numerator $denominator $numerator [fujis::model::padd $denominator $numerator]]
+}
+
+tcltest::test crossings-ac-gain-margin {one -180 degree crossing gives the exact gain margin and follower peak} -body {
+    set loop {1000 {1e3 5e6 1e7 2e7 1e9} {1e12 1e12 1e12}}
+    set exact [chain_polynomials {*}$loop]
+    set figures [run_chain {*}$loop]
+    puts "one flip: deck gm_db [dict get $figures gm_db], peak_db [dict get $figures peak_db]; exact [dict get $exact gm_db], [dict get $exact peak_db]"
+    # The stand-in takes inp - inn, so the loop through inn has the same margin
+    list [dict get $figures flips] [near $figures gm_db [dict get $exact gm_db] 0.1] \
+        [near $figures gm_loop_db [dict get $exact gm_db] 0.1] \
+        [near $figures peak_db [dict get $exact peak_db] 0.1] [dict get $figures errors]
+} -result {1 1 1 1 {}}
+
+tcltest::test crossings-ac-conditional {a -180 degree crossing below the unity-gain frequency is passed over} -body {
+    # Three low poles take the phase past -180 degrees at 349 Hz with 57 dB of gain, the zeros bring
+    # it back, and the gain margin is read at 23.6 kHz, above the unity-gain frequency of 4.66 kHz.
+    set loop {1e5 {10 100 1e3 2e6 5e6} {2e4 5e4 1e5}}
+    set exact [chain_polynomials {*}$loop]
+    set figures [run_chain {*}$loop]
+    puts "conditional: deck gm_db [dict get $figures gm_db], exact [dict get $exact gm_db] at [dict get $exact f180_hz] Hz"
+    list [format %.1f [dict get $exact gm_db]] [dict get $figures flips] [near $figures gm_db [dict get $exact gm_db] 0.1]
+} -result {37.5 1 1}
+
+tcltest::test crossings-ac-no-flip {a loop that never reaches -180 degrees prints no gain margin} -body {
+    set figures [run_chain 1000 {1e3 1e9 1e9 1e9 1e9} {1e8 1e8 1e8}]
+    list [dict get $figures flips] [dict exists $figures gm_db] [dict exists $figures peak_db]
+} -result {0 0 1}

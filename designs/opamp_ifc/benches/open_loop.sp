@@ -7,4 +7,5 @@ cl out 0 {cload}
 * close the loop at DC only, through a level shift
 vshift out fb {0.9 - vcm}
 lfb fb inn 1e9
-cfb inn 0 1
+cfb inn fbac 1
+vfbac fbac 0 dc 0 ac 0

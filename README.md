@@ -44,6 +44,7 @@ fujis::mismatch -devices {nfet_01v8 pfet_01v8 pfet_01v8_lvt} -corner tt
 |---|---|
 | `fujis::tables` | one table per device and length under `build/tables/CORNER_TEMP/`, holding ID/W, gm/ID, gm/gds, fT = gm/(2π·Cgg) and VDSAT against VGS at each VDS. Options `-devices`, `-L`, `-corners`, `-temp`, `-vds`, `-vgs {start stop step}` and `-w` (µm) |
 | `fujis::lookup` | every quantity of a table at one of `-gmid`, `-idw` (A/µm) or `-vgs`, at `-L`, `-corner` and `-vds` (default 0.9 V) |
+| `fujis::model opamp -comp indirect_series PARAMS` | the closed forms of Section III of the paper, the exact poles and zeros of the nodal model (dominant pole, non-dominant pair as fn and Q), and the predicted DC gain, unity-gain frequency, phase margins, gain margin and follower peaking. `-comp miller_rz` gives the same for Miller compensation with a zero-nulling resistor |
 | `fujis::mismatch` | the Pelgrom coefficient of each device from σ(VGS) at `-sizes` (default 2/2, 4/4 and 8/8), with `-samples` per size (default 400), `-seed` (default 1) and `-current` (default 2 µA), written to `build/mismatch/CORNER/pelgrom.tsv` |
 
 Each corner runs at the specification's temperature (tt at 27 °C, ss at −40 °C, ff at 125 °C) unless you give `-temp`. PMOS tables are given in magnitudes. A lookup outside a table is an error, never an extrapolation: a length without a table, a VDS or target beyond the sweep, a corner that has not been built, an unknown device or a kit other than sky130A.
@@ -51,6 +52,33 @@ Each corner runs at the specification's temperature (tt at 27 °C, ss at −40 �
 Every ngspice run of the package gets its own folder under `build/run/`, one thread and the kit's `spinit` settings. A run that prints an error, misses a value or prints a non-finite one raises an error that names the deck, the corner and the first error line.
 
 `make tables` builds the project's set (`nfet_01v8`, `pfet_01v8` and `pfet_01v8_lvt` at L = 0.5, 1, 2, 4 and 8 µm, W = 5 µm) at tt, ss and ff. `make mismatch` runs the mismatch step at tt and fails when a coefficient is more than 25% from the kit's matching constant, or when the coefficient at the largest size is more than 12% from the constant times the threshold sensitivity that the step measures.
+
+### Small-signal model
+
+`fujis::model` takes a dict of small-signal values, and each value may carry a SPICE suffix (`5p`, `10Meg`).
+
+| Parameter | Meaning |
+|---|---|
+| `gm1`, `cgg`, `cgd` | transconductance of one input device, its gate-source capacitance, and the transcapacitance from its gate-source voltage into its drain |
+| `c_tail` | capacitance of the pair's common source to ground, the n-well included |
+| `r1`, `c1` | resistance and capacitance of the first-stage output `n1` |
+| `gm_top`, `gmb_top`, `cgd_top` | gate and body transconductance of the mirror's top output device, and its gate-drain transcapacitance into `n1` |
+| `g_triode`, `c_inj`, `c_mirror_inj` | conductance of the triode device, capacitance of the injection node, and the capacitance between it and the mirror node |
+| `gm_mirror`, `c_mirror` | conductance and capacitance of the mirror's diode node `d1` |
+| `gm2`, `r2`, `cl`, `cc` | second stage, output resistance, load and compensation capacitor |
+| `rz` | zero-nulling resistor, for `-comp miller_rz` only |
+
+The nodal model holds `n1`, the injection node, `d1`, `out` and the tail. The paper's Fig. 4 leaves out the last three, and on `opamp_ifc` the tail and the two transcapacitances decide the gain margin: without them the model gave 21 dB, against 2.6 dB in the ac bench. Equation (1) of the paper is printed with the sign of positive feedback. The model uses the sign that makes the loop negative, and `-comp paper` with the printed sign comes out unstable in the tests.
+
+The `smallsignal` study bench measures every parameter on the extracted block by driving one node at a time through a large capacitor, and `fujis::model::fill` maps its figures onto the dict. At tt with the inputs at 0.55 V (`signoff sim signoff/opamp_ifc.toml ac smallsignal --corner tt --at vcm=0.55 --at cload=5p`), the model and the ac bench agree as follows.
+
+| Figure | Model | ac bench | Ratio |
+|---|---|---|---|
+| DC gain | 80.73 dB | 80.71 dB | 1.00 |
+| Unity-gain frequency | 11.66 MHz | 11.51 MHz | 1.01 |
+| Phase margin | 69.3° | 68.2° | 1.02 |
+| Gain margin | 2.95 dB | 2.60 dB | 0.96 in gain |
+| Non-dominant pair | 31.1 MHz, Q 1.36 | | |
 
 ### Pelgrom coefficients
 

@@ -49,6 +49,7 @@ Every simulated figure in this guide comes from one of these runs of the committ
 | sign-off | `signoff run signoff/opamp_ifc.toml` (SIGNOFF PASS, `.ci/run` of 2026-12-25) | extracted |
 | op | `signoff sim signoff/opamp_ifc.toml op --schematic` | schematic |
 | mirror | `signoff sim signoff/opamp_ifc.toml mirror --at vcm=0.4,0.7 --at cload=5p` | extracted |
+| margins | `signoff sim signoff/opamp_ifc.toml ac follower smallsignal --corner tt --at vcm=0.55 --at cload=5p` | extracted |
 | offset, no mismatch | `signoff sim signoff/opamp_ifc.toml offset --samples 0 --at vcm=0.4,0.7` | extracted |
 | mismatch | `make mismatch` (Pelgrom coefficients of the kit, seed 1) | single devices |
 
@@ -73,6 +74,15 @@ Each row holds at tt, ss_cold and ff_hot, and the amplifier rows also at inputs 
 | Area (stretch) | under 20,000 µm² | 5,941 µm² | |
 
 Every loop crosses 0 dB once in the sign-off run. The two project rows were added with their benches after the first cut, and their figures come from the sign-off runs that the helpers of that change made on a copy of the tree (SIGNOFF PASS). The settling and PSRR rows have no bench yet. The margins on the unity-gain frequency (7%), Cc (5%) and σ(Vos) (8%) are thin.
+
+### Gain margin and peaking
+
+The phase margin rows do not show how close the loop comes to ringing. At tt with the inputs at 0.55 V the ac bench measures a gain margin of 2.60 dB from `inp` and 4.38 dB through `inn`, and a follower peaking of 6.5 dB. A closed follower (the `follower` study bench) peaks by 5.8 dB near 28 MHz, with a gain margin of 3.9 dB. The two inputs differ because the pair's gate-drain transcapacitance and the tail's capacitance feed the input forward into `n1` and `d1`. The sizer is meant to raise these margins.
+
+| Figure, tt, 0.55 V | ac bench | follower bench |
+|---|---|---|
+| Gain margin | 2.60 dB (`inp`), 4.38 dB (`inn`) | 3.93 dB |
+| Peaking | 6.52 dB | 5.83 dB |
 
 ### Offset
 
@@ -152,7 +162,7 @@ Per device, σ(VT) is the matching constant over √(WL). The mismatch run fits 
 
 | Bench | Deck | Figures |
 |---|---|---|
-| ac | open loop, DC feedback through 1 GH with a level shift, output at 0.9 V | gain_db, ugf_mhz, pm_deg (last crossing), pm_min_deg (worst crossing), crossings, out_v |
+| ac | open loop, DC feedback through 1 GH with a level shift, output at 0.9 V | gain_db, ugf_mhz, pm_deg (last crossing), pm_min_deg (worst crossing), crossings, out_v, gm_db (gain margin from `inp`), gm_loop_db (gain margin of the loop through `inn`), peak_db (follower peaking from both drives) |
 | dc | unity follower | idd_ua |
 | offset | unity follower, one mismatch sample a run | vos_mv |
 | startup | supply ramp from 0 V in 10 µs, reference node `nr` at 55 µs to 60 µs over its operating point | ref_ratio, ref_mv, vdd_start_v |
@@ -161,5 +171,7 @@ Per device, σ(VT) is the matching constant over √(WL). The mismatch run fits 
 | refloop | `vbp` split at the regulating amplifier's output, Tian's two-injection probe | pm_deg, pm_min_deg, crossings |
 | op | operating point of the schematic (study) | branch currents, gm, VDS |
 | mirror | AC current into `d1` (study) | mirror_mhz |
+| follower | closed-loop AC response of a unity follower (study) | peak_db, gm_db |
+| smallsignal | each model node driven through 1 F while the others are held at AC ground (study) | g_DRIVE_SENSE (µS), c_DRIVE_SENSE (fF) |
 
 The benches live in `designs/opamp_ifc/benches/`, and `signoff/opamp_ifc.toml` lists them. The ac and mirror decks share the open-loop set-up in `open_loop.sp`. A deck that can't measure its figure prints an error and no figure, so that `signoff` fails the run.
