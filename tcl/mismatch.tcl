@@ -166,8 +166,8 @@ proc fujis::mismatch::judge {device fitted largest kit sensitivity {tolerance 0.
 # Measure the Pelgrom coefficients
 proc fujis::mismatch {args} {
     set options [options $args [list \
-        -devices {nfet_01v8 pfet_01v8 pfet_01v8_lvt} -corner tt -sizes {2/2 4/4 8/8} \
-        -samples 400 -seed 1 -current 2u -kit "" -dir $mismatch::root] fujis::mismatch]
+        -devices {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt} -corner tt -sizes {2/2 4/4 8/8} \
+        -samples 1000 -seed 1 -current 2u -kit "" -dir $mismatch::root] fujis::mismatch]
     set kit [kit [dict get $options -kit]]
     set devices [dict get $options -devices]
     if {[llength $devices] == 0} {
@@ -200,10 +200,17 @@ proc fujis::mismatch {args} {
     # Run the mismatch deck once
     set count [expr {[llength $devices] * [llength $sizes] * $samples}]
     puts "mismatch: $count devices at ${corner}_mm, seed $seed, $samples samples of each size [join $sizes {, }] at $current"
-    set run [spice::run [mismatch::deck $kit $corner $devices $sizes $samples $seed $current] \
-        -name mismatch_$corner -corner ${corner}_mm -kit [dict get $kit name]]
-    set values [dict get $run values]
-    puts "mismatch: operating point done in [format %.1f [dict get $run seconds]] s"
+    # Run each device type in its own deck, so that its draws do not hang on the others
+    set runs {}
+    foreach device $devices {
+        lappend runs [list mismatch_${corner}_$device [mismatch::deck $kit $corner [list $device] $sizes $samples $seed $current] ${corner}_mm {}]
+    }
+    set batch [spice::batch $runs -jobs 4 -kit [dict get $kit name]]
+    set seconds 0.0
+    foreach device $devices {
+        set seconds [expr {max($seconds, [dict get $batch mismatch_${corner}_$device seconds])}]
+    }
+    puts "mismatch: operating points done in [format %.1f $seconds] s"
 
     # Measure each threshold sensitivity
     lassign [mismatch::size [lindex [lsort -command {apply {{a b} {
@@ -222,9 +229,10 @@ proc fujis::mismatch {args} {
     # Fit each device type
     set result [dict create corner $corner seed $seed samples $samples current $current]
     set rows {}
-    set node 0
     set failures {}
     foreach device $devices index [lsearch -all $devices *] {
+        set values [dict get $batch mismatch_${corner}_$device values]
+        set node 0
         set points {}
         set pairs {}
         set largest 0.0

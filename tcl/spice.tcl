@@ -140,3 +140,71 @@ proc fujis::spice::bare_load {args} {
     set result [run $deck -name bare_load_$corner -corner $corner -kit [dict get $kit name] {*}$extra]
     return [dict get $result seconds]
 }
+
+# Run several decks at once, each in its own folder
+proc fujis::spice::batch {runs args} {
+    variable root
+    set options [fujis::options $args [list -jobs 4 -kit "" -root $root] fujis::spice::batch]
+    set jobs [dict get $options -jobs]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "fujis::spice::batch: -jobs is a count of 1 or more, got \"$jobs\""
+    }
+    set kit [fujis::kit [dict get $options -kit]]
+
+    # Prepare every folder first
+    set pending {}
+    foreach run $runs {
+        lassign $run name deck corner expect
+        if {![regexp {^[\w.-]+$} $name]} {
+            error "fujis::spice::batch needs a word for each run folder, got \"$name\""
+        }
+        set folder [file join [dict get $options -root] $name]
+        file delete -force $folder
+        file mkdir $folder
+        init $folder $kit
+        set channel [open [file join $folder deck.sp] w]
+        puts $channel $deck
+        close $channel
+        lappend pending [list $name $folder $corner $expect]
+    }
+
+    # Keep at most -jobs ngspice processes running
+    set results {}
+    set running {}
+    set ::env(OMP_NUM_THREADS) 1
+    while {[llength $pending] || [llength $running]} {
+        while {[llength $running] < $jobs && [llength $pending]} {
+            set pending [lassign $pending next]
+            lassign $next name folder
+            set channel [open "|[list sh -c "cd [list $folder] && exec ngspice -b deck.sp 2>&1"]" r]
+            fconfigure $channel -blocking 1
+            lappend running [list $channel $next [clock milliseconds]]
+        }
+        set first [lindex $running 0]
+        set running [lrange $running 1 end]
+        lassign $first channel next start
+        lassign $next name folder corner expect
+        set output [read $channel]
+        set failed [catch {close $channel}]
+        set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+        set log [open [file join $folder ngspice.log] w]
+        puts $log $output
+        close $log
+        set where "[file join $folder deck.sp] at corner $corner"
+        set cause [first_error $output]
+        if {$failed || $cause ne ""} {
+            if {$cause eq ""} {
+                set cause [lindex [split [string trim $output] \n] end]
+            }
+            error "ngspice failed on $where: $cause"
+        }
+        set values [values $output $where]
+        foreach wanted $expect {
+            if {![dict exists $values $wanted]} {
+                error "ngspice printed no $wanted for $where"
+            }
+        }
+        dict set results $name [dict create folder $folder values $values seconds $seconds]
+    }
+    return $results
+}

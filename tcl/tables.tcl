@@ -2,9 +2,9 @@
 
 namespace eval fujis::table {
     variable root build/tables
-    variable columns {vds vgs id_w gm_id gm_gds ft vdsat}
+    variable columns {vds vgs id_w gm_id gm_gds ft vdsat cgg_w cdg_w}
     variable keys {kit device corner temp w l}
-    variable quantities {id gm gds cgg vdsat}
+    variable quantities {id gm gds cgg vdsat cdg}
     variable loaded
     array set loaded {}
 }
@@ -89,7 +89,7 @@ proc fujis::table::sweep {file count points} {
 }
 
 # Turn device quantities into a table row
-proc fujis::table::row {vds vgs width id gm gds cgg vdsat where} {
+proc fujis::table::row {vds vgs width id gm gds cgg vdsat cdg where} {
     foreach name {id gm gds cgg} {
         set $name [expr {abs([set $name])}]
         if {[set $name] <= 0} {
@@ -99,7 +99,8 @@ proc fujis::table::row {vds vgs width id gm gds cgg vdsat where} {
     set pi [expr {acos(-1)}]
     return [list $vds [format %.6g $vgs] [format %.6e [expr {$id / $width}]] \
         [format %.6g [expr {$gm / $id}]] [format %.6g [expr {$gm / $gds}]] \
-        [format %.6e [expr {$gm / (2 * $pi * $cgg)}]] [format %.6g [expr {abs($vdsat)}]]]
+        [format %.6e [expr {$gm / (2 * $pi * $cgg)}]] [format %.6g [expr {abs($vdsat)}]] \
+        [format %.6e [expr {$cgg / $width}]] [format %.6e [expr {abs($cdg) / $width}]]]
 }
 
 # Write one table file
@@ -122,7 +123,7 @@ proc fujis::table::write {file header rows} {
 # Sweep the devices at every corner
 proc fujis::tables {args} {
     set options [options $args [list \
-        -devices {nfet_01v8 pfet_01v8 pfet_01v8_lvt} -L {0.5 1 2 4 8} -corners {tt ss ff} \
+        -devices {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt} -L {0.5 1 2 4 8} -corners {tt ss ff} \
         -temp "" -vds {0.05 0.15 0.3 0.6 0.9 1.2} -vgs {0 1.8 0.01} -w 5 -kit "" \
         -dir $table::root] fujis::tables]
     set kit [kit [dict get $options -kit]]
@@ -181,14 +182,14 @@ proc fujis::tables {args} {
                 foreach value $vds sweep $sweeps {
                     foreach line $sweep {
                         lappend rows [table::row $value [lindex $line 0] $width \
-                            {*}[lrange $line $column [expr {$column + 4}]] "$device, L $length um, $corner"]
+                            {*}[lrange $line $column [expr {$column + 5}]] "$device, L $length um, $corner"]
                     }
                 }
                 set file [table::path [dict get $options -dir] $corner $temp $device $length]
                 table::write $file [list kit [dict get $kit name] device $device corner $corner \
                     temp $temp w $width l $length] $rows
                 lappend files $file
-                incr column 5
+                incr column [llength $table::quantities]
             }
         }
         puts "tables: $corner done in [format %.1f [dict get $run seconds]] s, [llength $files] tables in [file dirname [lindex $files 0]]"
@@ -409,7 +410,7 @@ proc fujis::lookup {device args} {
     # Return every quantity
     set header [dict get $table header]
     set result [dict create device $device corner $corner temp $temp l $length w [dict get $header w] vds $vds]
-    foreach name {vgs id_w gm_id gm_gds ft vdsat} value [lrange $row 1 end] {
+    foreach name [lrange $table::columns 1 end] value [lrange $row 1 end] {
         dict set result $name $value
     }
     return $result

@@ -25,17 +25,17 @@ proc single_op {device length vds vgs} {
     set sign [expr {[fujis::device $device] eq "n" ? "" : "-"}]
     set lines [list "* single device operating point" ".lib [dict get $kit library] tt" ".temp 27" \
         "vg g 0 $sign$vgs" "vd d 0 $sign$vds" "x1 d g 0 0 sky130_fd_pr__$device w=5 l=$length" \
-        ".control" "save $model\[gm\] $model\[id\] $model\[gds\] $model\[cgg\] $model\[vdsat\]" "op"]
-    foreach quantity {gm id gds cgg vdsat} {
+        ".control" "save $model\[gm\] $model\[id\] $model\[gds\] $model\[cgg\] $model\[vdsat\] $model\[cdg\]" "op"]
+    foreach quantity {gm id gds cgg vdsat cdg} {
         lappend lines "echo $quantity = \$&$model\[$quantity\]"
     }
     lappend lines .endc .end
     set run [fujis::spice::run [join $lines \n] -name single_$device -root [tcltest::makeDirectory runs] \
-        -corner tt -expect {gm id gds cgg vdsat}]
+        -corner tt -expect {gm id gds cgg vdsat cdg}]
     set values [dict get $run values]
     dict with values {
         return [list [expr {abs($id) / 5}] [expr {$gm / abs($id)}] [expr {$gm / $gds}] \
-            [expr {$gm / (2 * acos(-1) * abs($cgg))}] [expr {abs($vdsat)}]]
+            [expr {$gm / (2 * acos(-1) * abs($cgg))}] [expr {abs($vdsat)}] [expr {abs($cgg) / 5}] [expr {abs($cdg) / 5}]]
     }
 }
 
@@ -44,7 +44,7 @@ proc against_op {device length vds vgs} {
     set row [lrange [table_row $device $length $vds $vgs] 2 end]
     set single [single_op $device $length $vds $vgs]
     set worst 0.0
-    foreach name {id_w gm_id gm_gds ft vdsat} table $row op $single {
+    foreach name {id_w gm_id gm_gds ft vdsat cgg_w cdg_w} table $row op $single {
         puts [format "%s L %s um, |VGS| %s V, |VDS| %s V: %-6s table %-12.5g operating point %-12.5g" \
             $device $length $vgs $vds $name $table $op]
         set worst [expr {max($worst, abs($table / $op - 1.0))}]
@@ -133,7 +133,7 @@ tcltest::test tables-bad-options {a falling VDS list and an unknown option fail}
 # Garbled tables
 foreach {name pattern} {
     table_text_value {*line 12: "0.1x" is not a finite number}
-    table_short_row {*line 13: 6 values, expected 7}
+    table_short_row {*line 13: 8 values, expected 9}
     table_no_device {*the header has no device}
     table_vgs_falls {*line 13: VGS does not rise}
     table_nan {*line 12: "nan" is not a finite number}

@@ -1,0 +1,490 @@
+# Amplifier sizer
+
+namespace eval fujis::size {
+    # The specification's corners, with the resistor and capacitor corner of each
+    variable corners {
+        {name tt process tt temp 27 vdd 1.8 res nom cap nom}
+        {name ss_cold process ss temp -40 vdd 1.8 res high cap high}
+        {name ff_hot process ff temp 125 vdd 1.8 res low cap low}
+    }
+
+    # Design rules: name, figure, sense, and how -margin moves the limit
+    variable rules {
+        gain      {figure gain_db sense min guard {add 15}}
+        ugf       {figure ugf_hz sense min guard {scale 1}}
+        pm        {figure pm_min_deg sense min guard {add 25}}
+        crossings {figure crossings sense max guard {none 0}}
+        gm        {figure gm_db sense min guard {none 0}}
+        cc        {figure cc sense max guard {scale 1}}
+        sigma_vos {figure sigma_mv sense max guard {scale 1}}
+        offset    {figure vos_abs_mv sense max guard {none 0}}
+        balance   {figure n1_d1_abs_mv sense max guard {none 0}}
+        idd       {figure idd_ua sense max guard {none 0}}
+        region    {figure region_mv sense min guard {none 0}}
+    }
+}
+
+# Read the specification from the options
+proc fujis::size::specification {args} {
+    set options [fujis::options $args {
+        -comp indirect_series -cl 5p -gbw 10Meg -pm 55 -itotal 200u -sigma_vos 2m -vdd 1.8 -vcm {0.4 0.7}
+        -gain 65 -gm 10 -margin 0.2 -cc_max 1p -offset 0.5m -yield {idd cc sigma_vos ugf gain pm}
+        -passes 8 -name "" -kit ""
+    } fujis::size]
+    if {[dict get $options -comp] ne "indirect_series"} {
+        error "fujis::size opamp: -comp [dict get $options -comp] is not built yet, expected indirect_series"
+    }
+    set spec [dict create comp indirect_series name [dict get $options -name] kit [dict get [fujis::kit [dict get $options -kit]] name]]
+    foreach {option key} {-cl cl -gbw gbw -pm pm -itotal itotal -sigma_vos sigma_vos -vdd vdd -gain gain -gm gm
+            -margin margin -cc_max cc_max -offset offset} {
+        set value [fujis::model::number $option [dict get $options $option]]
+        if {$option ni {-margin} && $value <= 0} {
+            error "fujis::size: $option must be positive, got \"[dict get $options $option]\""
+        }
+        dict set spec $key $value
+    }
+    if {[dict get $spec margin] < 0 || [dict get $spec margin] >= 0.5} {
+        error "fujis::size: -margin must be at least 0 and under 0.5, got [dict get $spec margin]"
+    }
+    if {[dict get $spec gm] < 6} {
+        error "fujis::size: -gm is [dict get $spec gm] dB, but a gain margin under 6 dB is never accepted"
+    }
+    if {[dict get $spec pm] >= 90} {
+        error "fujis::size: -pm must be under 90 degrees, got [dict get $spec pm]"
+    }
+    set levels {}
+    foreach level [dict get $options -vcm] {
+        set value [fujis::model::number -vcm $level]
+        if {$value <= 0 || $value >= [dict get $spec vdd]} {
+            error "fujis::size: -vcm level $level V lies outside the supply"
+        }
+        lappend levels $value
+    }
+    if {[llength $levels] == 0} {
+        error "fujis::size: -vcm is empty"
+    }
+    dict set spec vcm $levels
+    set passes [dict get $options -passes]
+    if {![string is integer -strict $passes] || $passes < 1} {
+        error "fujis::size: -passes is a count of 1 or more, got \"$passes\""
+    }
+    dict set spec passes $passes
+    set order [dict get $options -yield]
+    foreach rule $order {
+        if {$rule ni {idd cc sigma_vos ugf gain pm}} {
+            error "fujis::size: -yield names $rule, expected idd, cc, sigma_vos, ugf, gain and pm"
+        }
+    }
+    dict set spec yield $order
+    return $spec
+}
+
+# Limit and target of every rule
+proc fujis::size::limits {spec} {
+    variable rules
+    set margin [dict get $spec margin]
+    set limits [dict create \
+        gain [dict get $spec gain] ugf [dict get $spec gbw] pm [dict get $spec pm] crossings 1 \
+        gm 6.0 cc [expr {1e12 * [dict get $spec cc_max]}] \
+        sigma_vos [expr {1e3 * [dict get $spec sigma_vos]}] offset [expr {1e3 * [dict get $spec offset]}] \
+        balance 10.0 idd [expr {1e6 * [dict get $spec itotal]}] region 0.0]
+    set result {}
+    dict for {rule limit} $limits {
+        lassign [dict get $rules $rule guard] kind amount
+        set sense [dict get $rules $rule sense]
+        switch -- $kind {
+            add {set target [expr {$sense eq "min" ? $limit + $amount * $margin : $limit - $amount * $margin}]}
+            scale {set target [expr {$sense eq "min" ? $limit * (1 + $margin) : $limit * (1 - $margin)}]}
+            none {set target $limit}
+        }
+
+        # Aim the gain margin at -gm, never accepting less than 6 dB
+        if {$rule eq "gm"} {
+            set target [dict get $spec gm]
+        }
+        dict set result $rule [dict create limit $limit target $target sense $sense figure [dict get $rules $rule figure]]
+    }
+    return $result
+}
+
+# Pick the worst case of one figure
+proc fujis::size::worst {cases figure sense} {
+    set result ""
+    foreach {where figures} $cases {
+        if {![dict exists $figures $figure]} {
+            continue
+        }
+        set value [dict get $figures $figure]
+        if {$value eq "inf"} {
+            set value [expr {$sense eq "min" ? 1e300 : -1e300}]
+        }
+        if {$result eq "" || ($sense eq "min" && $value < [lindex $result 1]) || ($sense eq "max" && $value > [lindex $result 1])} {
+            set result [list $where $value]
+        }
+    }
+    if {$result eq ""} {
+        error "no case holds the figure $figure"
+    }
+    return $result
+}
+
+# Judge every rule over the cases
+proc fujis::size::judge {spec cases} {
+    set result {}
+    dict for {rule limit} [limits $spec] {
+        lassign [worst $cases [dict get $limit figure] [dict get $limit sense]] where value
+        set sense [dict get $limit sense]
+        set meets_limit [expr {$sense eq "min" ? $value >= [dict get $limit limit] : $value <= [dict get $limit limit]}]
+        set meets_target [expr {$sense eq "min" ? $value >= [dict get $limit target] : $value <= [dict get $limit target]}]
+        dict set result $rule [dict merge $limit [dict create value $value where $where limit_met $meets_limit target_met $meets_target]]
+    }
+    return $result
+}
+
+# Flatten one evaluation into rule figures
+proc fujis::size::figures {evaluation} {
+    set figures [dict get $evaluation figures]
+    if {[dict get $figures unstable]} {
+        set figures [dict create gain_db -1e300 ugf_hz 0 pm_min_deg -180 crossings 1e300 gm_db -1e300]
+    }
+    set result [dict create]
+    foreach key {gain_db ugf_hz pm_min_deg crossings gm_db} {
+        dict set result $key [dict get $figures $key]
+    }
+    dict set result cc [expr {1e12 * [dict get $evaluation params cc]}]
+    dict set result vos_abs_mv [expr {abs([dict get $evaluation vos_mv])}]
+    dict set result n1_d1_abs_mv [expr {abs([dict get $evaluation n1_d1_mv])}]
+    dict set result idd_ua [dict get $evaluation idd_ua]
+    set least 1e300
+    dict for {device entry} [dict get $evaluation regions] {
+        set least [expr {min($least, 1000 * [dict get $entry margin])}]
+    }
+    dict set result region_mv $least
+    return $result
+}
+
+# Evaluate a sizing at every corner and level
+proc fujis::size::evaluate {spec topology sizing args} {
+    variable corners
+    set options [fujis::options $args [list -corners $corners -jobs 4 -root $fujis::evaluate::root -samples 40 \
+        -coefficients {}] fujis::size::evaluate]
+    set kit [fujis::kit [dict get $spec kit]]
+    set netlist [netlist::write $topology $sizing "fujis::size"]
+    set cload [dict get $spec cl]
+
+    # Write every run of this sizing
+    set runs {}
+    set offsets {}
+    foreach corner [dict get $options -corners] {
+        foreach vcm [dict get $spec vcm] {
+            lappend runs [list [fujis::evaluate::run_name $corner $vcm] \
+                [fujis::evaluate::deck $kit $topology $sizing $netlist $corner $vcm $cload] \
+                [dict get $corner name] $fujis::evaluate::expect]
+            if {[dict get $corner name] eq "tt" && [dict get $options -samples] > 0} {
+                lassign [fujis::evaluate::offsets_deck $kit $topology $sizing $corner $vcm [dict get $options -samples] 1 $cload] deck nodes
+                set name [string map {. p - m} "offsets_tt_$vcm"]
+                lappend runs [list $name $deck tt $nodes]
+                dict set offsets $vcm [list $name $nodes]
+            }
+        }
+    }
+    set results [fujis::spice::batch $runs -jobs [dict get $options -jobs] -kit [dict get $kit name] -root [dict get $options -root]]
+
+    # Judge each corner and level
+    set cases {}
+    set details {}
+    foreach corner [dict get $options -corners] {
+        foreach vcm [dict get $spec vcm] {
+            set where "[dict get $corner name] vcm=$vcm"
+            set values [dict get $results [fujis::evaluate::run_name $corner $vcm] values]
+            set evaluation [fujis::evaluate::result $topology $sizing $values]
+            set figures [figures $evaluation]
+            if {[dict exists $offsets $vcm] && [dict get $corner name] eq "tt"} {
+                lassign [dict get $offsets $vcm] name nodes
+                set spread [fujis::evaluate::spread [dict get $results $name values] $nodes $vcm]
+                dict set figures sigma_mv [dict get $spread sigma_mv]
+                dict set evaluation spread $spread
+            } elseif {[dict get $corner name] eq "tt"} {
+                dict set figures sigma_mv [sigma $sizing [dict get $evaluation params] [dict get $options -coefficients]]
+            } else {
+                dict unset figures n1_d1_abs_mv
+            }
+            lappend cases $where $figures
+            dict set details $where $evaluation
+        }
+    }
+    return [dict create cases $cases details $details]
+}
+
+# Write a sizing file
+proc fujis::size::write {path sizing command} {
+    set lines [list "# [file tail [file dirname $path]] sizing" "" \
+        "# Generated by fujis::size, do not edit. Command:" "#   $command" \
+        "# Tables: [file normalize $fujis::table::root], Pelgrom coefficients: [file normalize $fujis::mismatch::root]" \
+        "set sizing \{"]
+    foreach group {devices capacitors resistors} {
+        lappend lines "    $group \{"
+        dict for {name entry} [dict get $sizing $group] {
+            lappend lines [format "        %-6s {%s}" $name $entry]
+        }
+        lappend lines "    \}"
+    }
+    lappend lines "\}"
+    file mkdir [file dirname $path]
+    set channel [open $path.part w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $path.part $path
+}
+
+# Knobs of opamp_ifc: devices, key and the values a knob may take
+proc fujis::size::knobs {lengths} {
+    set short [lsearch -all -inline -real -exact -not $lengths 8]
+    return [list \
+        pair_l      [list {m1 m2} l [lsearch -all -inline -not -real -exact $lengths 0.5]] \
+        pair_w      {{m1 m2} w {2 3 4 5 6 7 8 10 12}} \
+        pair_units  {{m1 m2} units {2 3 4 5 6 8}} \
+        tail_units  {{mtail} units {2 3 4 5 6 8}} \
+        top_l       [list {m3t m4t} l $short] \
+        top_w       {{m3t m4t} w {4 6 8 10 12 16 20}} \
+        top_units   {{m3t m4t} units {1 2 3 4 6}} \
+        bottom_l    [list {m3b m4b} l $lengths] \
+        bottom_w    {{m3b m4b} w {4 6 8 10 12 16 20 24}} \
+        bottom_units {{m3b m4b} units {1 2 3 4}} \
+        stage_w     {{m6} w {4 6 8 12 16 24 32 48}} \
+        stage_l     [list {m6} l $short] \
+        stage_units {{m6} units {1 2 3 4 6}} \
+        load_units  {{m7} units {4 5 6 7 8 9 10 12}} \
+        cc_side     {{cc} side {14 15 16 17 18 19 20 21 22}}]
+}
+
+# Read a knob's value from a sizing
+proc fujis::size::knob_get {sizing knob} {
+    lassign $knob devices key
+    set device [lindex $devices 0]
+    if {$key eq "side"} {
+        return [dict get $sizing capacitors $device w]
+    }
+    return [dict get $sizing devices $device $key]
+}
+
+# Set a knob's value in a sizing
+proc fujis::size::knob_set {sizing knob value} {
+    lassign $knob devices key
+    foreach device $devices {
+        if {$key eq "side"} {
+            dict set sizing capacitors $device w $value
+            dict set sizing capacitors $device l $value
+        } else {
+            dict set sizing devices $device $key $value
+        }
+    }
+    return $sizing
+}
+
+# Offset spread from the Pelgrom coefficients and the loop's conductances
+proc fujis::size::sigma {sizing params coefficients} {
+    set area {}
+    foreach device {m2 m4t m4b} {
+        set entry [dict get $sizing devices $device]
+        dict set area $device [expr {[dict get $entry w] * [dict get $entry l] * [dict get $entry units]}]
+    }
+    dict with params {}
+    set source_gain [expr {$gm_top + $gmb_top}]
+    set gm_bottom [expr {($gm_mirror * ($source_gain + $g_triode) - $g_triode * $gm_top) / $source_gain}]
+    set pair [expr {[dict get $coefficients [dict get $sizing devices m2 model]] / sqrt([dict get $area m2])}]
+    set top [expr {[dict get $coefficients [dict get $sizing devices m4t model]] / sqrt([dict get $area m4t]) \
+        * $gm_top * $g_triode / ($source_gain + $g_triode) / $gm1}]
+    set bottom [expr {[dict get $coefficients [dict get $sizing devices m4b model]] / sqrt([dict get $area m4b]) \
+        * $gm_bottom * $source_gain / ($source_gain + $g_triode) / $gm1}]
+    return [expr {1e3 * sqrt(2 * ($pair ** 2 + $top ** 2 + $bottom ** 2))}]
+}
+
+# Cost of a judged sizing
+proc fujis::size::cost {spec judged} {
+    set cost 0.0
+    set order [dict get $spec yield]
+    dict for {rule entry} $judged {
+        set value [dict get $entry value]
+        set scale [expr {max(abs([dict get $entry target]), 1.0)}]
+        set short [expr {[dict get $entry sense] eq "min" ? [dict get $entry target] - $value : $value - [dict get $entry target]}]
+        set over [expr {[dict get $entry sense] eq "min" ? [dict get $entry limit] - $value : $value - [dict get $entry limit]}]
+        set weight [expr {[lsearch $order $rule] < 0 ? 2 + [llength $order] : 1 + [lsearch $order $rule]}]
+        if {$short > 0} {
+            set cost [expr {$cost + $weight * $short / $scale}]
+        }
+        if {$over > 0} {
+            set cost [expr {$cost + 100.0 * $over / $scale}]
+        }
+    }
+    return $cost
+}
+
+# Pelgrom coefficients of the devices, measured when missing
+proc fujis::size::coefficients {devices} {
+    set file [file join $fujis::mismatch::root tt pelgrom.tsv]
+    set found {}
+    if {[file readable $file]} {
+        set channel [open $file]
+        foreach line [split [read $channel] \n] {
+            set fields [split $line \t]
+            if {[llength $fields] == 9 && [fujis::finite [lindex $fields 1]]} {
+                dict set found [lindex $fields 0] [expr {[lindex $fields 1] * 1e-3}]
+            }
+        }
+        close $channel
+    }
+    set missing {}
+    foreach device $devices {
+        if {![dict exists $found $device]} {
+            lappend missing $device
+        }
+    }
+    if {[llength $missing]} {
+        puts "size: measuring the Pelgrom coefficients of [join $missing {, }]"
+        fujis::mismatch -devices [lsort -unique [concat [dict keys $found] $missing]]
+        set found [coefficients {}]
+        foreach device $missing {
+            if {![dict exists $found $device]} {
+                error "the mismatch step gave no coefficient of $device"
+            }
+        }
+    }
+    return $found
+}
+
+# Tables of the devices, built when missing
+proc fujis::size::tables {devices lengths corners} {
+    foreach corner $corners {
+        set temp [fujis::temperature [dict get $corner process] [dict get $corner temp]]
+        foreach device $devices {
+            foreach length $lengths {
+                if {![file exists [fujis::table::path $fujis::table::root [dict get $corner process] $temp $device $length]]} {
+                    puts "size: building the tables at [dict get $corner name]"
+                    fujis::tables -devices $devices -L $lengths -corners [dict get $corner process] -temp $temp
+                    break
+                }
+            }
+        }
+    }
+}
+
+# Search the knobs for the least cost
+proc fujis::size::search {spec topology sizing knobs coefficients options} {
+    set evaluate [list -jobs [dict get $options -jobs] -samples 0 -coefficients $coefficients -corners [dict get $options -corners]]
+    set judged [judge $spec [dict get [evaluate $spec $topology $sizing {*}$evaluate] cases]]
+    set best [cost $spec $judged]
+    puts [format "size: start, cost %.3f" $best]
+    for {set pass 1} {$pass <= [dict get $spec passes]} {incr pass} {
+        set moved 0
+        dict for {name knob} $knobs {
+            set values [lindex $knob 2]
+            set index [lsearch -exact -real $values [knob_get $sizing $knob]]
+            if {$index < 0} {
+                continue
+            }
+            foreach step {-1 1} {
+                set next [expr {$index + $step}]
+                if {$next < 0 || $next >= [llength $values]} {
+                    continue
+                }
+                set trial [knob_set $sizing $knob [lindex $values $next]]
+                if {[catch {judge $spec [dict get [evaluate $spec $topology $trial {*}$evaluate] cases]} trial_judged]} {
+                    puts "size: pass $pass, $name [lindex $values $next] fails to evaluate: [lindex [split $trial_judged \n] 0]"
+                    continue
+                }
+                set trial_cost [cost $spec $trial_judged]
+                if {$trial_cost < $best - 1e-6} {
+                    puts [format "size: pass %d, %s %s, cost %.3f" $pass $name [lindex $values $next] $trial_cost]
+                    set sizing $trial
+                    set best $trial_cost
+                    set judged $trial_judged
+                    set moved 1
+                    break
+                }
+            }
+        }
+        if {!$moved} {
+            break
+        }
+    }
+    return [list $sizing $judged $best]
+}
+
+# Round a value onto a knob's list
+proc fujis::size::nearest {values value} {
+    set result [lindex $values 0]
+    foreach candidate $values {
+        if {abs($candidate - $value) < abs($result - $value)} {
+            set result $candidate
+        }
+    }
+    return $result
+}
+
+# Size one amplifier
+proc fujis::size {kind args} {
+    if {$kind ne "opamp"} {
+        error "fujis::size sizes an opamp, got \"$kind\""
+    }
+    set own [dict create -start "" -corners $size::corners -jobs 6 -lengths {0.5 1 2 4 8}]
+    set rest {}
+    foreach {option value} $args {
+        if {[dict exists $own $option]} {
+            dict set own $option $value
+        } else {
+            lappend rest $option $value
+        }
+    }
+    set spec [size::specification {*}$rest]
+    set topology [netlist::topology opamp_ifc]
+    set lengths [dict get $own -lengths]
+
+    # Start from a sizing file
+    set start [dict get $own -start]
+    if {$start eq ""} {
+        set start designs/opamp_ifc/sizing.tcl
+    }
+    set sizing [netlist::read_sizing $start]
+    set knobs [size::knobs $lengths]
+    dict for {name knob} $knobs {
+        set value [size::knob_get $sizing $knob]
+        if {[lindex $knob 1] eq "l" && [lsearch -exact -real $lengths $value] < 0} {
+            set value [size::nearest [lindex $knob 2] $value]
+            puts "size: $name moves to L = $value um, the nearest length the tables hold"
+        } elseif {[lsearch -exact -real [lindex $knob 2] $value] < 0} {
+            set value [size::nearest [lindex $knob 2] $value]
+        }
+        set sizing [size::knob_set $sizing $knob $value]
+    }
+
+    # Data the rules read
+    set devices [lsort -unique [lmap name {m1 m2 m3t m3b m4t m4b m6 m7} {dict get $sizing devices $name model}]]
+    set coefficients [size::coefficients $devices]
+
+    # Search, then judge with the mismatch run
+    lassign [size::search $spec $topology $sizing $knobs $coefficients $own] sizing judged best
+    set final [size::evaluate $spec $topology $sizing -jobs [dict get $own -jobs] -corners [dict get $own -corners]]
+    set judged [size::judge $spec [dict get $final cases]]
+
+    # Report the rules
+    set binding {}
+    dict for {rule entry} $judged {
+        set state [expr {[dict get $entry target_met] ? "meets its target" : ([dict get $entry limit_met] ? "meets its limit only" : "misses its limit")}]
+        puts [format "size: %-10s %-12.5g at %-18s (limit %.4g, target %.4g) %s" $rule [dict get $entry value] \
+            [dict get $entry where] [dict get $entry limit] [dict get $entry target] $state]
+        if {![dict get $entry target_met]} {
+            lappend binding $rule
+        }
+    }
+    puts "size: binding rules: [expr {[llength $binding] ? [join $binding {, }] : "none"}]"
+
+    # Write the sizing when asked
+    set name [dict get $spec name]
+    if {$name ne ""} {
+        set path designs/$name/sizing.tcl
+        size::write $path $sizing "fujis::size opamp $args"
+        puts "size: wrote $path"
+    }
+    return [dict create sizing $sizing judged $judged binding $binding cases [dict get $final cases]]
+}

@@ -45,13 +45,13 @@ fujis::mismatch -devices {nfet_01v8 pfet_01v8 pfet_01v8_lvt} -corner tt
 | `fujis::tables` | one table per device and length under `build/tables/CORNER_TEMP/`, holding ID/W, gm/ID, gm/gds, fT = gm/(2π·Cgg) and VDSAT against VGS at each VDS. Options `-devices`, `-L`, `-corners`, `-temp`, `-vds`, `-vgs {start stop step}` and `-w` (µm) |
 | `fujis::lookup` | every quantity of a table at one of `-gmid`, `-idw` (A/µm) or `-vgs`, at `-L`, `-corner` and `-vds` (default 0.9 V) |
 | `fujis::model opamp -comp indirect_series PARAMS` | the closed forms of Section III of the paper, the exact poles and zeros of the nodal model (dominant pole, non-dominant pair as fn and Q), and the predicted DC gain, unity-gain frequency, phase margins, gain margin and follower peaking. `-comp miller_rz` gives the same for Miller compensation with a zero-nulling resistor |
-| `fujis::mismatch` | the Pelgrom coefficient of each device from σ(VGS) at `-sizes` (default 2/2, 4/4 and 8/8), with `-samples` per size (default 400), `-seed` (default 1) and `-current` (default 2 µA), written to `build/mismatch/CORNER/pelgrom.tsv` |
+| `fujis::mismatch` | the Pelgrom coefficient of each device from σ(VGS) at `-sizes` (default 2/2, 4/4 and 8/8), with `-samples` per size (default 1000), `-seed` (default 1) and `-current` (default 2 µA), written to `build/mismatch/CORNER/pelgrom.tsv` |
 
 Each corner runs at the specification's temperature (tt at 27 °C, ss at −40 °C, ff at 125 °C) unless you give `-temp`. PMOS tables are given in magnitudes. A lookup outside a table is an error, never an extrapolation: a length without a table, a VDS or target beyond the sweep, a corner that has not been built, an unknown device or a kit other than sky130A.
 
 Every ngspice run of the package gets its own folder under `build/run/`, one thread and the kit's `spinit` settings. A run that prints an error, misses a value or prints a non-finite one raises an error that names the deck, the corner and the first error line.
 
-`make tables` builds the project's set (`nfet_01v8`, `pfet_01v8` and `pfet_01v8_lvt` at L = 0.5, 1, 2, 4 and 8 µm, W = 5 µm) at tt, ss and ff. `make mismatch` runs the mismatch step at tt and fails when a coefficient is more than 25% from the kit's matching constant, or when the coefficient at the largest size is more than 12% from the constant times the threshold sensitivity that the step measures.
+`make tables` builds the project's set (`nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8` and `pfet_01v8_lvt` at L = 0.5, 1, 2, 4 and 8 µm, W = 5 µm) at tt, ss and ff. `make mismatch` runs the mismatch step at tt for the same four devices and fails when a coefficient is more than 25% from the kit's matching constant, or when the coefficient at the largest size is more than 12% from the constant times the threshold sensitivity that the step measures.
 
 ### Small-signal model
 
@@ -82,15 +82,16 @@ The `smallsignal` study bench measures every parameter on the extracted block by
 
 ### Pelgrom coefficients
 
-The mismatch step places 400 diode-connected devices of each size in one `tt_mm` netlist, biased at 2 µA each, and fits σ(VGS) = A_VT/√(WL) of a single device. A second run at tt shifts each device's threshold parameter by 10 mV and measures how far |VGS| moves, at 8/8. The figures below come from `make mismatch` on 2026-12-25 (seed 1).
+The mismatch step places 1000 diode-connected devices of each size in a `tt_mm` netlist of their own type, biased at 2 µA each, and fits σ(VGS) = A_VT/√(WL) of a single device. A second run at tt shifts each device's threshold parameter by 10 mV and measures how far |VGS| moves, at 8/8. The figures below come from `make mismatch` on 2026-12-25 (seed 1).
 
 | Device | Fitted A_VT | Kit constant | Ratio | Threshold sensitivity | A_VT at 8/8 | Kit × sensitivity |
 |---|---|---|---|---|---|---|
-| `nfet_01v8` | 3.64 mV·µm | 3.356 mV·µm | 1.08 | 1.000 | 3.61 mV·µm | 3.36 mV·µm |
-| `pfet_01v8` | 6.00 mV·µm | 5.856 mV·µm | 1.02 | 1.022 | 5.89 mV·µm | 5.99 mV·µm |
-| `pfet_01v8_lvt` | 8.47 mV·µm | 10.89 mV·µm | 0.78 | 0.770 | 8.62 mV·µm | 8.39 mV·µm |
+| `nfet_01v8` | 3.56 mV·µm | 3.356 mV·µm | 1.06 | 1.000 | 3.30 mV·µm | 3.36 mV·µm |
+| `nfet_01v8_lvt` | 5.37 mV·µm | 5.456 mV·µm | 0.98 | 0.991 | 5.41 mV·µm | 5.41 mV·µm |
+| `pfet_01v8` | 6.07 mV·µm | 5.856 mV·µm | 1.04 | 1.022 | 5.91 mV·µm | 5.99 mV·µm |
+| `pfet_01v8_lvt` | 8.33 mV·µm | 10.89 mV·µm | 0.77 | 0.770 | 8.40 mV·µm | 8.39 mV·µm |
 
-The kit's constants are per device, so σ(ΔVT) of a pair is the constant times √(2/WL). `pfet_01v8_lvt` comes out 22% under its constant because its |VGS| moves by only 0.77 of a threshold shift, so you should size the pair from the fitted value and not from the constant. `nfet_01v8` multiplies its mismatch term by the same geometry factor as its threshold (1.13 at 2/2), so its small devices scatter more than 1/√(WL) predicts.
+The kit's constants are per device, so σ(ΔVT) of a pair is the constant times √(2/WL). `pfet_01v8_lvt` comes out 23% under its constant because its |VGS| moves by only 0.77 of a threshold shift, so you should size the pair from the fitted value and not from the constant. Because that ratio sits close to the 25% bound, the step runs 1000 samples of each size, which puts the spread of the fitted ratio near 0.01. `nfet_01v8` multiplies its mismatch term by the same geometry factor as its threshold (1.13 at 2/2), so its small devices scatter more than 1/√(WL) predicts.
 
 ### Benchmark
 
@@ -98,10 +99,12 @@ The table set is timed against one bare model load of the combined library at tt
 
 | Run | Bare model load | Project table set, 3 corners | Ratio |
 |---|---|---|---|
-| `make tables`, 2026-12-25 | 3.8 s | 11.6 s | 3.1 |
-| `make tables`, 2026-12-25, again | 4.1 s | 12.3 s | 3.0 |
+| `make tables`, 2026-12-25, three devices | 3.8 s | 11.6 s | 3.1 |
+| `make tables`, 2026-12-25, three devices, again | 4.1 s | 12.3 s | 3.0 |
+| `make tables`, 2026-12-25, four devices | 3.7 s | 8.1 s | 2.2 |
+| `make tables`, 2026-12-25, four devices, again | 2.0 s | 8.0 s | 3.9 |
 
-A ratio near three shows that each corner loads the models once, with the 15 devices and six VDS sweeps in the same process.
+The bare load itself varies from 2 s to 4 s between runs on this machine, which moves the ratio more than the table set does. A ratio near three shows that each corner loads the models once, with every device, length and VDS sweep in the same process.
 
 ## Sign-off
 
