@@ -4,8 +4,9 @@ Design review of opamp_ifc
 The architecture of the first release was reviewed before design work by reviewers who
 had no part in it. Each row below gives the failing case that they showed, its
 severity, the fix, and the test or run that covers it. Rows 1 to 12 come from
-the first review, row 13 from a second review of the design, and rows 14 to 22
-from a review of the benches and tests that landed with the first cut. A row whose test
+the first review, row 13 from a second review of the design, rows 14 to 22
+from a review of the benches and tests that landed with the first cut, and rows
+23 to 27 from the review of the first cut's lessons (its findings 13 to 17). A row whose test
 or run does not exist yet says so, and the pending row ``fujis:design_review``
 stands until every row has one.
 
@@ -49,16 +50,18 @@ the extracted first cut.
      - high
      - The reference resistor is ``res_high_po_0p35`` (tc1 +0.514e-3/K). The
        reference current spreads from 0.73 to 1.47 times its typical value.
-     - Row idd in the signoff run (65.5 µA at ff_hot). The sizer test that
-       compares its predicted ff_hot current with ngspice does not exist yet.
+     - Row idd in the signoff run (119.9 µA at ff_hot for the re-sized block),
+       and the prediction-to-sign-off table of the ``opamp_ifc`` user guide
+       (the sizer's 119.9 µA against 119.9 µA).
    * - 4
      - fun falls to 0.65 to 0.7 of its typical value at ss_cold, so a design
        sized from ideal bias and nominal Cc misses 10 MHz there.
      - high
      - fun was set at ss_cold with the reference in the loop and Cc at its
        high corner (11.7 MHz in the hand calculation).
-     - Row ugf in the signoff run (10.67 MHz at ss_cold, 0.4 V). The sizer's
-       prediction against ``fujis::verify`` does not exist yet.
+     - Row ugf in the signoff run (11.35 MHz at ss_cold for the re-sized
+       block), and the prediction-to-sign-off table of the ``opamp_ifc`` user
+       guide (the sizer reads it 20% high from the schematic).
    * - 5
      - A long triode device puts the mirror pole below fun and costs phase
        margin.
@@ -108,8 +111,8 @@ the extracted first cut.
        and L = 8 um in the regulating amplifier.
      - Row sigma_vos in the signoff run (1.84 mV). ``make tables`` builds
        L = 0.5 µm to 8 µm, and the tables test ``lookup-length-outside``
-       refuses a length without a table. The sizer test that refuses an
-       out-of-table length does not exist yet.
+       refuses a length without a table, as does the sizer test
+       ``size-length-outside``.
    * - 11
      - The PTAT core's own loop has no phase margin with 1 µA branches.
      - high
@@ -122,8 +125,9 @@ the extracted first cut.
        the phase margin, and puts the offset area into the mirror (150 um²
        a side). σ(Vos) reaches 1.84 mV and the mirror pole rule of row 5 is
        given up.
-     - Rows sigma_vos and pm in the signoff run. The sizer's report of its
-       binding rule does not exist yet.
+     - Rows sigma_vos and pm in the signoff run. The sizer reports the rules
+       that bind (pm, gm and sigma_vos for the committed sizing, from the
+       schematic).
    * - 13
      - The regulated-drain loop of the reference had no compensation that
        anyone had checked. In an early sizing of this cut, with 0.5 pF of
@@ -213,3 +217,45 @@ the extracted first cut.
      - They are folded into one, with the same drawn layout (equal GDS and
        LEF).
      - ``tests/layout.test`` checks every unit placed once and the LEF size.
+   * - 23
+     - A mirror pole at 3 fun can't be held with σ(Vos) at 1.6 mV and Cc at
+       0.8 pF, because the ratio scales as share·Cc·σ_mirror²/(g_d1/gm1).
+     - high
+     - The fixed pole ratio is dropped. The mirror node is in the exact-root
+       model, and the sizer judges phase margin and gain margin from it at
+       every corner, with targets given up one row at a time in the order of
+       ``-yield``.
+     - The model test ``model-block-tt`` and the sizer's rule report
+       (``size-targets``, ``size-worst-first``, ``size-worst-second``).
+   * - 24
+     - Balancing ``n1`` with ``d1`` does not save the pair at fs 125 °C with
+       the inputs at 0.4 V, where only 23 mV of headroom remain.
+     - high
+     - The sizer checks every device's region at every corner it is given,
+       with 50 mV above VDSAT for saturated devices.
+     - The sizer's region rule at the signed-off corners. The crossings are
+       not corners yet (``fujis:crossings``).
+   * - 25
+     - The small-signal values of the extracted block can't come from ``@m``
+       probes, because ``signoff`` renumbers devices.
+     - medium
+     - The ``smallsignal`` study bench measures every model parameter by AC
+       injection at the model's nodes, on the extracted block or the
+       schematic, and ``fujis::model::fill`` maps it onto the model.
+     - The model test ``model-block-tt``. ``fujis::verify -extracted`` is
+       not built yet (``fujis:verify``).
+   * - 26
+     - The locked pending list refused the rows that new project rows would
+       need.
+     - medium
+     - The locked list admits ``opamp_ifc:spec:gain_margin`` and
+       ``opamp_ifc:spec:sys_offset``.
+     - ``signoff lock`` in every run. Both rows are met by the re-sized block,
+       so neither stands in the pending list.
+   * - 27
+     - The PTAT core's loop crosses near twice the amplifier's fun.
+     - medium-high
+     - The core is compensated on its own side, against the input capacitance
+       and output resistance that the amplifier reports.
+     - To be built with ``fujis::size ptat`` (``fujis:size_ptat``) and the rows
+       loop_pm and startup of ptat_core.

@@ -85,7 +85,7 @@ proc load_pole {cload} {
 }
 
 # Schematic of opamp_ifc with the kit's models at tt
-proc schematic_cell {name {drop {}}} {
+proc schematic_cell {name {drop {}} {corner tt} {temp ""}} {
     set pdk /opt/pdk
     if {[info exists ::env(PDK_ROOT)]} {
         set pdk $::env(PDK_ROOT)
@@ -100,7 +100,7 @@ proc schematic_cell {name {drop {}}} {
         }
         set lines $kept
     }
-    set text ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice tt\n[join $lines \n]"
+    set text ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $corner\n[expr {$temp eq "" ? "" : ".temp $temp\n"}][join $lines \n]"
     return [file normalize [tcltest::makeFile $text $name]]
 }
 
@@ -361,6 +361,15 @@ tcltest::test bench-startup-no-branch {the schematic without its start-up branch
     expr {abs([dict get $figures ref_ratio] - 1) > 0.5}
 } -cleanup {
     tcltest::removeFile schematic_no_start.spice
+} -result 1
+
+tcltest::test bench-startup-no-branch-cold {the schematic without its start-up branch stays off after the ramp at ss, -40 C} -body {
+    # Deliberate test bug: the copy of the schematic has no start-up devices
+    set figures [run_bench startup.sp [schematic_cell schematic_no_start_cold.spice {msp msn mss} ss -40] {vdd 1.8}]
+    puts "schematic without msp, msn and mss at ss, -40 C: ref_ratio [dict get $figures ref_ratio]"
+    expr {abs([dict get $figures ref_ratio] - 1) > 0.5}
+} -cleanup {
+    tcltest::removeFile schematic_no_start_cold.spice
 } -result 1
 
 tcltest::test bench-mirror {the mirror deck gives the pole and resistance of the diode node} -body {

@@ -4,6 +4,7 @@ source tcl/netlist.tcl
 source tcl/layout.tcl
 set topology [netlist::topology opamp_ifc]
 set sizing [netlist::read_sizing designs/opamp_ifc/sizing.tcl]
+set load_units [dict get $sizing devices m7 units]
 set folder [file normalize [tcltest::temporaryDirectory]]
 
 # Read the slot list that the drawing script leaves
@@ -304,13 +305,13 @@ tcltest::test layout-units-short {a device one unit short is named} -body {
     set slots [ideal_slots]
     set index [lsearch -glob -index 4 $slots {*drain out gate vbp*}]
     unit_misses [lreplace $slots $index $index]
-} -result {{m7: 5 of 6 units}}
+} -result [list "m7: [expr {$load_units - 1}] of $load_units units"]
 
 tcltest::test layout-units-extra {a device with one unit too many is named} -body {
     set slots [ideal_slots]
     set line [lindex $slots [lsearch -glob -index 4 $slots {*drain out gate vbp*}]]
     unit_misses [linsert $slots 0 $line]
-} -result {{m7: 7 of 6 units}}
+} -result [list "m7: [expr {$load_units + 1}] of $load_units units"]
 
 tcltest::test layout-units-stray {a unit of no device is named} -body {
     set line [list row1 row {} mos [dict create cell opamp_ifc_nfet_01v8_12_0p5_1 \
@@ -323,7 +324,7 @@ tcltest::test layout-units-dummy {a dummy does not count as a unit} -body {
     set index [lsearch -glob -index 4 $slots {*drain out gate vbp*}]
     unit_misses [lreplace $slots $index $index [lreplace [lindex $slots $index] 4 4 \
         [dict replace [lindex $slots $index 4] dummy 1]]]
-} -result {{m7: 5 of 6 units}}
+} -result [list "m7: [expr {$load_units - 1}] of $load_units units"]
 
 # Make a row of two taps around one device
 proc tapped_row {well type net} {

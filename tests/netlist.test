@@ -28,9 +28,11 @@ tcltest::test netlist-units {every device appears as its units with its sizes} -
 } -result {}
 
 tcltest::test netlist-passives {capacitors and resistors appear once with their sizes} -body {
-    list [regexp -all -line {^xcc inj out sky130_fd_pr__cap_mim_m3_1 w=20 l=20$} $text] \
-        [regexp -all -line {^xcm nb vbp sky130_fd_pr__cap_mim_m3_1 w=18 l=18$} $text] \
-        [regexp -all -line {^xrref_1 nr vss vss sky130_fd_pr__res_high_po_0p35 l=11$} $text]
+    set cc [dict get $sizing capacitors cc]
+    set cm [dict get $sizing capacitors cm]
+    list [regexp -all -line "^xcc inj out sky130_fd_pr__cap_mim_m3_1 w=[dict get $cc w] l=[dict get $cc l]\$" $text] \
+        [regexp -all -line "^xcm nb vbp sky130_fd_pr__cap_mim_m3_1 w=[dict get $cm w] l=[dict get $cm l]\$" $text] \
+        [regexp -all -line "^xrref_1 nr vss vss sky130_fd_pr__res_high_po_0p35 l=[dict get $sizing resistors rref l]\$" $text]
 } -result {1 1 1}
 
 tcltest::test netlist-count {the netlist holds no other instance} -body {

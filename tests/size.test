@@ -25,7 +25,7 @@ foreach {name options pattern} {
     miller {-comp miller_rz} {fujis::size opamp: -comp miller_rz is not built yet*}
     vcm-outside {-vcm {0.4 1.9}} {fujis::size: -vcm level 1.9 V lies outside the supply}
     bad-yield {-yield {idd area}} {fujis::size: -yield names area*}
-    bad-passes {-passes 0} {fujis::size: -passes is a count of 1 or more, got "0"}
+    bad-passes {-passes -1} {fujis::size: -passes is a count of 0 or more, got "-1"}
 } {
     tcltest::test size-refuse-$name "the sizer refuses $name" -body {
         fujis::size::specification {*}$options
@@ -63,3 +63,52 @@ tcltest::test size-target-edges {figures just inside and just past a target and 
 tcltest::test size-missing-figure {a case set without a figure fails} -body {
     fujis::size::judge $spec [list a [dict remove $low sigma_mv]]
 } -returnCodes error -result {no case holds the figure sigma_mv}
+
+# Constructed tables: gm/ID of exactly 10 at every point, cdg of 1 fF/um at L = 2 um and 4 fF/um at L = 4 um
+proc constructed_tables {dir {garble ""}} {
+    set folder [file join $dir tt_27]
+    file mkdir $folder
+    foreach length {2 4} cdg {1e-15 4e-15} {
+        set lines [list "# constructed table for the sizer tests" "kit sky130A" "device pfet_01v8_lvt" "corner tt" "temp 27" \
+            "w 5" "l $length" "columns vds vgs id_w gm_id gm_gds ft vdsat cgg_w cdg_w"]
+        foreach vds {0.3 0.7 1.2} {
+            for {set step 0} {$step <= 100} {incr step} {
+                set vgs [expr {$step / 100.0}]
+                lappend lines [format "%g %g %.6e 10 100 1e8 0.1 5e-15 %g" $vds $vgs [expr {1e-9 * exp(10 * $vgs)}] $cdg]
+            }
+        }
+        if {$garble eq $length} {
+            lset lines 20 "0.3 0.12 1.0e-9 ten 100 1e8 0.1 5e-15 $cdg"
+        }
+        set channel [open [file join $folder pfet_01v8_lvt_l$length.tsv] w]
+        puts $channel [join $lines \n]
+        close $channel
+    }
+}
+
+tcltest::test size-initial-hand {the constructed tables give the hand-calculated first sizing} -body {
+    set dir [tcltest::makeDirectory constructed]
+    constructed_tables $dir
+    set first [fujis::size::initial $spec {pfet_01v8_lvt 8e-3} -dir $dir -lengths {2 4}]
+    # Cc side: 2.231 s^2 + 1.4 s = 776 fF gives 18.3, so 18 um and 661.7 fF at the typical corner.
+    # gm1 = 2 pi 12 MHz 0.8 661.7 fF = 39.91 uS. Pair area (8 / 0.8)^2 = 100 um2.
+    # L = 2 um: W = 50 um, I = gm1 / 10 = 3.991 uA, zero gm1 / (2 pi 1 fF 50) = 127.0 MHz.
+    # L = 4 um: zero 63.5 MHz, so L = 2 um wins with 12 units of 4 um and 3 tail units of 3.07 uA.
+    list [dict get $first cc_side] [format %.1f [expr {1e15 * [dict get $first cc]}]] \
+        [format %.2f [expr {1e6 * [dict get $first gm1]}]] [format %.1f [dict get $first pair_area]] \
+        [dict get $first pair_l] [format %.3f [expr {1e6 * [dict get $first pair_current]}]] \
+        [format %.1f [expr {[dict get $first zero_hz] / 1e6}]] [dict get $first pair_units] [dict get $first pair_w] \
+        [dict get $first tail_units]
+} -result {18 661.7 39.91 100.0 2 3.991 127.0 12 4.0 3}
+
+tcltest::test size-initial-garbled {a garbled table stops the first sizing} -body {
+    set dir [tcltest::makeDirectory garbled]
+    constructed_tables $dir 4
+    fujis::size::initial $spec {pfet_01v8_lvt 8e-3} -dir $dir -lengths {2 4}
+} -returnCodes error -match glob -result {garbled table *pfet_01v8_lvt_l4.tsv, line 21: "ten" is not a finite number}
+
+tcltest::test size-length-outside {the sizer refuses a length that the tables do not hold} -body {
+    set dir [tcltest::makeDirectory outside]
+    constructed_tables $dir
+    fujis::size::current_for pfet_01v8_lvt 3 30 40e-6 tt 0.7 $dir
+} -returnCodes error -result {L 3 um is outside the tables of pfet_01v8_lvt at tt, which hold L = 2, 4 um}

@@ -2,7 +2,7 @@
 
 Fujis sizes two-stage SKY130 op-amps with indirect feedback compensation, after "Indirect Feedback Compensation of CMOS Op-Amps" (Saxena and Baker), and proves each answer on a real block that is drawn, extracted and signed off. Its first block, `opamp_ifc`, is the amplifier that forces equal voltages on the PTAT core of an on-die temperature monitor. It holds a `pfet_01v8_lvt` input pair, a split-length NMOS mirror load with the compensation capacitor fed into the node between the split devices, an NMOS common-source second stage, and its own regulated-drain beta-multiplier reference.
 
-This first cut is sized from a hand calculation and schematic runs, which the `opamp_ifc` user guide in `doc/opamp_ifc.md` gives. The sizer, `fujis::size`, comes in a later release. Its data, the gm/ID tables and the Pelgrom coefficients of the kit, are measured by the `fujis` Tcl package in `tcl/`.
+Its sizing is written by the sizer `fujis::size`, which judges every design rule at every corner from ngspice runs of the schematic. The `opamp_ifc` user guide in `doc/opamp_ifc.md` gives the sizing, how it was reached and the sign-off figures. Its data, the gm/ID tables and the Pelgrom coefficients of the kit, are measured by the `fujis` Tcl package in `tcl/`.
 
 ## Set-up
 
@@ -45,6 +45,7 @@ fujis::mismatch -devices {nfet_01v8 pfet_01v8 pfet_01v8_lvt} -corner tt
 | `fujis::tables` | one table per device and length under `build/tables/CORNER_TEMP/`, holding ID/W, gm/ID, gm/gds, fT = gm/(2π·Cgg) and VDSAT against VGS at each VDS. Options `-devices`, `-L`, `-corners`, `-temp`, `-vds`, `-vgs {start stop step}` and `-w` (µm) |
 | `fujis::lookup` | every quantity of a table at one of `-gmid`, `-idw` (A/µm) or `-vgs`, at `-L`, `-corner` and `-vds` (default 0.9 V) |
 | `fujis::model opamp -comp indirect_series PARAMS` | the closed forms of Section III of the paper, the exact poles and zeros of the nodal model (dominant pole, non-dominant pair as fn and Q), and the predicted DC gain, unity-gain frequency, phase margins, gain margin and follower peaking. `-comp miller_rz` gives the same for Miller compensation with a zero-nulling resistor |
+| `fujis::size opamp -comp indirect_series -cl 5p -gbw 10Meg -pm 55 -itotal 200u -sigma_vos 2m` | a sizing of `opamp_ifc` judged at tt, ss_cold and ff_hot and both input levels. Options `-vdd`, `-vcm`, `-gain`, `-gm` (gain margin target, default 10 dB, never under 6 dB), `-margin` (default 0.2), `-yield`, `-passes` (search passes, 0 to judge only), `-start` (a sizing file; without it the pair, Cc and tail come from the tables) and `-name` (writes `designs/NAME/sizing.tcl`) |
 | `fujis::mismatch` | the Pelgrom coefficient of each device from σ(VGS) at `-sizes` (default 2/2, 4/4 and 8/8), with `-samples` per size (default 1000), `-seed` (default 1) and `-current` (default 2 µA), written to `build/mismatch/CORNER/pelgrom.tsv` |
 
 Each corner runs at the specification's temperature (tt at 27 °C, ss at −40 °C, ff at 125 °C) unless you give `-temp`. PMOS tables are given in magnitudes. A lookup outside a table is an error, never an extrapolation: a length without a table, a VDS or target beyond the sweep, a corner that has not been built, an unknown device or a kit other than sky130A.
@@ -52,6 +53,12 @@ Each corner runs at the specification's temperature (tt at 27 °C, ss at −40 �
 Every ngspice run of the package gets its own folder under `build/run/`, one thread and the kit's `spinit` settings. A run that prints an error, misses a value or prints a non-finite one raises an error that names the deck, the corner and the first error line.
 
 `make tables` builds the project's set (`nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8` and `pfet_01v8_lvt` at L = 0.5, 1, 2, 4 and 8 µm, W = 5 µm) at tt, ss and ff. `make mismatch` runs the mismatch step at tt for the same four devices and fails when a coefficient is more than 25% from the kit's matching constant, or when the coefficient at the largest size is more than 12% from the constant times the threshold sensitivity that the step measures.
+
+### Sizer
+
+`fujis::size` holds these design rules, each with its limit and the target that `-margin` sets: DC gain, unity-gain frequency, the least phase margin over all crossings, a single 0 dB crossing, the gain margin, Cc at the high cap corner, σ(Vos), the follower's systematic offset, `n1` within 10 mV of `d1` at tt, the supply current, and every device in its region with 50 mV above VDSAT. For each sizing it writes one deck per corner and input level, runs them in parallel, fills `fujis::model` from the measured node admittances, and runs 40 followers in one mismatch netlist at tt for σ(Vos). The search moves one knob at a time (pair, mirror, second stage, load, Cc) and keeps a move that lowers the cost of the rules it misses. It prints each rule's worst case and the rules that bind.
+
+The search does not yet reach a sizing that meets every rule from the tables alone. The committed sizing was found by a hand exploration that used the same evaluation, and `fujis::size -start designs/opamp_ifc/sizing.tcl -passes 0 -name opamp_ifc` judged it and wrote the file.
 
 ### Small-signal model
 

@@ -20,15 +20,15 @@ The mirror devices are `nfet_01v8_lvt` rather than `nfet_01v8`. At ff_hot with t
 
 ## Sizing
 
-`designs/opamp_ifc/sizing.tcl` holds every size, and `designs/opamp_ifc/topology.tcl` the terminals of every device. After you change either, run `tclsh tcl/netlist.tcl opamp_ifc` to write `designs/opamp_ifc/opamp_ifc.spice` again. Each unit is one instance in the netlist and one device in the layout.
+`designs/opamp_ifc/sizing.tcl` holds every size, and `designs/opamp_ifc/topology.tcl` the terminals of every device. The sizing file is written by `fujis::size` and says so. After you change either file, run `tclsh tcl/netlist.tcl opamp_ifc` to write `designs/opamp_ifc/opamp_ifc.spice` again. Each unit is one instance in the netlist and one device in the layout.
 
 | Device | Model | W/L of a unit (µm) | Units | Role |
 |---|---|---|---|---|
-| m1, m2 | `pfet_01v8_lvt` | 4/6 | 4 each | input pair, 96 µm² a side |
-| m3t, m4t | `nfet_01v8_lvt` | 10/2.5 | 2 each | mirror top, saturation |
-| m3b, m4b | `nfet_01v8_lvt` | 10/5 | 2 each | mirror bottom, triode |
-| m6 | `nfet_01v8` | 12/0.5 | 2 | second stage |
-| m7 | `pfet_01v8` | 8/2 | 6 | second-stage load |
+| m1, m2 | `pfet_01v8_lvt` | 5.5/4 | 4 each | input pair, 88 µm² a side |
+| m3t, m4t | `nfet_01v8_lvt` | 20/0.5 | 6 each | mirror top, saturation |
+| m3b, m4b | `nfet_01v8_lvt` | 20/4 | 2 each | mirror bottom, triode |
+| m6 | `nfet_01v8_lvt` | 16.5/0.5 | 8 | second stage, at the mirror's current density |
+| m7 | `pfet_01v8` | 8/2 | 18 | second-stage load |
 | mtail | `pfet_01v8` | 8/2 | 4 | tail current source |
 | mpa, mpb | `pfet_01v8` | 8/2 | 2 each | reference mirror |
 | mpt | `pfet_01v8` | 2/4 | 1 | tail of the regulating amplifier |
@@ -36,17 +36,28 @@ The mirror devices are `nfet_01v8_lvt` rather than `nfet_01v8`. At ff_hot with t
 | mra, mrb | `pfet_01v8_lvt` | 2/8 | 1 each | regulating amplifier pair |
 | mrm, mro | `nfet_01v8` | 2/2 | 1 each | its mirror load |
 | msp, msn, mss | `pfet_01v8`, `nfet_01v8` | 0.42/8, 2/0.5, 1/1 | 1 each | start-up |
-| cc | `cap_mim_m3_1` | 20 by 20 | 1 | compensation |
+| cc | `cap_mim_m3_1` | 18 by 18 | 1 | compensation |
 | cm | `cap_mim_m3_1` | 18 by 18 | 1 | reference loop compensation |
 | rref | `res_high_po_0p35` | L = 11 | 1 | reference resistor |
 
+### How this sizing was reached
+
+The first cut had a gain margin of 2.5 dB to 3.3 dB and peaked by 6 dB in a follower. The `smallsignal` bench and `fujis::model` showed why: the pair's gate-drain transcapacitance feeds the input into `n1` and puts a right-half-plane zero near gm1/(2π·cdg), 36 MHz in the first cut, next to the non-dominant pair at 31 MHz. This sizing raises that zero and the mirror's transconductance together:
+
+- a shorter pair (L = 4 µm instead of 6 µm) with a little less area, so that cdg falls and gm1 rises;
+- mirror top devices of 20/0.5, six a side, so that gm_top is about 2.5 times gm1 and the Cc current reaches `n1` with a share near 0.8;
+- an `nfet_01v8_lvt` second stage at the mirror's current density, so that `n1` sits at the level of `d1` and the follower's systematic offset stays under 0.3 mV;
+- 18 load units, which raise gm2 and the phase margin at ff_hot, and an 18 µm Cc, which keeps Cc under 0.8 pF at the high corner.
+
+The sizing was found by a hand exploration that used the sizer's evaluation of the schematic and sign-off runs of each finalist. `fujis::size` then judged it at the three corners and wrote the file (`-start designs/opamp_ifc/sizing.tcl -passes 0`). The sizer's own search does not yet reach a sizing that meets every rule, so `fujis:size_indirect` stays open.
+
 ## Runs behind the figures
 
-Every simulated figure in this guide comes from one of these runs of the committed design. Hand figures are marked as such.
+Every simulated figure in this guide comes from one of these runs. The op, mirror, margins and no-mismatch offset runs were made on the first cut, and the sign-off run on the present block. Hand figures are marked as such.
 
 | Run | Command | Netlist |
 |---|---|---|
-| sign-off | `signoff run signoff/opamp_ifc.toml` (SIGNOFF PASS, `.ci/run` of 2026-12-25) | extracted |
+| sign-off | `signoff run signoff/opamp_ifc.toml` (SIGNOFF PASS, `make check` of 2026-12-25 on the present block, and `.ci/run` of the same day on the first cut) | extracted |
 | op | `signoff sim signoff/opamp_ifc.toml op --schematic` | schematic |
 | mirror | `signoff sim signoff/opamp_ifc.toml mirror --at vcm=0.4,0.7 --at cload=5p` | extracted |
 | margins | `signoff sim signoff/opamp_ifc.toml ac follower smallsignal --corner tt --at vcm=0.55 --at cload=5p` | extracted |
@@ -57,48 +68,54 @@ The `mirror` bench needs both `vcm` and `cload` on its command line, because it 
 
 ## Results
 
-Each row holds at tt, ss_cold and ff_hot, and the amplifier rows also at inputs of 0.4 V and 0.7 V. The worst case comes from the sign-off run.
+Each row holds at tt, ss_cold and ff_hot, and the amplifier rows also at inputs of 0.4 V and 0.7 V. The worst case comes from the sign-off run of the re-sized block (`make check` on 2026-12-25, SIGNOFF PASS), and the first cut's worst case is given beside it.
 
-| Row | Limit | Worst | Where |
+| Row | Limit | Worst | Where | First cut |
+|---|---|---|---|---|
+| DC gain | at least 65 dB | 70.2 dB | ff_hot, 0.4 V | 67.1 dB |
+| Unity-gain frequency | at least 10 MHz | 11.35 MHz | ss_cold, 0.7 V | 10.67 MHz |
+| Phase margin | at least 55° | 59.2° | ff_hot, 0.4 V | 61.5° |
+| Least phase margin over all crossings (project row) | at least 55° | 59.2° | ff_hot, 0.4 V | 61.5° |
+| Gain margin (project row) | at least 6 dB | 7.38 dB | ff_hot, 0.4 V | 2.5 dB |
+| Systematic offset (project row) | at most 0.5 mV in magnitude | 0.27 mV | ss_cold, 0.4 V | 1.71 mV |
+| σ(Vos), 40 samples | at most 2 mV | 1.88 mV | tt, 0.4 V | 1.84 mV |
+| Supply current | at most 200 µA | 119.9 µA | ff_hot, 0.4 V | 65.5 µA |
+| Cc | at most 1 pF | 0.774 pF | ss_cold | 0.950 pF |
+| Reference start-up | 0.95 to 1.05 | 1.000 | every corner | 0.9999 |
+| Reference loop phase margin | at least 45° | 65.3° | ff_hot | 70.1° |
+| Reference current change from 0.4 V to 0.7 V (project row) | at most 1% | 0.0003% | ff_hot | 0.0003% |
+| Area (stretch) | under 20,000 µm² | 6,921 µm² | | 5,941 µm² |
+
+The gain margin and the systematic offset at every corner and input level:
+
+| Figure | tt, 0.4 V | tt, 0.7 V | ss_cold, 0.4 V | ss_cold, 0.7 V | ff_hot, 0.4 V | ff_hot, 0.7 V |
+|---|---|---|---|---|---|---|
+| Gain margin | 7.93 dB | 7.96 dB | 9.17 dB | 9.19 dB | 7.38 dB | 7.42 dB |
+| Systematic offset | +0.17 mV | +0.10 mV | +0.27 mV | +0.21 mV | −0.04 mV | −0.09 mV |
+
+A closed follower (the `follower` study bench, `signoff sim signoff/opamp_ifc.toml ac follower --at vcm=0.4,0.7 --at cload=5p`) now peaks by at most 0.84 dB (ff_hot, 0.7 V), against 5.8 dB in the first cut at tt.
+
+The σ(Vos) row keeps the thinnest margin (6%), followed by the phase margin (4.2° above its limit). The settling and PSRR rows have no bench yet. The crossings of the specification's ranges are not corners of the configuration yet.
+
+### Prediction and sign-off
+
+`fujis::size` judges a sizing from ngspice runs of its schematic at each corner: the node admittances feed `fujis::model`, and 40 followers in one mismatch run give σ(Vos). Its worst cases for this sizing, against the sign-off run of the extracted block:
+
+| Figure | Sizer, schematic | Sign-off, extracted | Ratio |
 |---|---|---|---|
-| DC gain | at least 65 dB | 67.1 dB | ff_hot, 0.4 V |
-| Unity-gain frequency | at least 10 MHz | 10.67 MHz | ss_cold, 0.4 V |
-| Phase margin | at least 55° | 61.5° | ff_hot, 0.4 V |
-| Least phase margin over all crossings (project row) | at least 55° | 61.5° | ff_hot, 0.4 V |
-| σ(Vos), 40 samples | at most 2 mV | 1.84 mV | tt, 0.7 V |
-| Supply current | at most 200 µA | 65.5 µA | ff_hot, 0.4 V |
-| Cc | at most 1 pF | 0.950 pF | ss_cold |
-| Reference start-up | 0.95 to 1.05 | 0.9999 | ss_cold |
-| Reference loop phase margin | at least 45° | 70.1° | ff_hot |
-| Reference current change from 0.4 V to 0.7 V (project row) | at most 1% | 0.0003% | ff_hot |
-| Area (stretch) | under 20,000 µm² | 5,941 µm² | |
+| DC gain | 70.17 dB | 70.15 dB | 1.00 |
+| Unity-gain frequency | 13.67 MHz | 11.35 MHz | 1.20 |
+| Phase margin | 57.9° | 59.2° | 0.98 |
+| Gain margin | 5.70 dB | 7.38 dB | 0.77 |
+| σ(Vos) | 1.82 mV | 1.88 mV | 0.96 |
+| Cc | 0.742 pF | 0.774 pF | 0.96 |
+| Supply current | 119.9 µA | 119.9 µA | 1.00 |
 
-Every loop crosses 0 dB once in the sign-off run. The two project rows were added with their benches after the first cut, and their figures come from the sign-off runs that the helpers of that change made on a copy of the tree (SIGNOFF PASS). The settling and PSRR rows have no bench yet. The margins on the unity-gain frequency (7%), Cc (5%) and σ(Vos) (8%) are thin.
+The schematic has no wiring, so the sizer reads the unity-gain frequency 20% high and the gain margin 1.7 dB low. The model filled from the extracted block closes most of that gap (see the README).
 
-### Gain margin and peaking
+## Hand calculation of the first cut
 
-The phase margin rows do not show how close the loop comes to ringing. At tt with the inputs at 0.55 V the ac bench measures a gain margin of 2.60 dB from `inp` and 4.38 dB through `inn`, and a follower peaking of 6.5 dB. A closed follower (the `follower` study bench) peaks by 5.8 dB near 28 MHz, with a gain margin of 3.9 dB. The two inputs differ because the pair's gate-drain transcapacitance and the tail's capacitance feed the input forward into `n1` and `d1`. The sizer is meant to raise these margins.
-
-| Figure, tt, 0.55 V | ac bench | follower bench |
-|---|---|---|
-| Gain margin | 2.60 dB (`inp`), 4.38 dB (`inn`) | 3.93 dB |
-| Peaking | 6.52 dB | 5.83 dB |
-
-### Offset
-
-The temperature monitor sees the whole offset after its trim, not only its spread, so you should read the systematic part together with σ(Vos).
-
-| Figure | tt, 0.4 V | tt, 0.7 V | ss_cold, 0.4 V | ss_cold, 0.7 V | ff_hot, 0.4 V | ff_hot, 0.7 V | Run |
-|---|---|---|---|---|---|---|---|
-| Systematic offset, no mismatch | +0.92 mV | +0.71 mV | +0.94 mV | +0.87 mV | +1.71 mV | +0.47 mV | offset, no mismatch |
-| Mean of the 40 samples | +1.17 mV | +0.95 mV | | | | | sign-off |
-| σ of the 40 samples | 1.84 mV | 1.84 mV | | | | | sign-off |
-
-The systematic offset comes from `n1` sitting above the mirror's diode node `d1`, because the second stage sets `n1` at the gate-source voltage of m6.
-
-## Hand calculation
-
-The sizes came from the hand calculation below and from sweeps of the schematic with `signoff sim --schematic`. The sweeps are not kept in the repository, so this guide quotes only the runs in the table above.
+The first cut (pair 4/6 in four units a side, mirror 10/2.5 over 10/5, `nfet_01v8` second stage of 12/0.5 in two units, 20 µm Cc) was sized from the hand calculation below and from sweeps of the schematic with `signoff sim --schematic`. The present sizing grew out of it, and this section keeps its figures, which come from the op, mirror and margins runs of the first cut. They are not the figures of the present block.
 
 ### Reference resistor
 
