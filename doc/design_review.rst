@@ -42,8 +42,10 @@ the extracted first cut.
      - The rows hold at 0.4 V and 0.7 V, and the ac bench holds the output at
        0.9 V. The mirror is ``nfet_01v8_lvt`` so that the pair's drains stay
        low enough at ff_hot and 0.4 V.
-     - Rows at 0.4 V and ff_hot in the signoff run (67.1 dB, 61.5°). The
-       ptat_core loop bench and the crossings run do not exist yet.
+     - Rows at 0.4 V and ff_hot in the signoff run (70.2 dB, 59.2° for the
+       re-sized block), and ten crossings that are corners of the
+       configuration. fs 125 °C at 0.4 V misses DC gain (62.8 dB), and the
+       ptat_core loop bench does not exist yet.
    * - 3
      - With ``res_xhigh_po`` the reference current at ff_hot is 2.2 to 2.9
        times its typical value, which breaks the 200 µA supply limit.
@@ -233,8 +235,9 @@ the extracted first cut.
      - high
      - The sizer checks every device's region at every corner it is given,
        with 50 mV above VDSAT for saturated devices.
-     - The sizer's region rule at the signed-off corners. The crossings are
-       not corners yet (``fujis:crossings``).
+     - The sizer's region rule at the signed-off corners, and the ten
+       crossings that are corners of the configuration. fs 125 °C is not a
+       corner (``fujis:crossings``).
    * - 25
      - The small-signal values of the extracted block can't come from ``@m``
        probes, because ``signoff`` renumbers devices.

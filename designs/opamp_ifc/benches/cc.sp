@@ -6,7 +6,7 @@ vout out 0 dc 0 ac 1
 vinj xdut.inj 0 0
 vinp inp 0 0
 vinn inn 0 0
-vvdd vdd 0 0
+vvdd vdd 0 {vdd}
 vvss vss 0 0
 vtail xdut.tail 0 0
 vd1 xdut.d1 0 0
