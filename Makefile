@@ -8,9 +8,9 @@ BLOCKS = opamp_ifc
 DRAWN = opamp_ifc
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout tables mismatch signoff test check clean
+.PHONY: all size netlist layout tables mismatch signoff test check clean
 
-all: signoff
+all: size signoff
 
 .SECONDEXPANSION:
 
@@ -37,6 +37,10 @@ tables:
 # Fit the Pelgrom coefficients
 mismatch:
 	tclsh tcl/make.tcl mismatch
+
+# Judge the committed sizing with the sizer, which writes it again
+size:
+	tclsh tcl/make.tcl size
 
 # Sign off every block
 signoff: layout

@@ -112,3 +112,19 @@ tcltest::test size-length-outside {the sizer refuses a length that the tables do
     constructed_tables $dir
     fujis::size::current_for pfet_01v8_lvt 3 30 40e-6 tt 0.7 $dir
 } -returnCodes error -result {L 3 um is outside the tables of pfet_01v8_lvt at tt, which hold L = 2, 4 um}
+
+tcltest::test size-committed-written {the committed sizing is exactly what the sizer's writer gives for it} -body {
+    set path designs/opamp_ifc/sizing.tcl
+    set channel [open $path]
+    set committed [read $channel]
+    close $channel
+    if {![regexp -line {^#   (fujis::size opamp .*)$} $committed -> command]} {
+        error "$path does not name the fujis::size command that wrote it"
+    }
+    set copy [file join [tcltest::makeDirectory written] opamp_ifc sizing.tcl]
+    fujis::size::write $copy [netlist::read_sizing $path] $command
+    set channel [open $copy]
+    set written [read $channel]
+    close $channel
+    expr {$written eq $committed}
+} -result 1

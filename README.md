@@ -21,7 +21,7 @@ Two commands cover the project.
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: checks each netlist against its `sizing.tcl`, draws each layout into `build/gds` and `build/lef`, and runs `signoff run` on every configuration in `signoff/` |
+| `make` | the main job: judges the committed sizing with `fujis::size` (which writes it again and reports each rule), checks each netlist against its `sizing.tcl`, draws each layout into `build/gds` and `build/lef`, and runs `signoff run` on every configuration in `signoff/` |
 | `make check` | the tables, the mismatch step, the tests in `tests/` and every `signoff run`, failing when any of them fails |
 
 `.ci/run` installs what it uses and runs `make check`, then prints `signoff/pending`.
