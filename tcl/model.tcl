@@ -5,12 +5,12 @@ namespace eval fujis::model {
 
     # Parameters of each compensation
     variable parameters {
-        indirect_series {gm1 cgg cgd c_tail r1 c1 gm_top gmb_top cgd_top g_triode c_inj c_mirror_inj gm_mirror c_mirror gm2 r2 cl cc}
-        miller_rz {gm1 cgg cgd c_tail r1 c1 gm_mirror cgd_top c_mirror gm2 r2 cl cc rz}
+        indirect_series {gm1 cgg cgd c_tail r1 c1 gm_top gmb_top cgd_top g_triode c_inj c_mirror_inj gm_mirror c_mirror gm2 cgd2 r2 cl cc}
+        miller_rz {gm1 cgg cgd c_tail r1 c1 gm_mirror cgd_top c_mirror gm2 cgd2 r2 cl cc rz}
         paper {gm1 r1 c1 gmc c_inj gm2 r2 cl cc}
     }
-    variable capacitances {c1 c_inj c_mirror_inj c_mirror cl cc cgg cgd c_tail cgd_top}
-    variable may_be_zero {gmb_top c_mirror_inj cgd cgd_top}
+    variable capacitances {c1 c_inj c_mirror_inj c_mirror cl cc cgg cgd c_tail cgd_top cgd2}
+    variable may_be_zero {gmb_top c_mirror_inj cgd cgd_top cgd2}
     variable grid {-1 11 100}
 }
 
@@ -460,7 +460,7 @@ proc fujis::model::circuit {comp values {sign 1} {inverting 0}} {
                 [list gm $gm_bottom inj 0 d1 0] [list g $g_triode inj 0] [list c $c_inj inj 0] \
                 [list c $c_mirror_inj d1 inj] [list c $cc out inj] \
                 [list g $gm_mirror d1 0] [list c $c_mirror d1 0] \
-                [list gm $gm2 out 0 n1 0] [list g [expr {1.0 / $r2}] out 0] [list c $cl out 0]]
+                [list gm $gm2 out 0 n1 0] [list c $cgd2 n1 out] [list g [expr {1.0 / $r2}] out 0] [list c $cl out 0]]
             lassign [pair_block $gm1 $cgg $cgd $c_tail $inverting] pair sources
             lappend elements {*}$pair
         }
@@ -471,7 +471,7 @@ proc fujis::model::circuit {comp values {sign 1} {inverting 0}} {
                 [list gm $gm_mirror n1 0 d1 0] [list tc $cgd_top 0 n1 d1 0] \
                 [list g $gm_mirror d1 0] [list c $c_mirror d1 0] \
                 [list g [expr {1.0 / $rz}] n1 z] [list c $cc z out] \
-                [list gm $gm2 out 0 n1 0] [list g [expr {1.0 / $r2}] out 0] [list c $cl out 0]]
+                [list gm $gm2 out 0 n1 0] [list c $cgd2 n1 out] [list g [expr {1.0 / $r2}] out 0] [list c $cl out 0]]
             lassign [pair_block $gm1 $cgg $cgd $c_tail $inverting] pair sources
             lappend elements {*}$pair
         }
@@ -608,9 +608,9 @@ proc fujis::model::fill {figures {floor 1e-15}} {
     # Split the pair's capacitances at the tail
     set cgg [expr {-$c_inp_tail}]
     set params [dict create gm1 $g_inp_n1 cgg $cgg cgd [expr {-$c_inp_n1}] c_tail [expr {$c_tail_tail - 2 * $cgg}] r1 $r1 \
-        c1 $c_n1_n1 gm_top $g_d1_n1 gmb_top [expr {$source_gain - $g_d1_n1}] cgd_top [expr {-$c_d1_n1}] \
+        c1 [expr {$c_n1_n1 + $c_out_n1}] gm_top $g_d1_n1 gmb_top [expr {$source_gain - $g_d1_n1}] cgd_top [expr {-$c_d1_n1}] \
         g_triode $g_triode c_inj $c_inj c_mirror_inj $c_mirror_inj gm_mirror $g_d1_d1 \
-        c_mirror [expr {$c_d1_d1 - $c_mirror_inj}] gm2 $g_n1_out r2 [expr {1.0 / $g_out_out}] \
+        c_mirror [expr {$c_d1_d1 - $c_mirror_inj}] gm2 $g_n1_out cgd2 [expr {-$c_out_n1}] r2 [expr {1.0 / $g_out_out}] \
         cl [expr {$c_out_out - $cc}] cc $cc]
     foreach {name value} $params {
         if {$value < 0 && $name ne "gmb_top"} {

@@ -19,7 +19,7 @@ set exchange {gm1 50u gmc 100u gm2 1.5m r1 10k r2 25k c1 0.2p cc 0.5p cl 5p c_in
 
 # A point near opamp_ifc at tt
 set series {gm1 38.4u cgg 357f cgd 168f c_tail 134f r1 2.42Meg c1 118f gm_top 111.8u gmb_top 21.6u cgd_top 92.5f
-    g_triode 78u c_inj 1f c_mirror_inj 506f gm_mirror 76.7u c_mirror 1004f gm2 366u r2 320k cl 5.08p cc 848f}
+    g_triode 78u c_inj 1f c_mirror_inj 506f gm_mirror 76.7u c_mirror 1004f gm2 366u cgd2 0 r2 320k cl 5.08p cc 848f}
 
 tcltest::test model-fz {equation 4 at the notes' point} -body {
     # fz = gmc / (2 pi Cc) = 133e-6 / (2 pi 0.5e-12) = 42.34 MHz
@@ -147,7 +147,7 @@ tcltest::test model-against-ngspice-series {the series model deck agrees with th
 tcltest::test model-miller-forms {the Miller closed forms at one point} -body {
     # fz = 1 / (2 pi Cc (1/gm2 - Rz)) with Rz = 5 kOhm, gm2 = 400 uS: 1 / (2 pi 1e-12 (-2500)) = -63.66 MHz, a left half-plane zero
     set model [fujis::model opamp -comp miller_rz {gm1 40u cgg 0.3p cgd 0.1p c_tail 0.1p r1 1Meg c1 0.2p gm_mirror 90u
-        cgd_top 0.05p c_mirror 0.3p gm2 400u r2 150k cl 5p cc 1p rz 5k}]
+        cgd_top 0.05p c_mirror 0.3p gm2 400u cgd2 0 r2 150k cl 5p cc 1p rz 5k}]
     # f2 = gm2 Cc / (2 pi (C1 CL + Cc (C1 + CL))) = 4e-16 / (2 pi 6.2e-24) = 10.27 MHz
     list [format %.4g [dict get $model fz_hz]] [format %.4g [dict get $model f2_hz]] [format %.4g [dict get $model fun_hz]] \
         [format %.4g [dict get $model f3_hz]]

@@ -68,7 +68,7 @@ tcltest::test model-fill-garbled {a figure that is not a number fails} -body {
 
 tcltest::test model-fill-impossible {a negative node capacitance fails} -body {
     fujis::model::fill [dict replace [read_figures tests/cases/opamp_ifc/smallsignal_tt.txt] c_n1_n1 -5]
-} -returnCodes error -match glob -result {the smallsignal figures give c1 = -5*e-15, which can't be}
+} -returnCodes error -match glob -result {the smallsignal figures give c1 = -*, which can't be}
 
 tcltest::test model-block-tt {the filled model predicts the extracted block within 1.5 times, and the ac deck's follower figures match a follower run} -body {
     puts "model_block.test: running the ac, follower and smallsignal benches at tt"

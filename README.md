@@ -72,20 +72,20 @@ The search does not yet reach a sizing that meets every rule from the tables alo
 | `gm_top`, `gmb_top`, `cgd_top` | gate and body transconductance of the mirror's top output device, and its gate-drain transcapacitance into `n1` |
 | `g_triode`, `c_inj`, `c_mirror_inj` | conductance of the triode device, capacitance of the injection node, and the capacitance between it and the mirror node |
 | `gm_mirror`, `c_mirror` | conductance and capacitance of the mirror's diode node `d1` |
-| `gm2`, `r2`, `cl`, `cc` | second stage, output resistance, load and compensation capacitor |
+| `gm2`, `cgd2`, `r2`, `cl`, `cc` | second stage and its gate-drain capacitance between `n1` and `out`, output resistance, load and compensation capacitor |
 | `rz` | zero-nulling resistor, for `-comp miller_rz` only |
 
 The nodal model holds `n1`, the injection node, `d1`, `out` and the tail. The paper's Fig. 4 leaves out the last three, and on `opamp_ifc` the tail and the two transcapacitances decide the gain margin: without them the model gave 21 dB, against 2.6 dB in the ac bench. Equation (1) of the paper is printed with the sign of positive feedback. The model uses the sign that makes the loop negative, and `-comp paper` with the printed sign comes out unstable in the tests.
 
-The `smallsignal` study bench measures every parameter on the extracted block by driving one node at a time through a large capacitor, and `fujis::model::fill` maps its figures onto the dict. At tt with the inputs at 0.55 V (`signoff sim signoff/opamp_ifc.toml ac smallsignal --corner tt --at vcm=0.55 --at cload=5p`), the model and the ac bench agree as follows.
+The `smallsignal` study bench measures every parameter on the extracted block by driving one node at a time through a large capacitor, and `fujis::model::fill` maps its figures onto the dict. For the first cut at tt with the inputs at 0.55 V (`signoff sim signoff/opamp_ifc.toml ac smallsignal --corner tt --at vcm=0.55 --at cload=5p`, kept as `tests/cases/opamp_ifc/smallsignal_tt.txt`), the model and the ac bench agree as follows. The test `model-block-tt` makes the same comparison on the present block in every run.
 
 | Figure | Model | ac bench | Ratio |
 |---|---|---|---|
 | DC gain | 80.73 dB | 80.71 dB | 1.00 |
-| Unity-gain frequency | 11.66 MHz | 11.51 MHz | 1.01 |
+| Unity-gain frequency | 11.39 MHz | 11.51 MHz | 0.99 |
 | Phase margin | 69.3° | 68.2° | 1.02 |
-| Gain margin | 2.95 dB | 2.60 dB | 0.96 in gain |
-| Non-dominant pair | 31.1 MHz, Q 1.36 | | |
+| Gain margin | 3.23 dB | 2.60 dB | 0.93 in gain |
+| Non-dominant pair | 31.4 MHz, Q 1.34 | | |
 
 ### Pelgrom coefficients
 
