@@ -247,14 +247,14 @@ proc fujis::size::knobs {lengths} {
         tail_units  {{mtail} units {2 3 4 5 6 8 10}} \
         top_l       [list {m3t m4t} l $short] \
         top_w       {{m3t m4t} w {4 6 8 10 12 16 20}} \
-        top_units   {{m3t m4t} units {1 2 3 4 6}} \
+        top_units   {{m3t m4t} units {1 2 3 4 5 6 7 8}} \
         bottom_l    [list {m3b m4b} l $lengths] \
         bottom_w    {{m3b m4b} w {4 6 8 10 12 16 20 24}} \
         bottom_units {{m3b m4b} units {1 2 3 4}} \
-        stage_w     {{m6} w {4 6 8 12 16 24 32 48}} \
+        stage_w     {{m6} w {4 6 8 12 16 16.5 24 32 48}} \
         stage_l     [list {m6} l $short] \
-        stage_units {{m6} units {1 2 3 4 6}} \
-        load_units  {{m7} units {4 5 6 7 8 9 10 12}} \
+        stage_units {{m6} units {1 2 3 4 6 7 8 9 10 12}} \
+        load_units  {{m7} units {4 5 6 7 8 9 10 12 14 16 18 20 22 24}} \
         cc_side     {{cc} side {14 15 16 17 18 19 20 21 22}}]
 }
 
@@ -454,8 +454,19 @@ proc fujis::size {kind args} {
         puts [format "size: from the tables, Cc %.0f fF (%d um side), gm1 %.1f uS, pair %.0f um2 at L = %s um, %.2f uA a side at gm/ID %.1f" \
             [expr {1e15 * [dict get $first cc]}] [dict get $first cc_side] [expr {1e6 * [dict get $first gm1]}] \
             [dict get $first pair_area] [dict get $first pair_l] [expr {1e6 * [dict get $first pair_current]}] [dict get $first pair_gm_id]]
-        foreach {knob key} {pair_l pair_l pair_w pair_w pair_units pair_units tail_units tail_units cc_side cc_side} {
+        set load [size::initial_load $first]
+        puts [format "size: mirror top %d units of 20/0.5 at gm/ID %.1f, d1 near %.3f V, second stage %d units of 16.5/0.5, load %d units" \
+            [dict get $load top_units] [dict get $load top_gm_id] [dict get $load d1] [dict get $load stage_units] [dict get $load load_units]]
+        set first [dict merge $first $load]
+        foreach {knob key} {pair_l pair_l pair_w pair_w pair_units pair_units tail_units tail_units cc_side cc_side
+                top_units top_units load_units load_units stage_units stage_units} {
             set sizing [size::knob_set $sizing [dict get $knobs $knob] [dict get $first $key]]
+        }
+
+        # Rules from the exploration: 20/4 bottom devices and an nfet_01v8_lvt second stage
+        foreach {device key value} {m3t w 20 m4t w 20 m3t l 0.5 m4t l 0.5 m3b w 20 m4b w 20 m3b l 4 m4b l 4
+                m3b units 2 m4b units 2 m6 model nfet_01v8_lvt m6 w 16.5 m6 l 0.5} {
+            dict set sizing devices $device $key $value
         }
     }
     dict for {name knob} $knobs {
@@ -552,7 +563,7 @@ proc fujis::size::current_for {device length width gm corner vds dir} {
 # First sizing from the tables
 proc fujis::size::initial {spec coefficients args} {
     set options [fujis::options $args [list -dir $fujis::table::root -lengths {0.5 1 2 4 8} -unit 3.07e-6 \
-        -share 0.8 -pair_share 0.5 -wiring 0.97] fujis::size::initial]
+        -share 0.8 -pair_share 0.5 -wiring 0.97 -pair_gm_id 30] fujis::size::initial]
     set kit [fujis::kit [dict get $spec kit]]
     set limits [limits $spec]
     set pi [expr {acos(-1)}]
@@ -572,7 +583,7 @@ proc fujis::size::initial {spec coefficients args} {
     set pair_sigma [expr {$sigma * sqrt([dict get $options -pair_share] / 2.0)}]
     set pair_area [expr {([dict get $coefficients pfet_01v8_lvt] / $pair_sigma) ** 2}]
 
-    # Pair length with the highest right-half-plane zero gm1/cdg
+    # Pair length with the highest right-half-plane zero gm1/cdg, at a gm/ID the mirror top can follow
     set best ""
     foreach length [dict get $options -lengths] {
         set width [expr {$pair_area / $length}]
@@ -583,6 +594,9 @@ proc fujis::size::initial {spec coefficients args} {
             if {![string match "*beyond the table's range*" $point] && ![string match "*outside the tables*" $point]} {
                 error $point
             }
+            continue
+        }
+        if {[dict get $point gm_id] > [dict get $options -pair_gm_id]} {
             continue
         }
         set zero [expr {$gm1 / (2 * $pi * [dict get $point cdg_w] * $width)}]
@@ -596,11 +610,34 @@ proc fujis::size::initial {spec coefficients args} {
     lassign $best pair_l zero pair_width point
     set current [dict get $point current]
     set unit [dict get $options -unit]
-    set tail_units [expr {max(2, int(round(2 * $current / $unit)))}]
+    set tail_units [expr {max(2, int(ceil(2 * $current / $unit)))}]
     # The layout's common centroid takes an even count of units
     set pair_units [expr {max(2, 2 * int(round($pair_width / 8.0)))}]
     set pair_w [expr {round(2.0 * $pair_width / $pair_units) / 2.0}]
 
     return [dict create cc_side $side cc $cc gm1 $gm1 pair_area $pair_area pair_l $pair_l pair_w $pair_w \
         pair_units $pair_units pair_current $current pair_gm_id [dict get $point gm_id] zero_hz $zero tail_units $tail_units]
+}
+
+# Mirror, second stage and load from the tables
+proc fujis::size::initial_load {first args} {
+    set options [fujis::options $args [list -dir $fujis::table::root -unit 3.07e-6 -ratio 2.4 -top_gm_id 24 \
+        -load_ratio 4.5 -triode_drop 0.05] fujis::size::initial_load]
+    set dir [dict get $options -dir]
+    set unit [dict get $options -unit]
+    set side_current [expr {[dict get $first tail_units] * $unit / 2.0}]
+
+    # Mirror top short and weakly inverted, with gm a set ratio above gm1
+    set top_gm_id [expr {min([dict get $options -top_gm_id], [dict get $options -ratio] * [dict get $first gm1] / $side_current)}]
+    set top [fujis::lookup nfet_01v8_lvt -L 0.5 -gmid $top_gm_id -corner tt -vds 0.3 -dir $dir]
+    set top_units [expr {max(1, int(round($side_current / [dict get $top id_w] / 20.0)))}]
+    set top_point [fujis::lookup nfet_01v8_lvt -L 0.5 -idw [expr {$side_current / (20.0 * $top_units)}] -corner tt -vds 0.3 -dir $dir]
+
+    # Second stage at the level of d1, so that n1 balances it
+    set load_units [expr {max(4, int(round([dict get $options -load_ratio] * [dict get $first tail_units])))}]
+    set load_current [expr {$load_units * $unit}]
+    set d1 [expr {[dict get $top_point vgs] + [dict get $options -triode_drop]}]
+    set stage [fujis::lookup nfet_01v8_lvt -L 0.5 -vgs $d1 -corner tt -vds 0.9 -dir $dir]
+    set stage_units [expr {max(1, int(round($load_current / [dict get $stage id_w] / 16.5)))}]
+    return [dict create top_units $top_units top_gm_id $top_gm_id d1 $d1 load_units $load_units stage_units $stage_units]
 }
