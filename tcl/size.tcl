@@ -167,7 +167,7 @@ proc fujis::size::figures {evaluation} {
 proc fujis::size::evaluate {spec topology sizing args} {
     variable corners
     set options [fujis::options $args [list -corners $corners -jobs 4 -root $fujis::evaluate::root -samples 40 \
-        -coefficients {}] fujis::size::evaluate]
+        -coefficients {} -spread 1.0] fujis::size::evaluate]
     set kit [fujis::kit [dict get $spec kit]]
     set netlist [netlist::write $topology $sizing "fujis::size"]
     set cload [dict get $spec cl]
@@ -205,7 +205,8 @@ proc fujis::size::evaluate {spec topology sizing args} {
                 dict set figures sigma_mv [dict get $spread sigma_mv]
                 dict set evaluation spread $spread
             } elseif {[dict get $corner name] eq "tt"} {
-                dict set figures sigma_mv [sigma $sizing [dict get $evaluation params] [dict get $options -coefficients]]
+                dict set figures sigma_mv [expr {[dict get $options -spread] \
+                    * [sigma $sizing [dict get $evaluation params] [dict get $options -coefficients]]}]
             } else {
                 dict unset figures n1_d1_abs_mv
             }
@@ -371,11 +372,24 @@ proc fujis::size::tables {devices lengths corners} {
 
 # Search the knobs for the least cost
 proc fujis::size::search {spec topology sizing knobs coefficients options} {
-    set evaluate [list -jobs [dict get $options -jobs] -samples 0 -coefficients $coefficients -corners [dict get $options -corners]]
-    set judged [judge $spec [dict get [evaluate $spec $topology $sizing {*}$evaluate] cases]]
-    set best [cost $spec $judged]
-    puts [format "size: start, cost %.3f" $best]
+    set best ""
     for {set pass 1} {$pass <= [dict get $spec passes]} {incr pass} {
+        # Scale the Pelgrom estimate of sigma to one mismatch run of this pass's start
+        set start [evaluate $spec $topology $sizing -jobs [dict get $options -jobs] -corners [list [lindex [dict get $options -corners] 0]]]
+        set measured 0.0
+        set estimated 0.0
+        foreach {where evaluation} [dict get $start details] {
+            set measured [expr {max($measured, [dict get $evaluation spread sigma_mv])}]
+            set estimated [expr {max($estimated, [sigma $sizing [dict get $evaluation params] $coefficients])}]
+        }
+        set spread [expr {$measured / $estimated}]
+        puts [format "size: pass %d, the mismatch run gives %.3f mV against %.3f mV from the coefficients, so sigma is scaled by %.3f" \
+            $pass $measured $estimated $spread]
+        set evaluate [list -jobs [dict get $options -jobs] -samples 0 -coefficients $coefficients -corners [dict get $options -corners] \
+            -spread $spread]
+        set judged [judge $spec [dict get [evaluate $spec $topology $sizing {*}$evaluate] cases]]
+        set best [cost $spec $judged]
+        puts [format "size: pass %d starts at cost %.3f" $pass $best]
         set moved 0
         dict for {name knob} $knobs {
             set values [lindex $knob 2]
