@@ -144,19 +144,6 @@ proc fujis::evaluate::run_name {corner vcm} {
 
 variable fujis::evaluate::expect {follower_vos_mv follower_idd_ua node_n1 node_d1}
 
-# Evaluate one corner and input level
-proc fujis::evaluate::corner {topology sizing corner vcm args} {
-    variable root
-    variable expect
-    set options [fujis::options $args [list -cload 5e-12 -kit "" -root $root] fujis::evaluate::corner]
-    set kit [fujis::kit [dict get $options -kit]]
-    set netlist [netlist::write $topology $sizing "fujis::size"]
-    set deck [deck $kit $topology $sizing $netlist $corner $vcm [dict get $options -cload]]
-    set run [fujis::spice::run $deck -name [run_name $corner $vcm] -corner [dict get $corner name] -kit [dict get $kit name] \
-        -root [dict get $options -root] -expect $expect]
-    return [result $topology $sizing [dict get $run values]]
-}
-
 # Deck of many followers in one mismatch run
 proc fujis::evaluate::offsets_deck {kit topology sizing corner vcm samples seed cload} {
     set lines [lreplace [header $kit $corner] 1 1 ".param MC_MM_SWITCH=1"]
@@ -182,20 +169,4 @@ proc fujis::evaluate::spread {values nodes vcm} {
     }
     set mean [expr {[tcl::mathop::+ {*}$offsets] / [llength $offsets]}]
     return [dict create sigma_mv [fujis::mismatch::sigma $offsets] mean_mv $mean offsets_mv $offsets]
-}
-
-# Offset spread from many followers in one mismatch run
-proc fujis::evaluate::offsets {topology sizing corner vcm args} {
-    variable root
-    set options [fujis::options $args [list -samples 40 -seed 1 -cload 5e-12 -kit "" -root $root] fujis::evaluate::offsets]
-    set kit [fujis::kit [dict get $options -kit]]
-    set samples [dict get $options -samples]
-    if {![string is integer -strict $samples] || $samples < 2} {
-        error "fujis::evaluate::offsets: -samples is a count of 2 or more, got \"$samples\""
-    }
-    lassign [offsets_deck $kit $topology $sizing $corner $vcm $samples [dict get $options -seed] [dict get $options -cload]] deck nodes
-    set name [string map {. p - m} "offsets_[dict get $corner name]_$vcm"]
-    set run [fujis::spice::run $deck -name $name -corner [dict get $corner name] -kit [dict get $kit name] \
-        -root [dict get $options -root] -expect $nodes]
-    return [spread [dict get $run values] $nodes $vcm]
 }

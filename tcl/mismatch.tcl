@@ -193,11 +193,10 @@ proc fujis::mismatch {args} {
         error "fujis::mismatch: -seed is a positive integer, got \"$seed\""
     }
     set current [dict get $options -current]
-    if {![regexp {^[0-9.]+(e-?[0-9]+|[munp])?$} $current]} {
-        error "fujis::mismatch: -current is a bias such as 2u, got \"$current\""
+    if {[model::number -current $current] <= 0} {
+        error "fujis::mismatch: -current must be positive, got \"$current\""
     }
 
-    # Run the mismatch deck once
     set count [expr {[llength $devices] * [llength $sizes] * $samples}]
     puts "mismatch: $count devices at ${corner}_mm, seed $seed, $samples samples of each size [join $sizes {, }] at $current"
     # Run each device type in its own deck, so that its draws do not hang on the others

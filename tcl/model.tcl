@@ -309,7 +309,7 @@ proc fujis::model::pair {poles} {
 }
 
 # Evaluate a response on the grid
-proc fujis::model::response {numerator denominator {closed 0}} {
+proc fujis::model::response {numerator denominator} {
     variable pi
     variable grid
     lassign $grid low high density
@@ -320,9 +320,6 @@ proc fujis::model::response {numerator denominator {closed 0}} {
         set frequency [expr {10.0 ** ($low + double($index) / $density)}]
         set s [list 0.0 [expr {2 * $pi * $frequency}]]
         set value [cdiv [peval $numerator $s] [peval $denominator $s]]
-        if {$closed} {
-            set value [cdiv $value [list [expr {1.0 + [lindex $value 0]}] [lindex $value 1]]]
-        }
         set magnitude [cabs $value]
         if {$magnitude == 0} {
             error "the model's response is zero at [format %.3g $frequency] Hz"

@@ -374,11 +374,14 @@ proc fujis::size::tables {devices lengths corners} {
 proc fujis::size::search {spec topology sizing knobs coefficients options} {
     set best ""
     for {set pass 1} {$pass <= [dict get $spec passes]} {incr pass} {
-        # Scale the Pelgrom estimate of sigma to one mismatch run of this pass's start
-        set start [evaluate $spec $topology $sizing -jobs [dict get $options -jobs] -corners [list [lindex [dict get $options -corners] 0]]]
+        # Judge this pass's start with a mismatch run, and scale the Pelgrom estimate of sigma to it
+        set start [evaluate $spec $topology $sizing -jobs [dict get $options -jobs] -corners [dict get $options -corners]]
         set measured 0.0
         set estimated 0.0
         foreach {where evaluation} [dict get $start details] {
+            if {![dict exists $evaluation spread]} {
+                continue
+            }
             set measured [expr {max($measured, [dict get $evaluation spread sigma_mv])}]
             set estimated [expr {max($estimated, [sigma $sizing [dict get $evaluation params] $coefficients])}]
         }
@@ -387,7 +390,7 @@ proc fujis::size::search {spec topology sizing knobs coefficients options} {
             $pass $measured $estimated $spread]
         set evaluate [list -jobs [dict get $options -jobs] -samples 0 -coefficients $coefficients -corners [dict get $options -corners] \
             -spread $spread]
-        set judged [judge $spec [dict get [evaluate $spec $topology $sizing {*}$evaluate] cases]]
+        set judged [judge $spec [dict get $start cases]]
         set best [cost $spec $judged]
         puts [format "size: pass %d starts at cost %.3f" $pass $best]
         set moved 0

@@ -73,55 +73,10 @@ proc fujis::spice::run {deck args} {
     if {![regexp {^[\w.-]+$} $name]} {
         error "fujis::spice::run needs -name, a word that names its run folder, got \"$name\""
     }
-    set kit [fujis::kit [dict get $options -kit]]
-    set folder [file join [dict get $options -root] $name]
-    set deckfile [file join $folder deck.sp]
-    set where "$deckfile at corner [expr {[dict get $options -corner] eq "" ? "none" : [dict get $options -corner]}]"
-
-    # Prepare the run folder
-    file delete -force $folder
-    file mkdir $folder
-    init $folder $kit
-    set channel [open $deckfile w]
-    puts $channel $deck
-    close $channel
-
-    # Run ngspice with one thread
-    set here [pwd]
-    set start [clock milliseconds]
-    cd $folder
-    set saved [expr {[info exists ::env(OMP_NUM_THREADS)] ? $::env(OMP_NUM_THREADS) : ""}]
-    set ::env(OMP_NUM_THREADS) 1
-    try {
-        set failed [catch {exec ngspice -b deck.sp 2>@1} output]
-    } finally {
-        cd $here
-        if {$saved eq ""} {
-            unset -nocomplain ::env(OMP_NUM_THREADS)
-        } else {
-            set ::env(OMP_NUM_THREADS) $saved
-        }
-    }
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    set channel [open [file join $folder ngspice.log] w]
-    puts $channel $output
-    close $channel
-
-    # Refuse a failed run
-    set cause [first_error $output]
-    if {$failed || $cause ne ""} {
-        if {$cause eq ""} {
-            set cause [lindex [split [string trim $output] \n] end]
-        }
-        error "ngspice failed on $where: $cause"
-    }
-    set values [values $output $where]
-    foreach wanted [dict get $options -expect] {
-        if {![dict exists $values $wanted]} {
-            error "ngspice printed no $wanted for $where"
-        }
-    }
-    return [dict create folder $folder values $values seconds $seconds]
+    set corner [expr {[dict get $options -corner] eq "" ? "none" : [dict get $options -corner]}]
+    set results [batch [list [list $name $deck $corner [dict get $options -expect]]] -jobs 1 \
+        -kit [dict get $options -kit] -root [dict get $options -root]]
+    return [dict get $results $name]
 }
 
 # Time one bare model load
@@ -139,6 +94,30 @@ proc fujis::spice::bare_load {args} {
     set extra [expr {[dict get $options -root] eq "" ? {} : [list -root [dict get $options -root]]}]
     set result [run $deck -name bare_load_$corner -corner $corner -kit [dict get $kit name] {*}$extra]
     return [dict get $result seconds]
+}
+
+# Check one finished run and read its values
+proc fujis::spice::finish {folder corner expect output failed seconds} {
+    set log [open [file join $folder ngspice.log] w]
+    puts $log $output
+    close $log
+    set where "[file join $folder deck.sp] at corner $corner"
+
+    # Refuse a failed run
+    set cause [first_error $output]
+    if {$failed || $cause ne ""} {
+        if {$cause eq ""} {
+            set cause [lindex [split [string trim $output] \n] end]
+        }
+        error "ngspice failed on $where: $cause"
+    }
+    set values [values $output $where]
+    foreach wanted $expect {
+        if {![dict exists $values $wanted]} {
+            error "ngspice printed no $wanted for $where"
+        }
+    }
+    return [dict create folder $folder values $values seconds $seconds]
 }
 
 # Run several decks at once, each in its own folder
@@ -168,43 +147,37 @@ proc fujis::spice::batch {runs args} {
         lappend pending [list $name $folder $corner $expect]
     }
 
-    # Keep at most -jobs ngspice processes running
+    # Keep at most -jobs ngspice processes running, each with one thread
+    set saved [expr {[info exists ::env(OMP_NUM_THREADS)] ? $::env(OMP_NUM_THREADS) : ""}]
+    set ::env(OMP_NUM_THREADS) 1
     set results {}
     set running {}
-    set ::env(OMP_NUM_THREADS) 1
-    while {[llength $pending] || [llength $running]} {
-        while {[llength $running] < $jobs && [llength $pending]} {
-            set pending [lassign $pending next]
-            lassign $next name folder
-            set channel [open "|[list sh -c "cd [list $folder] && exec ngspice -b deck.sp 2>&1"]" r]
-            fconfigure $channel -blocking 1
-            lappend running [list $channel $next [clock milliseconds]]
-        }
-        set first [lindex $running 0]
-        set running [lrange $running 1 end]
-        lassign $first channel next start
-        lassign $next name folder corner expect
-        set output [read $channel]
-        set failed [catch {close $channel}]
-        set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-        set log [open [file join $folder ngspice.log] w]
-        puts $log $output
-        close $log
-        set where "[file join $folder deck.sp] at corner $corner"
-        set cause [first_error $output]
-        if {$failed || $cause ne ""} {
-            if {$cause eq ""} {
-                set cause [lindex [split [string trim $output] \n] end]
+    try {
+        while {[llength $pending] || [llength $running]} {
+            while {[llength $running] < $jobs && [llength $pending]} {
+                set pending [lassign $pending next]
+                set folder [lindex $next 1]
+                set channel [open "|[list sh -c "cd [list $folder] && exec ngspice -b deck.sp 2>&1"]" r]
+                lappend running [list $channel $next [clock milliseconds]]
             }
-            error "ngspice failed on $where: $cause"
+            set running [lassign $running first]
+            lassign $first channel next start
+            lassign $next name folder corner expect
+            set output [read $channel]
+            set failed [catch {close $channel}]
+            set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+            dict set results $name [finish $folder $corner $expect $output $failed $seconds]
         }
-        set values [values $output $where]
-        foreach wanted $expect {
-            if {![dict exists $values $wanted]} {
-                error "ngspice printed no $wanted for $where"
-            }
+    } finally {
+        # Wait for the others before an error leaves
+        foreach entry $running {
+            catch {close [lindex $entry 0]}
         }
-        dict set results $name [dict create folder $folder values $values seconds $seconds]
+        if {$saved eq ""} {
+            unset -nocomplain ::env(OMP_NUM_THREADS)
+        } else {
+            set ::env(OMP_NUM_THREADS) $saved
+        }
     }
     return $results
 }

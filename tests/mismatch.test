@@ -81,3 +81,7 @@ tcltest::test mismatch-deck {the deck places one diode per sample with a fixed s
     list [regexp -all -line {^xg\d+ } $deck] [regexp -line {^\.option seed=3$} $deck] [regexp -line {tt_mm$} $deck] \
         [regexp -line {^ig50 g50 0 2u$} $deck]
 } -result {100 1 1 1}
+
+tcltest::test mismatch-current {a bias that is not a positive current is refused} -body {
+    list [catch {fujis::mismatch -current 2q} first] $first [catch {fujis::mismatch -current -2u} second] $second
+} -result {1 {parameter -current is "2q", which is not a number} 1 {fujis::mismatch: -current must be positive, got "-2u"}}
