@@ -8,6 +8,43 @@ namespace eval fujis::size {
         {name ff_hot process ff temp 125 vdd 1.8 res low cap low}
     }
 
+    # Crossings of the specification's ranges that the sizer also judges
+    variable crossings {
+        {name ss_hot process ss temp 125 vdd 1.8 res nom cap nom}
+        {name ff_cold process ff temp -40 vdd 1.8 res nom cap nom}
+        {name tt_cold process tt temp -40 vdd 1.8 res nom cap nom}
+        {name tt_hot process tt temp 125 vdd 1.8 res nom cap nom}
+        {name sf_cold process sf temp -40 vdd 1.8 res nom cap nom}
+        {name sf_hot process sf temp 125 vdd 1.8 res nom cap nom}
+        {name fs_cold process fs temp -40 vdd 1.8 res nom cap nom}
+        {name fs_hot process fs temp 125 vdd 1.8 res nom cap nom}
+        {name ss_cold_rclow process ss temp -40 vdd 1.8 res low cap low}
+        {name ff_hot_rchigh process ff temp 125 vdd 1.8 res high cap high}
+        {name ff_hot_lowvdd process ff temp 125 vdd 1.62 res low cap low}
+        {name tt_highvdd process tt temp 27 vdd 1.98 res nom cap nom}
+    }
+
+    # Reference, cascode-free tail and start-up, drawn once and not sized; mra and mrb take four
+    # units so that the regulating pair's VSG leaves mpt 50 mV over VDSAT at ss, -40 C, res low
+    variable reference {
+        mpa    {model pfet_01v8     w 8    l 2   nf 1 units 2}
+        mpb    {model pfet_01v8     w 8    l 2   nf 1 units 2}
+        mpt    {model pfet_01v8     w 2    l 4   nf 1 units 1}
+        mna    {model nfet_01v8     w 4    l 2   nf 1 units 1}
+        mnb    {model nfet_01v8     w 4    l 2   nf 1 units 4}
+        mra    {model pfet_01v8_lvt w 2    l 8   nf 1 units 4}
+        mrb    {model pfet_01v8_lvt w 2    l 8   nf 1 units 4}
+        mrm    {model nfet_01v8     w 2    l 2   nf 1 units 1}
+        mro    {model nfet_01v8     w 2    l 2   nf 1 units 1}
+        msp    {model pfet_01v8     w 0.42 l 8   nf 1 units 1}
+        msn    {model nfet_01v8     w 2    l 0.5 nf 1 units 1}
+        mss    {model nfet_01v8     w 1    l 1   nf 1 units 1}
+    }
+    variable reference_passives {
+        capacitors {cm {model cap_mim_m3_1 w 18 l 18}}
+        resistors {rref {model res_high_po_0p35 l 11 units 1}}
+    }
+
     # Design rules: name, figure, sense, and how -margin moves the limit
     variable rules {
         gain      {figure gain_db sense min guard {add 15}}
@@ -388,11 +425,22 @@ proc fujis::size::search {spec topology sizing knobs coefficients options} {
         set spread [expr {$measured / $estimated}]
         puts [format "size: pass %d, the mismatch run gives %.3f mV against %.3f mV from the coefficients, so sigma is scaled by %.3f" \
             $pass $measured $estimated $spread]
-        set evaluate [list -jobs [dict get $options -jobs] -samples 0 -coefficients $coefficients -corners [dict get $options -corners] \
+        # Try the knobs at the corners that bind, and judge the start on the same corners
+        set active [active $spec [dict get $start cases] [dict get $options -corners]]
+        set evaluate [list -jobs [dict get $options -jobs] -samples 0 -coefficients $coefficients -corners $active \
             -spread $spread]
         set judged [judge $spec [dict get $start cases]]
+        puts [format "size: pass %d starts at cost %.3f, missing %s" $pass [cost $spec $judged] [missing $judged]]
+        set names [lmap corner $active {dict get $corner name}]
+        set kept {}
+        foreach {where figures} [dict get $start cases] {
+            if {[lindex $where 0] in $names} {
+                lappend kept $where $figures
+            }
+        }
+        set judged [judge $spec $kept]
         set best [cost $spec $judged]
-        puts [format "size: pass %d starts at cost %.3f" $pass $best]
+        puts [format "size: pass %d tries the knobs at %s, cost %.3f there" $pass [join $names {, }] $best]
         set moved 0
         dict for {name knob} $knobs {
             set values [lindex $knob 2]
@@ -428,6 +476,36 @@ proc fujis::size::search {spec topology sizing knobs coefficients options} {
     return [list $sizing $judged $best]
 }
 
+# Corners that bind: the worst of every rule, and every corner short of a limit
+proc fujis::size::active {spec cases corners} {
+    set names {tt}
+    dict for {rule limit} [limits $spec] {
+        set sense [dict get $limit sense]
+        lappend names [lindex [worst $cases [dict get $limit figure] $sense] 0 0]
+        foreach {where figures} $cases {
+            if {![dict exists $figures [dict get $limit figure]]} {
+                continue
+            }
+            set value [dict get $figures [dict get $limit figure]]
+            if {$value ne "inf" && ($sense eq "min" ? $value < [dict get $limit limit] : $value > [dict get $limit limit])} {
+                lappend names [lindex $where 0]
+            }
+        }
+    }
+    return [lmap corner $corners {expr {[dict get $corner name] in $names ? $corner : [continue]}}]
+}
+
+# Rules short of their targets, for the progress lines
+proc fujis::size::missing {judged} {
+    set result {}
+    dict for {rule entry} $judged {
+        if {![dict get $entry target_met]} {
+            lappend result [format "%s %.4g at %s" $rule [dict get $entry value] [dict get $entry where]]
+        }
+    }
+    return [expr {[llength $result] ? [join $result {; }] : "nothing"}]
+}
+
 # Round a value onto a knob's list
 proc fujis::size::nearest {values value} {
     set result [lindex $values 0]
@@ -444,7 +522,7 @@ proc fujis::size {kind args} {
     if {$kind ne "opamp"} {
         error "fujis::size sizes an opamp, got \"$kind\""
     }
-    set own [dict create -start "" -corners $size::corners -jobs 6 -lengths {0.5 1 2 4 8}]
+    set own [dict create -start "" -corners [concat $size::corners $size::crossings] -jobs 6 -lengths {0.5 1 2 4 8}]
     set rest {}
     foreach {option value} $args {
         if {[dict exists $own $option]} {
@@ -462,11 +540,13 @@ proc fujis::size {kind args} {
     set coefficients [size::coefficients $devices]
     size::tables $devices $lengths [dict get $own -corners]
 
-    # Start from a sizing file, or from the tables on the committed block
+    # Start from a sizing file, or from the tables
     set start [dict get $own -start]
-    set sizing [netlist::read_sizing [expr {$start eq "" ? "designs/opamp_ifc/sizing.tcl" : $start}]]
     set knobs [size::knobs $lengths]
-    if {$start eq ""} {
+    if {$start ne ""} {
+        set sizing [netlist::read_sizing $start]
+    } else {
+        set sizing [size::skeleton]
         set first [size::initial $spec $coefficients -lengths $lengths]
         puts [format "size: from the tables, Cc %.0f fF (%d um side), gm1 %.1f uS, pair %.0f um2 at L = %s um, %.2f uA a side at gm/ID %.1f" \
             [expr {1e15 * [dict get $first cc]}] [dict get $first cc_side] [expr {1e6 * [dict get $first gm1]}] \
@@ -480,11 +560,6 @@ proc fujis::size {kind args} {
             set sizing [size::knob_set $sizing [dict get $knobs $knob] [dict get $first $key]]
         }
 
-        # Rules from the exploration: 20/4 bottom devices and an nfet_01v8_lvt second stage
-        foreach {device key value} {m3t w 20 m4t w 20 m3t l 0.5 m4t l 0.5 m3b w 20 m4b w 20 m3b l 4 m4b l 4
-                m3b units 2 m4b units 2 m6 model nfet_01v8_lvt m6 w 16.5 m6 l 0.5} {
-            dict set sizing devices $device $key $value
-        }
     }
     dict for {name knob} $knobs {
         set value [size::knob_get $sizing $knob]
@@ -525,6 +600,23 @@ proc fujis::size {kind args} {
     return [dict create sizing $sizing judged $judged binding $binding cases [dict get $final cases]]
 }
 
+# Sizing of the fixed parts, with the sized devices at their first rules
+proc fujis::size::skeleton {} {
+    variable reference
+    variable reference_passives
+
+    # Split mirror of 20/4 bottom devices and an nfet_01v8_lvt second stage, from the exploration
+    set devices [dict create \
+        m1 {model pfet_01v8_lvt w 4 l 4 nf 1 units 4} m2 {model pfet_01v8_lvt w 4 l 4 nf 1 units 4} \
+        m3t {model nfet_01v8_lvt w 20 l 0.5 nf 1 units 2} m3b {model nfet_01v8_lvt w 20 l 4 nf 1 units 2} \
+        m4t {model nfet_01v8_lvt w 20 l 0.5 nf 1 units 2} m4b {model nfet_01v8_lvt w 20 l 4 nf 1 units 2} \
+        m6 {model nfet_01v8_lvt w 16.5 l 0.5 nf 1 units 4} m7 {model pfet_01v8 w 8 l 2 nf 1 units 8} \
+        mtail {model pfet_01v8 w 8 l 2 nf 1 units 4}]
+    set capacitors [dict merge {cc {model cap_mim_m3_1 w 18 l 18}} [dict get $reference_passives capacitors]]
+    return [dict create devices [dict merge $devices $reference] capacitors $capacitors \
+        resistors [dict get $reference_passives resistors]]
+}
+
 # MIM constants of one capacitor corner
 proc fujis::size::mim {kit cap} {
     set name [dict get {nom typical high high low low} $cap]
@@ -551,36 +643,10 @@ proc fujis::size::mim_side {capacitance area perimeter} {
     return [expr {int(floor($side))}]
 }
 
-# Current of one device at a transconductance, from the tables
-proc fujis::size::current_for {device length width gm corner vds dir} {
-    # Bisect on ID/W, since gm = (gm/ID)(ID/W) W rises with it
-    set low 1e-10
-    set high 1e-4
-    for {set step 0} {$step < 60} {incr step} {
-        set middle [expr {sqrt($low * $high)}]
-        if {[catch {fujis::lookup $device -L $length -idw $middle -corner $corner -vds $vds -dir $dir} point]} {
-            if {![string match "*beyond the table's range*" $point]} {
-                error $point
-            }
-            set high $middle
-            continue
-        }
-        set value [expr {[dict get $point gm_id] * $middle * $width}]
-        if {$value < $gm} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    set point [fujis::lookup $device -L $length -idw $low -corner $corner -vds $vds -dir $dir]
-    dict set point current [expr {$low * $width}]
-    return $point
-}
-
 # First sizing from the tables
 proc fujis::size::initial {spec coefficients args} {
     set options [fujis::options $args [list -dir $fujis::table::root -lengths {0.5 1 2 4 8} -unit 3.07e-6 \
-        -share 0.8 -pair_share 0.5 -wiring 0.97 -pair_gm_id 30] fujis::size::initial]
+        -share 1.0 -pair_share 0.5 -wiring 0.97 -ratio 3.0 -top_gm_id 24] fujis::size::initial]
     set kit [fujis::kit [dict get $spec kit]]
     set limits [limits $spec]
     set pi [expr {acos(-1)}]
@@ -592,28 +658,31 @@ proc fujis::size::initial {spec coefficients args} {
     lassign [mim $kit nom] area perimeter
     set cc [expr {$area * $side ** 2 + 4 * $perimeter * $side}]
 
-    # gm1 from the unity-gain target and the share of the Cc current
+    # gm1 from the unity-gain target; the share 1.0 holds the 20% that the pair near fun takes off first order
     set gm1 [expr {2 * $pi * [dict get $limits ugf target] * [dict get $options -share] * $cc}]
 
-    # Pair area from its part of the offset variance
-    set sigma [expr {1e-3 * [dict get $limits sigma_vos target]}]
+    # Side current that gives the weakly inverted mirror top its gm ratio over gm1
+    set unit [dict get $options -unit]
+    set wanted [expr {[dict get $options -ratio] * $gm1 / [dict get $options -top_gm_id]}]
+    set tail_units [expr {max(2, int(round(2 * $wanted / $unit)))}]
+    set current [expr {$tail_units * $unit / 2.0}]
+
+    # Least pair area, from its part of the offset variance at the limit
+    set sigma [expr {1e-3 * [dict get $limits sigma_vos limit]}]
     set pair_sigma [expr {$sigma * sqrt([dict get $options -pair_share] / 2.0)}]
     set pair_area [expr {([dict get $coefficients pfet_01v8_lvt] / $pair_sigma) ** 2}]
 
-    # Pair length with the highest right-half-plane zero gm1/cdg, at a gm/ID the mirror top can follow
+    # Pair width for gm1 at that current, and the length with the highest right-half-plane zero gm1/cdg
     set best ""
     foreach length [dict get $options -lengths] {
-        set width [expr {$pair_area / $length}]
-        if {$width < 1.0 || $width > 100} {
-            continue
-        }
-        if {[catch {current_for pfet_01v8_lvt $length $width $gm1 tt 0.7 $dir} point]} {
-            if {![string match "*beyond the table's range*" $point] && ![string match "*outside the tables*" $point]} {
+        if {[catch {width_for pfet_01v8_lvt $length $current $gm1 tt 0.7 $dir} point]} {
+            if {![string match "*cannot reach*" $point]} {
                 error $point
             }
             continue
         }
-        if {[dict get $point gm_id] > [dict get $options -pair_gm_id]} {
+        set width [dict get $point width]
+        if {$width * $length < $pair_area} {
             continue
         }
         set zero [expr {$gm1 / (2 * $pi * [dict get $point cdg_w] * $width)}]
@@ -622,30 +691,69 @@ proc fujis::size::initial {spec coefficients args} {
         }
     }
     if {$best eq ""} {
-        error "fujis::size: no pair length in the tables gives gm1 = [format %.3g $gm1] S with [format %.0f $pair_area] um2"
+        error "fujis::size: no pair length in the tables gives gm1 = [format %.3g $gm1] S at [format %.3g $current] A with [format %.0f $pair_area] um2"
     }
     lassign $best pair_l zero pair_width point
-    set current [dict get $point current]
-    set unit [dict get $options -unit]
-    set tail_units [expr {max(2, int(ceil(2 * $current / $unit)))}]
     # The layout's common centroid takes an even count of units
     set pair_units [expr {max(2, 2 * int(round($pair_width / 8.0)))}]
     set pair_w [expr {round(2.0 * $pair_width / $pair_units) / 2.0}]
 
-    return [dict create cc_side $side cc $cc gm1 $gm1 pair_area $pair_area pair_l $pair_l pair_w $pair_w \
-        pair_units $pair_units pair_current $current pair_gm_id [dict get $point gm_id] zero_hz $zero tail_units $tail_units]
+    return [dict create cc_side $side cc $cc gm1 $gm1 pair_area [expr {$pair_width * $pair_l}] pair_l $pair_l pair_w $pair_w \
+        pair_units $pair_units pair_current $current pair_gm_id [dict get $point gm_id] zero_hz $zero tail_units $tail_units \
+        top_gm_id [dict get $options -top_gm_id]]
+}
+
+# Width of one device that gives a transconductance at a current, from the tables
+proc fujis::size::width_for {device length current gm corner vds dir} {
+    # Bracket on a width grid, since gm/ID rises as ID/W falls
+    set bracket ""
+    set last ""
+    for {set step 0} {$step <= 80} {incr step} {
+        set width [expr {0.5 * 400.0 ** ($step / 80.0)}]
+        if {[catch {fujis::lookup $device -L $length -idw [expr {$current / $width}] -corner $corner -vds $vds -dir $dir} point]} {
+            if {![string match "*beyond the table's range*" $point]} {
+                error $point
+            }
+            continue
+        }
+        set value [expr {[dict get $point gm_id] * $current}]
+        if {$last ne "" && [lindex $last 1] < $gm && $value >= $gm} {
+            set bracket [list [lindex $last 0] $width]
+            break
+        }
+        set last [list $width $value]
+    }
+    if {$bracket eq ""} {
+        error [format "%s at L = %s um cannot reach gm %.3g S at %.3g A with a width of 0.5 um to 200 um" \
+            $device $length $gm $current]
+    }
+
+    # Bisect inside the bracket
+    lassign $bracket low high
+    for {set step 0} {$step < 40} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        set point [fujis::lookup $device -L $length -idw [expr {$current / $middle}] -corner $corner -vds $vds -dir $dir]
+        if {[dict get $point gm_id] * $current < $gm} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set point [fujis::lookup $device -L $length -idw [expr {$current / $high}] -corner $corner -vds $vds -dir $dir]
+    dict set point width $high
+    return $point
 }
 
 # Mirror, second stage and load from the tables
 proc fujis::size::initial_load {first args} {
-    set options [fujis::options $args [list -dir $fujis::table::root -unit 3.07e-6 -ratio 2.4 -top_gm_id 24 \
+    set options [fujis::options $args [list -dir $fujis::table::root -unit 3.07e-6 \
         -load_ratio 4.5 -triode_drop 0.05] fujis::size::initial_load]
     set dir [dict get $options -dir]
     set unit [dict get $options -unit]
     set side_current [expr {[dict get $first tail_units] * $unit / 2.0}]
 
-    # Mirror top short and weakly inverted, with gm a set ratio above gm1
-    set top_gm_id [expr {min([dict get $options -top_gm_id], [dict get $options -ratio] * [dict get $first gm1] / $side_current)}]
+    # Mirror top short and weakly inverted, at the gm/ID that set the pair's current
+    set top_gm_id [dict get $first top_gm_id]
     set top [fujis::lookup nfet_01v8_lvt -L 0.5 -gmid $top_gm_id -corner tt -vds 0.3 -dir $dir]
     set top_units [expr {max(1, int(round($side_current / [dict get $top id_w] / 20.0)))}]
     set top_point [fujis::lookup nfet_01v8_lvt -L 0.5 -idw [expr {$side_current / (20.0 * $top_units)}] -corner tt -vds 0.3 -dir $dir]

@@ -64,7 +64,8 @@ tcltest::test size-missing-figure {a case set without a figure fails} -body {
     fujis::size::judge $spec [list a [dict remove $low sigma_mv]]
 } -returnCodes error -result {no case holds the figure sigma_mv}
 
-# Constructed tables: gm/ID of exactly 10 at every point, cdg of 1 fF/um at L = 2 um and 4 fF/um at L = 4 um
+# Constructed tables: gm/ID = 25 - 20 VGS and ID/W = 0.1 nA/um exp(10 VGS) (2 um / L), with cdg of
+# 1 fF/um at L = 2 um and 4 fF/um at L = 4 um
 proc constructed_tables {dir {garble ""}} {
     set folder [file join $dir tt_27]
     file mkdir $folder
@@ -74,7 +75,8 @@ proc constructed_tables {dir {garble ""}} {
         foreach vds {0.3 0.7 1.2} {
             for {set step 0} {$step <= 100} {incr step} {
                 set vgs [expr {$step / 100.0}]
-                lappend lines [format "%g %g %.6e 10 100 1e8 0.1 5e-15 %g" $vds $vgs [expr {1e-9 * exp(10 * $vgs)}] $cdg]
+                lappend lines [format "%g %g %.6e %g 100 1e8 0.1 5e-15 %g" $vds $vgs \
+                    [expr {1e-10 * exp(10 * $vgs) * 2.0 / $length}] [expr {25 - 20 * $vgs}] $cdg]
             }
         }
         if {$garble eq $length} {
@@ -89,17 +91,25 @@ proc constructed_tables {dir {garble ""}} {
 tcltest::test size-initial-hand {the constructed tables give the hand-calculated first sizing} -body {
     set dir [tcltest::makeDirectory constructed]
     constructed_tables $dir
-    set first [fujis::size::initial $spec {pfet_01v8_lvt 8e-3} -dir $dir -lengths {2 4}]
+    set result {}
+    foreach coefficient {4e-3 6e-3} hand {596.7e6 74.6e6} {
+        set first [fujis::size::initial $spec [list pfet_01v8_lvt $coefficient] -dir $dir -lengths {2 4}]
+        lappend result [dict get $first cc_side] [format %.1f [expr {1e15 * [dict get $first cc]}]] \
+            [format %.2f [expr {1e6 * [dict get $first gm1]}]] [dict get $first tail_units] \
+            [format %.3f [expr {1e6 * [dict get $first pair_current]}]] [format %.3f [dict get $first pair_gm_id]] \
+            [dict get $first pair_l] [format %.0f [dict get $first pair_area]] \
+            [expr {abs([dict get $first zero_hz] / $hand - 1) < 0.005 ? "zero" : [dict get $first zero_hz]}] [dict get $first pair_units] [dict get $first pair_w]
+    }
+    set result
     # Cc side: 2.231 s^2 + 1.4 s = 776 fF gives 18.3, so 18 um and 661.7 fF at the typical corner.
-    # gm1 = 2 pi 12 MHz 0.8 661.7 fF = 39.91 uS. Pair area (8 / 0.8)^2 = 100 um2.
-    # L = 2 um: W = 50 um, I = gm1 / 10 = 3.991 uA, zero gm1 / (2 pi 1 fF 50) = 127.0 MHz.
-    # L = 4 um: zero 63.5 MHz, so L = 2 um wins with 12 units of 4 um and 3 tail units of 3.07 uA.
-    list [dict get $first cc_side] [format %.1f [expr {1e15 * [dict get $first cc]}]] \
-        [format %.2f [expr {1e6 * [dict get $first gm1]}]] [format %.1f [dict get $first pair_area]] \
-        [dict get $first pair_l] [format %.3f [expr {1e6 * [dict get $first pair_current]}]] \
-        [format %.1f [expr {[dict get $first zero_hz] / 1e6}]] [dict get $first pair_units] [dict get $first pair_w] \
-        [dict get $first tail_units]
-} -result {18 661.7 39.91 100.0 2 3.991 127.0 12 4.0 3}
+    # gm1 = 2 pi 12 MHz 661.7 fF = 49.89 uS. Side current 3 gm1 / 24 = 6.236 uA, so 4 tail units of 3.07 uA
+    # and 6.140 uA a side, at gm/ID = 49.89 / 6.140 = 8.125, which is VGS = 0.8438 V.
+    # L = 2 um: ID/W = 0.1 nA/um exp(8.437) = 0.4615 uA/um, W = 13.31 um, 26.6 um2, zero gm1 / (2 pi 1 fF 13.31) = 596.7 MHz.
+    # L = 4 um: ID/W halves, so W = 26.61 um, 106.4 um2, zero gm1 / (2 pi 4 fF 26.61) = 74.6 MHz.
+    # The lookup interpolates between rows 10 mV apart, which moves these by 0.2%, so they are compared rounded and the zero within 0.5%.
+    # A coefficient of 4 mV um asks (4 / 1)^2 = 16 um2, so L = 2 um wins with 4 units of 3.5 um;
+    # 6 mV um asks 36 um2, which only L = 4 um holds, with 6 units of 4.5 um.
+} -result {18 661.7 49.89 4 6.140 8.125 2 27 zero 4 3.5 18 661.7 49.89 4 6.140 8.125 4 106 zero 6 4.5}
 
 tcltest::test size-initial-garbled {a garbled table stops the first sizing} -body {
     set dir [tcltest::makeDirectory garbled]
@@ -110,7 +120,7 @@ tcltest::test size-initial-garbled {a garbled table stops the first sizing} -bod
 tcltest::test size-length-outside {the sizer refuses a length that the tables do not hold} -body {
     set dir [tcltest::makeDirectory outside]
     constructed_tables $dir
-    fujis::size::current_for pfet_01v8_lvt 3 30 40e-6 tt 0.7 $dir
+    fujis::size::width_for pfet_01v8_lvt 3 6e-6 50e-6 tt 0.7 $dir
 } -returnCodes error -result {L 3 um is outside the tables of pfet_01v8_lvt at tt, which hold L = 2, 4 um}
 
 tcltest::test size-committed-written {the committed sizing is exactly what the sizer's writer gives for it} -body {
