@@ -38,7 +38,7 @@ tables:
 mismatch:
 	tclsh tcl/make.tcl mismatch
 
-# Judge the committed sizing with the sizer, which writes it again
+# Run the sizer again and compare its output with the committed sizing
 size:
 	tclsh tcl/make.tcl size
 

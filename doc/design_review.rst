@@ -11,7 +11,8 @@ or run does not exist yet says so, and the pending row ``fujis:design_review``
 stands until every row has one.
 
 Figures named "signoff run" come from ``signoff run signoff/opamp_ifc.toml`` on
-the extracted first cut.
+the extracted block: the first cut where a row says so, and otherwise the block
+that ``fujis::size`` sized from the tables (its run of 2026-12-25).
 
 .. list-table::
    :header-rows: 1
@@ -42,9 +43,9 @@ the extracted first cut.
      - The rows hold at 0.4 V and 0.7 V, and the ac bench holds the output at
        0.9 V. The mirror is ``nfet_01v8_lvt`` so that the pair's drains stay
        low enough at ff_hot and 0.4 V.
-     - Rows at 0.4 V and ff_hot in the signoff run (70.2 dB, 59.2° for the
-       re-sized block), and ten crossings that are corners of the
-       configuration. fs 125 °C at 0.4 V misses DC gain (62.8 dB), and the
+     - Rows at 0.4 V and ff_hot in the signoff run (68.7 dB, 61.5° for the
+       block that the sizer sized), and ten crossings that are corners of the
+       configuration. fs 125 °C at 0.4 V misses DC gain (61.6 dB), and the
        ptat_core loop bench does not exist yet.
    * - 3
      - With ``res_xhigh_po`` the reference current at ff_hot is 2.2 to 2.9
@@ -52,27 +53,29 @@ the extracted first cut.
      - high
      - The reference resistor is ``res_high_po_0p35`` (tc1 +0.514e-3/K). The
        reference current spreads from 0.73 to 1.47 times its typical value.
-     - Row idd in the signoff run (119.9 µA at ff_hot for the re-sized block),
-       and the prediction-to-sign-off table of the ``opamp_ifc`` user guide
-       (the sizer's 119.9 µA against 119.9 µA).
+     - Row idd in the signoff run (119.9 µA at ff_hot), and the
+       prediction-to-sign-off table of the ``opamp_ifc`` user guide, which
+       compares the sizer's supply current with the signoff run at each of
+       the thirteen corners (ratio 1.00 at each).
    * - 4
      - fun falls to 0.65 to 0.7 of its typical value at ss_cold, so a design
        sized from ideal bias and nominal Cc misses 10 MHz there.
      - high
      - fun was set at ss_cold with the reference in the loop and Cc at its
        high corner (11.7 MHz in the hand calculation).
-     - Row ugf in the signoff run (11.35 MHz at ss_cold for the re-sized
-       block), and the prediction-to-sign-off table of the ``opamp_ifc`` user
-       guide (the sizer reads it 20% high from the schematic).
+     - Row ugf in the signoff run (10.76 MHz at ss_cold), and the
+       prediction-to-sign-off table of the ``opamp_ifc`` user guide (the sizer
+       reads fun 5% to 7% high from the schematic at each corner).
    * - 5
      - A long triode device puts the mirror pole below fun and costs phase
        margin.
      - high
-     - Not met by this cut. The mirror pole lies at 1.1 to 2.0 times fun,
-       where the pole and its zero form a doublet, and the phase margin holds.
-       ``fujis::model`` holds the mirror node among its exact roots.
-     - Row pm at every corner in the signoff run (61.5° or more), the
-       ``mirror`` study bench (11.8 MHz to 24.8 MHz), and the model test
+     - Not met by a fixed ratio (row 23). In the first cut the mirror pole
+       lay at 1.1 to 2.0 times fun, where the pole and its zero form a
+       doublet, and the phase margin held. ``fujis::model`` holds the mirror
+       node among its exact roots.
+     - Row pm at every corner in the signoff run (60.9° or more), the
+       ``mirror`` study bench on the first cut (11.8 MHz to 24.8 MHz), and the model test
        ``model-block-tt``, which predicts the extracted block at tt from its
        measured node admittances.
    * - 6
@@ -109,9 +112,9 @@ the extracted first cut.
      - Tables at L of 0.5 um to 2 um can't size a pair that needs about
        200 um² a device.
      - medium
-     - The project's tables reach 8 um. This cut uses L = 6 um for the pair
-       and L = 8 um in the regulating amplifier.
-     - Row sigma_vos in the signoff run (1.84 mV). ``make tables`` builds
+     - The project's tables reach 8 um. The sizer chose L = 4 um for the
+       pair (84 um² a side), and the regulating amplifier uses L = 8 um.
+     - Row sigma_vos in the signoff run (1.75 mV). ``make tables`` builds
        L = 0.5 µm to 8 µm, and the tables test ``lookup-length-outside``
        refuses a length without a table, as does the sizer test
        ``size-length-outside``.
@@ -123,13 +126,15 @@ the extracted first cut.
    * - 12
      - The fixes of rows 1, 5 and 10 do not close together.
      - high
-     - This cut gives the pair 96 um² a side, because a larger pair lowered
-       the phase margin, and puts the offset area into the mirror (150 um²
-       a side). σ(Vos) reaches 1.84 mV and the mirror pole rule of row 5 is
+     - The sizer weighs them in one cost at every corner. It gives the pair
+       84 um² a side and the mirror 80 um² (top) and 160 um² (bottom) a
+       side. σ(Vos) reaches 1.75 mV and the mirror pole rule of row 5 is
        given up.
-     - Rows sigma_vos and pm in the signoff run. The sizer reports the rules
-       that bind (pm, gm and sigma_vos for the committed sizing, from the
-       schematic).
+     - Rows sigma_vos and pm in the signoff run (1.75 mV, 60.9°). The sizer
+       reports the rules that bind (ugf, pm, gm, cc and sigma_vos for the
+       committed sizing, from the schematic; the sizer tests
+       ``size-reach-*`` refuse a limit missed at the specification's
+       corners).
    * - 13
      - The regulated-drain loop of the reference had no compensation that
        anyone had checked. In an early sizing of this cut, with 0.5 pF of
@@ -260,5 +265,7 @@ the extracted first cut.
      - medium-high
      - The core is compensated on its own side, against the input capacitance
        and output resistance that the amplifier reports.
-     - To be built with ``fujis::size ptat`` (``fujis:size_ptat``) and the rows
-       loop_pm and startup of ptat_core.
+     - ``fujis::size opamp`` reports both at every corner (sizer test
+       ``size-predictions``). The core's compensation is to be built with
+       ``fujis::size ptat`` (``fujis:size_ptat``) and the rows loop_pm and
+       startup of ptat_core.

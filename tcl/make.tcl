@@ -13,17 +13,32 @@ proc build_tables {} {
     puts "tables: project set in [format %.1f $seconds] s with $runs ngspice runs, [format %.1f [expr {$seconds / $bare}]] times one bare model load"
 }
 
-# Judge the committed sizing and write it again
+# Run the command named in the committed sizing again and compare its output
 proc judge_sizing {} {
-    # The sizer judges the schematic, which reads the gain margin about 1.7 dB under the
-    # extracted block, so a missed limit is reported here and signoff run decides.
-    set result [fujis::size opamp -comp indirect_series -cl 5p -gbw 10Meg -pm 55 -itotal 200u -sigma_vos 2m \
-        -start designs/opamp_ifc/sizing.tcl -passes 0 -name opamp_ifc]
-    foreach {rule entry} [dict get $result judged] {
-        if {![dict get $entry limit_met]} {
-            puts "size: the schematic misses the limit of $rule: [format %.4g [dict get $entry value]] at [dict get $entry where]"
+    set path designs/opamp_ifc/sizing.tcl
+    set channel [open $path]
+    set committed [read $channel]
+    close $channel
+    if {![regexp -line {^#   fujis::size opamp (.*)$} $committed -> command]} {
+        error "$path does not name the fujis::size command that wrote it"
+    }
+    # Same options, written under build/ instead of designs/
+    set options {}
+    foreach {option value} $command {
+        if {$option ne "-name"} {
+            lappend options $option $value
         }
     }
+    set result [fujis::size opamp {*}$options]
+    set fresh build/size/opamp_ifc/sizing.tcl
+    fujis::size::write $fresh [dict get $result sizing] "fujis::size opamp $command"
+    set channel [open $fresh]
+    set written [read $channel]
+    close $channel
+    if {$written ne $committed} {
+        error "$path is not what its command writes now (see $fresh)"
+    }
+    puts "size: $path is what its command writes"
 }
 
 if {[llength $argv] != 1 || [lindex $argv 0] ni {tables mismatch size}} {

@@ -24,16 +24,22 @@ namespace eval fujis::size {
         {name tt_highvdd process tt temp 27 vdd 1.98 res nom cap nom}
     }
 
-    # Reference, cascode-free tail and start-up, drawn once and not sized; mra and mrb take four
-    # units so that the regulating pair's VSG leaves mpt 50 mV over VDSAT at ss, -40 C, res low
+    # Crossings that the sizer judges and reports but does not aim at: at fs, 125 C the pair's
+    # headroom at 0.4 V and at ff, 125 C with res and cap high the reference's least current
+    # leave them short, and chasing them gives up the gain margin at every corner
+    variable study {fs_hot ff_hot_rchigh}
+
+    # Reference, cascode-free tail and start-up, drawn once and not sized. The VDS of mpt and mra
+    # add up to the VSG of mpa, so the regulating pair's units trade mpt at ss, -40 C, res low
+    # against mra at ff, 125 C, res high; two units leave each at least 27 mV over VDSAT
     variable reference {
         mpa    {model pfet_01v8     w 8    l 2   nf 1 units 2}
         mpb    {model pfet_01v8     w 8    l 2   nf 1 units 2}
         mpt    {model pfet_01v8     w 2    l 4   nf 1 units 1}
         mna    {model nfet_01v8     w 4    l 2   nf 1 units 1}
         mnb    {model nfet_01v8     w 4    l 2   nf 1 units 4}
-        mra    {model pfet_01v8_lvt w 2    l 8   nf 1 units 4}
-        mrb    {model pfet_01v8_lvt w 2    l 8   nf 1 units 4}
+        mra    {model pfet_01v8_lvt w 2    l 8   nf 1 units 2}
+        mrb    {model pfet_01v8_lvt w 2    l 8   nf 1 units 2}
         mrm    {model nfet_01v8     w 2    l 2   nf 1 units 1}
         mro    {model nfet_01v8     w 2    l 2   nf 1 units 1}
         msp    {model pfet_01v8     w 0.42 l 8   nf 1 units 1}
@@ -170,12 +176,22 @@ proc fujis::size::judge {spec cases} {
     set result {}
     dict for {rule limit} [limits $spec] {
         lassign [worst $cases [dict get $limit figure] [dict get $limit sense]] where value
-        set sense [dict get $limit sense]
-        set meets_limit [expr {$sense eq "min" ? $value >= [dict get $limit limit] : $value <= [dict get $limit limit]}]
-        set meets_target [expr {$sense eq "min" ? $value >= [dict get $limit target] : $value <= [dict get $limit target]}]
-        dict set result $rule [dict merge $limit [dict create value $value where $where limit_met $meets_limit target_met $meets_target]]
+        dict set result $rule [judge_one $limit $where $value]
     }
     return $result
+}
+
+# Judge one figure against one rule's limit and target
+proc fujis::size::judge_one {limit where value} {
+    set sense [dict get $limit sense]
+    if {$value eq "inf"} {
+        set value [expr {$sense eq "min" ? 1e300 : -1e300}]
+    } elseif {![fujis::finite $value]} {
+        error "the figure [dict get $limit figure] at $where is \"$value\", which is not a number"
+    }
+    set meets_limit [expr {$sense eq "min" ? $value >= [dict get $limit limit] : $value <= [dict get $limit limit]}]
+    set meets_target [expr {$sense eq "min" ? $value >= [dict get $limit target] : $value <= [dict get $limit target]}]
+    return [dict merge $limit [dict create value $value where $where limit_met $meets_limit target_met $meets_target]]
 }
 
 # Flatten one evaluation into rule figures
@@ -495,6 +511,67 @@ proc fujis::size::active {spec cases corners} {
     return [lmap corner $corners {expr {[dict get $corner name] in $names ? $corner : [continue]}}]
 }
 
+# Split the cases into those aimed at and those of the study corners
+proc fujis::size::separate {cases study} {
+    set kept {}
+    set studied {}
+    foreach {where figures} $cases {
+        if {[lindex $where 0] in $study} {
+            lappend studied $where $figures
+        } else {
+            lappend kept $where $figures
+        }
+    }
+    return [list $kept $studied]
+}
+
+# Limits that each study corner misses
+proc fujis::size::study_misses {spec studied} {
+    set result {}
+    foreach {where figures} $studied {
+        set name [lindex $where 0]
+        if {![dict exists $result $name]} {
+            dict set result $name {}
+        }
+        # Only tt carries sigma and balance, so a study corner is judged on the figures it holds
+        dict for {rule limit} [limits $spec] {
+            if {![dict exists $figures [dict get $limit figure]]} {
+                continue
+            }
+            set entry [judge_one $limit $where [dict get $figures [dict get $limit figure]]]
+            if {![dict get $entry limit_met]} {
+                dict lappend result $name [format "%s %.4g at %s (limit %.4g)" $rule [dict get $entry value] $where [dict get $entry limit]]
+            }
+        }
+    }
+    return $result
+}
+
+# Refuse when a limit of the specification is missed at one of its own corners
+proc fujis::size::reach {spec cases} {
+    variable corners
+    set names [lmap corner $corners {dict get $corner name}]
+    set own {}
+    foreach {where figures} $cases {
+        if {[lindex $where 0] in $names} {
+            lappend own $where $figures
+        }
+    }
+    if {![llength $own]} {
+        error "fujis::size: no case lies at the specification's corners [join $names {, }]"
+    }
+    set judged [judge $spec $own]
+    # Rules of the specification, not the sizer's own design rules
+    foreach rule {gain ugf pm cc sigma_vos idd} {
+        set entry [dict get $judged $rule]
+        if {![dict get $entry limit_met]} {
+            error [format "fujis::size: the specification is out of reach: %s reaches %.4g at %s against its limit %.4g" \
+                $rule [dict get $entry value] [dict get $entry where] [dict get $entry limit]]
+        }
+    }
+    return $judged
+}
+
 # Rules short of their targets, for the progress lines
 proc fujis::size::missing {judged} {
     set result {}
@@ -522,7 +599,8 @@ proc fujis::size {kind args} {
     if {$kind ne "opamp"} {
         error "fujis::size sizes an opamp, got \"$kind\""
     }
-    set own [dict create -start "" -corners [concat $size::corners $size::crossings] -jobs 6 -lengths {0.5 1 2 4 8}]
+    set own [dict create -start "" -corners [concat $size::corners $size::crossings] -study $size::study -jobs 6 \
+        -lengths {0.5 1 2 4 8}]
     set rest {}
     foreach {option value} $args {
         if {[dict exists $own $option]} {
@@ -571,12 +649,25 @@ proc fujis::size {kind args} {
         set sizing [size::knob_set $sizing $knob $value]
     }
 
+    # Corners to aim at, and study corners that are only reported
+    set names [lmap corner [dict get $own -corners] {dict get $corner name}]
+    foreach name [dict get $own -study] {
+        if {$name ni $names} {
+            error "fujis::size: -study names $name, which is not among the corners"
+        }
+    }
+    set aimed [lmap corner [dict get $own -corners] {expr {[dict get $corner name] in [dict get $own -study] ? [continue] : $corner}}]
+    if {![llength $aimed]} {
+        error "fujis::size: -study leaves no corner to aim at"
+    }
+
     # Search, then judge with the mismatch run
     if {[dict get $spec passes] > 0} {
-        lassign [size::search $spec $topology $sizing $knobs $coefficients $own] sizing judged best
+        lassign [size::search $spec $topology $sizing $knobs $coefficients [dict replace $own -corners $aimed]] sizing judged best
     }
     set final [size::evaluate $spec $topology $sizing -jobs [dict get $own -jobs] -corners [dict get $own -corners]]
-    set judged [size::judge $spec [dict get $final cases]]
+    lassign [size::separate [dict get $final cases] [dict get $own -study]] kept studied
+    set judged [size::judge $spec $kept]
 
     # Report the rules
     set binding {}
@@ -589,6 +680,20 @@ proc fujis::size {kind args} {
         }
     }
     puts "size: binding rules: [expr {[llength $binding] ? [join $binding {, }] : "none"}]"
+    set study [size::study_misses $spec $studied]
+    dict for {name misses} $study {
+        puts "size: study corner $name [expr {[llength $misses] ? "misses [join $misses {; }]" : "meets every limit"}]"
+    }
+    set predictions [size::predictions $sizing $final]
+    dict for {where entry} $predictions {
+        if {[lindex $where 0] eq "tt"} {
+            puts [format "size: at %s each input loads %.0f fF, and the output resistance is %.2f MOhm" \
+                $where [expr {1e15 * [dict get $entry cin_f]}] [expr {1e-6 * [dict get $entry rout_ohm]}]]
+        }
+    }
+
+    # Refuse a specification out of reach at its own corners
+    size::reach $spec [dict get $final cases]
 
     # Write the sizing when asked
     set name [dict get $spec name]
@@ -597,7 +702,44 @@ proc fujis::size {kind args} {
         size::write $path $sizing "fujis::size opamp $args"
         puts "size: wrote $path"
     }
-    return [dict create sizing $sizing judged $judged binding $binding cases [dict get $final cases]]
+    return [dict create sizing $sizing judged $judged binding $binding study $study cases [dict get $final cases] \
+        predictions $predictions]
+}
+
+# Predictions at every corner and level, from the model and the operating point
+proc fujis::size::predictions {sizing final} {
+    set result {}
+    set cases [dict get $final cases]
+    dict for {where evaluation} [dict get $final details] {
+        set model [dict get $evaluation model]
+        set params [dict get $evaluation params]
+        set entry [dict create]
+        foreach key {fz_hz f1_hz f2_hz f2_approx_hz f3_hz fun_share_hz share} {
+            dict set entry $key [dict get $model $key]
+        }
+        # Non-dominant roots, a complex pair or two real poles
+        set roots [dict get $model roots]
+        dict set entry dominant_hz [dict get $roots dominant_hz]
+        if {[dict get $roots kind] eq "complex"} {
+            dict set entry fn_hz [dict get $roots fn_hz]
+            dict set entry q [dict get $roots q]
+        } else {
+            dict set entry real_hz [dict get $roots real_hz]
+        }
+        dict for {key value} [dict get $cases $where] {
+            dict set entry $key $value
+        }
+        # Branch currents from the first unit of each device
+        set values [dict get $evaluation values]
+        foreach {branch device} {tail_ua mtail side_ua m1 stage_ua m6 reference_ua mpa} {
+            dict set entry $branch [expr {1e6 * abs([dict get $values op_${device}_id]) * [dict get $sizing devices $device units]}]
+        }
+        # What a loop around the amplifier sees
+        dict set entry cin_f [expr {[dict get $params cgg] + [dict get $params cgd]}]
+        dict set entry rout_ohm [dict get $params r2]
+        dict set result $where $entry
+    }
+    return $result
 }
 
 # Sizing of the fixed parts, with the sized devices at their first rules

@@ -64,3 +64,21 @@ tcltest::test figures-op-balance {the operating point's branch currents add up t
     puts "supply [dict get $figures idd_ua] uA, main branches $branches uA, start-up and regulating amplifier $rest uA"
     expr {$rest > 0 && $rest < 3}
 } -result 1
+
+tcltest::test figures-op-units {each unit count that the op bench multiplies by is the sizing's} -body {
+    set channel [open designs/opamp_ifc/benches/op.sp]
+    set text [read $channel]
+    close $channel
+    set wrong {}
+    set found 0
+    foreach {-> count device} [regexp -all -inline -line {^let \w+ = (\d+) \* @m\.xdut\.x(\w+)_1\.} $text] {
+        incr found
+        if {$count != [dict get $sizing devices $device units]} {
+            lappend wrong "$device: $count in the bench, [dict get $sizing devices $device units] in the sizing"
+        }
+    }
+    if {$found == 0} {
+        error "the op bench multiplies no device by its units"
+    }
+    join $wrong {; }
+} -result {}

@@ -64,6 +64,24 @@ tcltest::test size-missing-figure {a case set without a figure fails} -body {
     fujis::size::judge $spec [list a [dict remove $low sigma_mv]]
 } -returnCodes error -result {no case holds the figure sigma_mv}
 
+# Limits of the specification at its own corners, and a crossing that may miss them
+set passing {gain_db 66.0 ugf_hz 1.1e7 pm_min_deg 56.0 crossings 1 gm_db 7.0 cc 0.9 vos_abs_mv 0.3 idd_ua 150 region_mv 20 sigma_mv 1.9 n1_d1_abs_mv 4}
+
+tcltest::test size-reach-inside {figures just inside every limit at the specification's corners are accepted} -body {
+    set judged [fujis::size::reach $spec [list {tt vcm=0.4} $passing {fs_hot vcm=0.4} [dict replace $passing gain_db 60.0]]]
+    dict get $judged gain where
+} -result {tt vcm=0.4}
+
+foreach {rule figure value} {gain gain_db 64.99 ugf ugf_hz 9.99e6 pm pm_min_deg 54.99 cc cc 1.001 sigma_vos sigma_mv 2.001 idd idd_ua 200.1} {
+    tcltest::test size-reach-past-$rule "$rule just past its limit at a corner of the specification is refused" -body {
+        fujis::size::reach $spec [list {tt vcm=0.4} $passing {ss_cold vcm=0.7} [dict replace $passing $figure $value]]
+    } -returnCodes error -match glob -result "fujis::size: the specification is out of reach: $rule reaches * at ss_cold vcm=0.7 against its limit *"
+}
+
+tcltest::test size-reach-no-corner {cases without a corner of the specification fail} -body {
+    fujis::size::reach $spec [list {fs_hot vcm=0.4} $passing]
+} -returnCodes error -result {fujis::size: no case lies at the specification's corners tt, ss_cold, ff_hot}
+
 # Constructed tables: gm/ID = 25 - 20 VGS and ID/W = 0.1 nA/um exp(10 VGS) (2 um / L), with cdg of
 # 1 fF/um at L = 2 um and 4 fF/um at L = 4 um
 proc constructed_tables {dir {garble ""}} {
@@ -138,3 +156,43 @@ tcltest::test size-committed-written {the committed sizing is exactly what the s
     close $channel
     expr {$written eq $committed}
 } -result 1
+
+# The series point of the model tests, as one evaluation at tt
+set series {gm1 38.4u cgg 357f cgd 168f c_tail 134f r1 2.42Meg c1 118f gm_top 111.8u gmb_top 21.6u cgd_top 92.5f
+    g_triode 78u c_inj 1f c_mirror_inj 506f gm_mirror 76.7u c_mirror 1004f gm2 366u cgd2 0 r2 320k cl 5.08p cc 848f}
+
+tcltest::test size-predictions {the predictions give the hand zero, branch currents, input capacitance and output resistance} -body {
+    set sizing [dict create devices {mtail {units 4} m1 {units 6} m6 {units 8} mpa {units 2}}]
+    set evaluation [dict create model [fujis::model opamp -comp indirect_series $series] \
+        params {cgg 357e-15 cgd 168e-15 r2 320e3} \
+        values {op_mtail_id -3.07e-6 op_m1_id 1.0e-6 op_m6_id 6.5e-6 op_mpa_id -3.1e-6}]
+    set final [dict create cases [list {tt vcm=0.4} {gain_db 70 sigma_mv 1.5}] details [dict create {tt vcm=0.4} $evaluation]]
+    set entry [dict get [fujis::size::predictions $sizing $final] {tt vcm=0.4}]
+    # fz = (111.8 + 21.6 + 78) uS / (2 pi 848 fF) = 39.68 MHz; cin = 357 + 168 fF; tail 4 x 3.07 uA
+    list [format %.2f [expr {1e-6 * [dict get $entry fz_hz]}]] [format %.0f [expr {1e15 * [dict get $entry cin_f]}]] \
+        [format %.0f [dict get $entry rout_ohm]] [format %.2f [dict get $entry tail_ua]] [format %.1f [dict get $entry side_ua]] \
+        [format %.1f [dict get $entry stage_ua]] [format %.1f [dict get $entry reference_ua]] [dict get $entry gain_db] \
+        [expr {[dict exists $entry fn_hz] || [dict exists $entry real_hz]}]
+} -result {39.68 525 320000 12.28 6.0 52.0 6.2 70 1}
+
+tcltest::test size-predictions-missing {an evaluation without a device current fails} -body {
+    set sizing [dict create devices {mtail {units 4} m1 {units 6} m6 {units 8} mpa {units 2}}]
+    set evaluation [dict create model [fujis::model opamp -comp indirect_series $series] \
+        params {cgg 357e-15 cgd 168e-15 r2 320e3} values {op_mtail_id -3.07e-6 op_m1_id 1.0e-6 op_m6_id 6.5e-6}]
+    set final [dict create cases [list {tt vcm=0.4} {gain_db 70}] details [dict create {tt vcm=0.4} $evaluation]]
+    fujis::size::predictions $sizing $final
+} -returnCodes error -result {key "op_mpa_id" not known in dictionary}
+
+tcltest::test size-separate {study corners are set apart from the corners aimed at} -body {
+    lassign [fujis::size::separate [list {tt vcm=0.4} $low {fs_hot vcm=0.4} $high {ss_cold vcm=0.7} $low] {fs_hot}] kept studied
+    list [dict keys $kept] [dict keys $studied]
+} -result {{{tt vcm=0.4} {ss_cold vcm=0.7}} {{fs_hot vcm=0.4}}}
+
+tcltest::test size-study-misses {a study corner lists the limits it misses, judged on the figures it holds} -body {
+    set corner [dict remove [dict replace $passing gain_db 61.2 ugf_hz 9.6e6] sigma_mv n1_d1_abs_mv]
+    fujis::size::study_misses $spec [list {fs_hot vcm=0.4} $corner {fs_hot vcm=0.7} [dict remove $passing sigma_mv n1_d1_abs_mv]]
+} -result {fs_hot {{gain 61.2 at fs_hot vcm=0.4 (limit 65)} {ugf 9.6e+06 at fs_hot vcm=0.4 (limit 1e+07)}}}
+
+tcltest::test size-study-garbled {a study corner with a figure that is not a number fails} -body {
+    fujis::size::study_misses $spec [list {fs_hot vcm=0.4} [dict replace $passing gain_db ten]]
+} -returnCodes error -result {the figure gain_db at fs_hot vcm=0.4 is "ten", which is not a number}

@@ -9,13 +9,13 @@ vinp inp 0 0.55
 op
 let idd_ua = -i(vvdd) * 1e6
 let ref_ua = @m.xdut.xmna_1.msky130_fd_pr__nfet_01v8[id] * 1e6
-let stage1_ua = 6 * @m.xdut.xm3t_1.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
-let stage2_ua = 8 * @m.xdut.xm6_1.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
-let gm1_us = 4 * @m.xdut.xm2_1.msky130_fd_pr__pfet_01v8_lvt[gm] * 1e6
-let gmtop_us = 6 * @m.xdut.xm4t_1.msky130_fd_pr__nfet_01v8_lvt[gm] * 1e6
-let gmbtop_us = 6 * @m.xdut.xm4t_1.msky130_fd_pr__nfet_01v8_lvt[gmbs] * 1e6
+let stage1_ua = 4 * @m.xdut.xm3t_1.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
+let stage2_ua = 9 * @m.xdut.xm6_1.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
+let gm1_us = 6 * @m.xdut.xm2_1.msky130_fd_pr__pfet_01v8_lvt[gm] * 1e6
+let gmtop_us = 4 * @m.xdut.xm4t_1.msky130_fd_pr__nfet_01v8_lvt[gm] * 1e6
+let gmbtop_us = 4 * @m.xdut.xm4t_1.msky130_fd_pr__nfet_01v8_lvt[gmbs] * 1e6
 let gtriode_us = 2 * @m.xdut.xm4b_1.msky130_fd_pr__nfet_01v8_lvt[gds] * 1e6
-let gm2_us = 8 * @m.xdut.xm6_1.msky130_fd_pr__nfet_01v8_lvt[gm] * 1e6
+let gm2_us = 9 * @m.xdut.xm6_1.msky130_fd_pr__nfet_01v8_lvt[gm] * 1e6
 let vds_triode_mv = v(xdut.inj) * 1000
 let vdsat_triode_mv = @m.xdut.xm4b_1.msky130_fd_pr__nfet_01v8_lvt[vdsat] * 1000
 let pair_vsd_mv = (v(xdut.tail) - v(xdut.n1)) * 1000

@@ -21,7 +21,7 @@ Two commands cover the project.
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: judges the committed sizing with `fujis::size` (which writes it again and reports each rule), checks each netlist against its `sizing.tcl`, draws each layout into `build/gds` and `build/lef`, and runs `signoff run` on every configuration in `signoff/` |
+| `make` | the main job: runs the command that wrote the committed sizing and checks that `fujis::size` still writes the same file, checks each netlist against its `sizing.tcl`, draws each layout into `build/gds` and `build/lef`, and runs `signoff run` on every configuration in `signoff/` |
 | `make check` | the tables, the mismatch step, the tests in `tests/` and every `signoff run`, failing when any of them fails |
 
 `.ci/run` installs what it uses and runs `make check`, then prints `signoff/pending`.
@@ -45,7 +45,7 @@ fujis::mismatch -devices {nfet_01v8 pfet_01v8 pfet_01v8_lvt} -corner tt
 | `fujis::tables` | one table per device and length under `build/tables/CORNER_TEMP/`, holding ID/W, gm/ID, gm/gds, fT = gm/(2π·Cgg) and VDSAT against VGS at each VDS. Options `-devices`, `-L`, `-corners`, `-temp`, `-vds`, `-vgs {start stop step}` and `-w` (µm) |
 | `fujis::lookup` | every quantity of a table at one of `-gmid`, `-idw` (A/µm) or `-vgs`, at `-L`, `-corner` and `-vds` (default 0.9 V) |
 | `fujis::model opamp -comp indirect_series PARAMS` | the closed forms of Section III of the paper, the exact poles and zeros of the nodal model (dominant pole, non-dominant pair as fn and Q), and the predicted DC gain, unity-gain frequency, phase margins, gain margin and follower peaking. `-comp miller_rz` gives the same for Miller compensation with a zero-nulling resistor |
-| `fujis::size opamp -comp indirect_series -cl 5p -gbw 10Meg -pm 55 -itotal 200u -sigma_vos 2m` | a sizing of `opamp_ifc` judged at tt, ss_cold and ff_hot and both input levels. Options `-vdd`, `-vcm`, `-gain`, `-gm` (gain margin target, default 10 dB, never under 6 dB), `-margin` (default 0.2), `-yield`, `-passes` (search passes, 0 to judge only), `-start` (a sizing file; without it the pair, Cc and tail come from the tables) and `-name` (writes `designs/NAME/sizing.tcl`) |
+| `fujis::size opamp -comp indirect_series -cl 5p -gbw 10Meg -pm 55 -itotal 200u -sigma_vos 2m` | a sizing of `opamp_ifc` from the tables, judged at the specification's three corners, twelve crossings and both input levels. Options `-vdd`, `-vcm`, `-gain`, `-gm` (gain margin target, default 10 dB, never under 6 dB), `-margin` (default 0.2), `-yield`, `-passes` (search passes, 0 to judge only), `-start` (a sizing file; without it the sizer starts from the tables), `-study` (corners judged but not aimed at), `-jobs` and `-name` (writes `designs/NAME/sizing.tcl`) |
 | `fujis::mismatch` | the Pelgrom coefficient of each device from σ(VGS) at `-sizes` (default 2/2, 4/4 and 8/8), with `-samples` per size (default 1000), `-seed` (default 1) and `-current` (default 2 µA), written to `build/mismatch/CORNER/pelgrom.tsv` |
 
 Each corner runs at the specification's temperature (tt at 27 °C, ss at −40 °C, ff at 125 °C) unless you give `-temp`. PMOS tables are given in magnitudes. A lookup outside a table is an error, never an extrapolation: a length without a table, a VDS or target beyond the sweep, a corner that has not been built, an unknown device or a kit other than sky130A.
@@ -56,9 +56,23 @@ Every ngspice run of the package gets its own folder under `build/run/`, one thr
 
 ### Sizer
 
-`fujis::size` holds these design rules, each with its limit and the target that `-margin` sets: DC gain, unity-gain frequency, the least phase margin over all crossings, a single 0 dB crossing, the gain margin, Cc at the high cap corner, σ(Vos), the follower's systematic offset, `n1` within 10 mV of `d1` at tt, the supply current, and every device in its region with 50 mV above VDSAT. For each sizing it writes one deck per corner and input level, runs them in parallel, fills `fujis::model` from the measured node admittances, and runs 40 followers in one mismatch netlist at tt for σ(Vos). The search moves one knob at a time (pair, mirror, second stage, load, Cc) and keeps a move that lowers the cost of the rules it misses. It prints each rule's worst case and the rules that bind.
+`fujis::size` holds these design rules, each with its limit and the target that `-margin` sets: DC gain, unity-gain frequency, the least phase margin over all crossings, a single 0 dB crossing, the gain margin, Cc at the high cap corner, σ(Vos), the follower's systematic offset, `n1` within 10 mV of `d1` at tt, the supply current, and every device in its region with 50 mV above VDSAT. For each sizing it writes one deck per corner and input level, runs them in parallel, fills `fujis::model` from the measured node admittances, and runs 40 followers in one mismatch netlist at tt for σ(Vos).
 
-The search does not yet reach a sizing that meets every rule from the tables alone. The committed sizing was found by a hand exploration that used the same evaluation, and `fujis::size -start designs/opamp_ifc/sizing.tcl -passes 0 -name opamp_ifc` judged it and wrote the file.
+Without `-start` it sizes from the tables alone:
+
+| Step | Rule |
+|---|---|
+| Cc | the largest square `cap_mim_m3_1` whose capacitance at the high cap corner, with 3% for wiring, stays under the Cc target |
+| gm1 | 2π · fun target · Cc |
+| Tail | the side current at which a mirror top device at gm/ID 24 gives three times gm1, in units of the reference's PMOS unit |
+| Pair | the least area that keeps its half of the σ(Vos) variance at the limit, at the length whose gm1/cdg zero is highest |
+| Mirror and second stage | mirror top 20/0.5 at gm/ID 24, a `nfet_01v8_lvt` second stage at the level of `d1`, and 4.5 load units per tail unit |
+
+The search then moves one knob at a time (pair, mirror, second stage, load, Cc) at the corners that bind, and keeps a move that lowers the cost of the rules it misses. It aims at the specification's three corners and the crossings, except the study corners of `-study` (default fs 125 °C and ff 125 °C with the high resistor and capacitor corner), which it judges and reports but does not chase. It prints each rule's worst case, the rules that bind, the limits that each study corner misses, and the input capacitance and output resistance at tt. It refuses a specification whose limit of DC gain, unity-gain frequency, phase margin, Cc, σ(Vos) or supply current is missed at the specification's own corners, and writes nothing then.
+
+Its result is a dict: `sizing` (every device, capacitor and resistor), `judged` and `binding`, `study`, `cases` (every figure at every corner and level) and `predictions` (at every corner and level: fz, f1, f2 full and approximate, f3, the dominant pole, fn and Q or the real poles, the share, fun, phase and gain margins, DC gain, offset, supply current, the tail, side, second-stage and reference currents, the input capacitance and the output resistance).
+
+`make size` runs the command named in the header of `designs/opamp_ifc/sizing.tcl` again and fails when its output differs from the committed file.
 
 ### Small-signal model
 

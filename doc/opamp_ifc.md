@@ -20,44 +20,73 @@ The mirror devices are `nfet_01v8_lvt` rather than `nfet_01v8`. At ff_hot with t
 
 ## Sizing
 
-`designs/opamp_ifc/sizing.tcl` holds every size, and `designs/opamp_ifc/topology.tcl` the terminals of every device. The sizing file is written by `fujis::size` and says so. After you change either file, run `tclsh tcl/netlist.tcl opamp_ifc` to write `designs/opamp_ifc/opamp_ifc.spice` again. Each unit is one instance in the netlist and one device in the layout.
+`designs/opamp_ifc/sizing.tcl` holds every size, and `designs/opamp_ifc/topology.tcl` the terminals of every device. `fujis::size` wrote the sizing file from the tables, and its header names the command. After you change either file, run `tclsh tcl/netlist.tcl opamp_ifc` to write `designs/opamp_ifc/opamp_ifc.spice` again. Each unit is one instance in the netlist and one device in the layout.
 
 | Device | Model | W/L of a unit (µm) | Units | Role |
 |---|---|---|---|---|
-| m1, m2 | `pfet_01v8_lvt` | 5.5/4 | 4 each | input pair, 88 µm² a side |
-| m3t, m4t | `nfet_01v8_lvt` | 20/0.5 | 6 each | mirror top, saturation |
+| m1, m2 | `pfet_01v8_lvt` | 3.5/4 | 6 each | input pair, 84 µm² a side |
+| m3t, m4t | `nfet_01v8_lvt` | 20/1 | 4 each | mirror top, saturation |
 | m3b, m4b | `nfet_01v8_lvt` | 20/4 | 2 each | mirror bottom, triode |
-| m6 | `nfet_01v8_lvt` | 16.5/0.5 | 8 | second stage, at the mirror's current density |
+| m6 | `nfet_01v8_lvt` | 16.5/0.5 | 9 | second stage, near the mirror's current density |
 | m7 | `pfet_01v8` | 8/2 | 18 | second-stage load |
 | mtail | `pfet_01v8` | 8/2 | 4 | tail current source |
 | mpa, mpb | `pfet_01v8` | 8/2 | 2 each | reference mirror |
 | mpt | `pfet_01v8` | 2/4 | 1 | tail of the regulating amplifier |
 | mna, mnb | `nfet_01v8` | 4/2 | 1 and 4 | beta multiplier, K = 4 |
-| mra, mrb | `pfet_01v8_lvt` | 2/8 | 1 each | regulating amplifier pair |
+| mra, mrb | `pfet_01v8_lvt` | 2/8 | 2 each | regulating amplifier pair |
 | mrm, mro | `nfet_01v8` | 2/2 | 1 each | its mirror load |
 | msp, msn, mss | `pfet_01v8`, `nfet_01v8` | 0.42/8, 2/0.5, 1/1 | 1 each | start-up |
-| cc | `cap_mim_m3_1` | 18 by 18 | 1 | compensation |
+| cc | `cap_mim_m3_1` | 19 by 19 | 1 | compensation |
 | cm | `cap_mim_m3_1` | 18 by 18 | 1 | reference loop compensation |
 | rref | `res_high_po_0p35` | L = 11 | 1 | reference resistor |
 
+The regulating pair takes two units because the VDS of mpt and of mra add up to the VSG of mpa: more units leave mpt more room at ss −40 °C with the low resistor corner and mra less at ff 125 °C with the high one. With two units each keeps at least 27 mV above VDSAT, short of the sizer's 50 mV, so the region rule binds at those two crossings (the sizer's run below).
+
 ### How this sizing was reached
 
-The first cut had a gain margin of 2.5 dB to 3.3 dB and peaked by 6 dB in a follower. The `smallsignal` bench and `fujis::model` showed why: the pair's gate-drain transcapacitance feeds the input into `n1` and puts a right-half-plane zero near gm1/(2π·cdg), 36 MHz in the first cut, next to the non-dominant pair at 31 MHz. This sizing raises that zero and the mirror's transconductance together:
+You get this sizing with
 
-- a shorter pair (L = 4 µm instead of 6 µm) with a little less area, so that cdg falls and gm1 rises;
-- mirror top devices of 20/0.5, six a side, so that gm_top is about 2.5 times gm1 and the Cc current reaches `n1` with a share near 0.8;
-- an `nfet_01v8_lvt` second stage at the mirror's current density, so that `n1` sits at the level of `d1` and the follower's systematic offset stays under 0.3 mV;
-- 18 load units, which raise gm2 and the phase margin at ff_hot, and an 18 µm Cc, which keeps Cc under 0.8 pF at the high corner.
+    fujis::size opamp -comp indirect_series -cl 5p -gbw 10Meg -pm 55 -itotal 200u -sigma_vos 2m -passes 6 -jobs 7 -name opamp_ifc
 
-The sizing was found by a hand exploration that used the sizer's evaluation of the schematic and sign-off runs of each finalist. `fujis::size` then judged it at the three corners and wrote the file (`-start designs/opamp_ifc/sizing.tcl -passes 0`). The sizer's own search does not yet reach a sizing that meets every rule, so `fujis:size_indirect` stays open.
+and `make size` runs the same command and fails when its output differs from the committed file. The sizer took its first cut from the tables: Cc of 18 µm (662 fF at tt), gm1 = 49.9 µS, four tail units (6.14 µA a side), a pair of 85 µm² at L = 4 µm in six units of 3.5 µm, three mirror top units of 20/0.5, eight second-stage units and 18 load units. Its search then moved, at the corners that bound:
+
+| Pass | Move | Cost |
+|---|---|---|
+| 1 | pair W 4 µm, mirror top L 1 µm, mirror top 4 units, second stage W 16 µm, 20 load units, Cc 19 µm | 6.24 at its end |
+| 2 | pair W 3.5 µm, second stage W 16.5 µm, 9 second-stage units, 18 load units | 3.09 at its end |
+| 3 | no move lowers the cost | 3.21 |
+
+It aims at the specification's corners and ten crossings. fs 125 °C and ff 125 °C with the high resistor and capacitor corner are study corners (`-study`): it judges and reports them but does not chase them. An earlier search that chased them (a run of 2026-12-25 without `-study`, stopped in its third pass) traded the gain margin at every corner for the unity-gain frequency at ff 125 °C, high corner, which the reference's least current keeps near 9 MHz to 10 MHz whatever the sizing: its third pass started at a gain margin of 6.33 dB on the schematic at ff_hot_lowvdd, where the extracted block reads about 0.5 dB lower.
+
+The sizer's report of this run, from the schematic:
+
+| Rule | Worst | Where | Limit | Target | State |
+|---|---|---|---|---|---|
+| DC gain | 68.59 dB | ff_hot_lowvdd, 0.4 V | 65 dB | 68 dB | meets its target |
+| Unity-gain frequency | 11.32 MHz | ss_cold, 0.7 V | 10 MHz | 12 MHz | meets its limit only |
+| Phase margin | 58.7° | ss_cold_rclow, 0.4 V | 55° | 60° | meets its limit only |
+| Gain margin | 7.40 dB | ff_hot, 0.7 V | 6 dB | 10 dB | meets its limit only |
+| Cc | 0.826 pF | ss_cold | 1 pF | 0.8 pF | meets its limit only |
+| σ(Vos), 40 followers | 1.98 mV | tt, 0.4 V | 2 mV | 1.6 mV | meets its limit only |
+| Systematic offset | 0.485 mV | ff_hot, 0.4 V | 0.5 mV | 0.5 mV | meets its target |
+| `n1` to `d1` at tt | 4.9 mV | tt, 0.4 V | 10 mV | 10 mV | meets its target |
+| Supply current | 119.9 µA | ff_hot, 0.4 V | 200 µA | 200 µA | meets its target |
+| Region, 50 mV over VDSAT | 15.6 mV | sf_cold, 0.7 V | 0 | 0 | meets its target |
+
+The rules that bind are unity-gain frequency, phase margin, gain margin, Cc and σ(Vos). At the study corners it reports DC gain 61.65 dB at fs 125 °C (0.4 V) and 9.00 MHz at ff 125 °C, high corner (0.4 V), and the region margin of mra (−22.7 mV) and of the reference at fs 125 °C (−8.8 mV). At tt each input loads 404 fF, and the output resistance is 60 kΩ.
+
+The first cut of the project (pair 4/6 in four units a side, mirror 10/2.5 over 10/5, `nfet_01v8` second stage of 12/0.5 in two units, 20 µm Cc) was sized by hand, and a hand exploration after it found what the sizer's rules now hold: a shorter pair lowers its gate-drain transcapacitance, whose right-half-plane zero gm1/(2π·cdg) sat next to the non-dominant pair; short, weakly inverted mirror top devices raise the share of the Cc current that reaches `n1`; and an `nfet_01v8_lvt` second stage near the mirror's current density keeps `n1` at the level of `d1`, so that the systematic offset stays small.
 
 ## Runs behind the figures
 
-Every simulated figure in this guide comes from one of these runs. The op, mirror, margins and no-mismatch offset runs were made on the first cut, and the sign-off run on the present block. Hand figures are marked as such.
+Every simulated figure in this guide comes from one of these runs. The op, mirror, margins and no-mismatch offset runs were made on the first cut, the sizer's run and the sign-off runs on the present block. Hand figures are marked as such.
 
 | Run | Command | Netlist |
 |---|---|---|
-| sign-off | `signoff run signoff/opamp_ifc.toml` (SIGNOFF PASS, `make check` of 2026-12-25 on the present block, and `.ci/run` of the same day on the first cut) | extracted |
+| sizer | `fujis::size opamp ... -passes 6 -jobs 7 -name opamp_ifc` as in the sizing's header (2026-12-25) | schematic |
+| sign-off | `signoff run signoff/opamp_ifc.toml` (SIGNOFF PASS on 2026-12-25, on a copy of the tree with the present sizing) | extracted |
+| study crossings | the same run with `--only spec` and three more corners in a copy of the configuration (2026-12-25) | extracted |
+| follower | `signoff sim signoff/opamp_ifc.toml ac follower --at vcm=0.4,0.7 --at cload=5p` | extracted |
 | op | `signoff sim signoff/opamp_ifc.toml op --schematic` | schematic |
 | mirror | `signoff sim signoff/opamp_ifc.toml mirror --at vcm=0.4,0.7 --at cload=5p` | extracted |
 | margins | `signoff sim signoff/opamp_ifc.toml ac follower smallsignal --corner tt --at vcm=0.55 --at cload=5p` | extracted |
@@ -68,61 +97,69 @@ The `mirror` bench needs both `vcm` and `cload` on its command line, because it 
 
 ## Results
 
-Each row holds at tt, ss_cold and ff_hot, and the amplifier rows also at inputs of 0.4 V and 0.7 V. The worst case at those three corners comes from the sign-off run of the re-sized block (`make check` on 2026-12-25, SIGNOFF PASS), and the first cut's worst case is given beside it.
+Each row holds at tt, ss_cold and ff_hot and at the ten crossings that are corners of `signoff/opamp_ifc.toml`, and the amplifier rows also at inputs of 0.4 V and 0.7 V. The worst case over those thirteen corners comes from the sign-off run of the present block. Beside it are the worst cases at the three corners of the specification for the present block, for the hand sizing that it replaces (its sign-off run of 2026-12-25) and for the first cut.
 
-| Row | Limit | Worst | Where | First cut |
-|---|---|---|---|---|
-| DC gain | at least 65 dB | 70.2 dB | ff_hot, 0.4 V | 67.1 dB |
-| Unity-gain frequency | at least 10 MHz | 11.35 MHz | ss_cold, 0.7 V | 10.67 MHz |
-| Phase margin | at least 55° | 59.2° | ff_hot, 0.4 V | 61.5° |
-| Least phase margin over all crossings (project row) | at least 55° | 59.2° | ff_hot, 0.4 V | 61.5° |
-| Gain margin (project row) | at least 6 dB | 7.38 dB | ff_hot, 0.4 V | 2.5 dB |
-| Systematic offset (project row) | at most 0.5 mV in magnitude | 0.27 mV | ss_cold, 0.4 V | 1.71 mV |
-| σ(Vos), 40 samples | at most 2 mV | 1.88 mV | tt, 0.4 V | 1.84 mV |
-| Supply current | at most 200 µA | 119.9 µA | ff_hot, 0.4 V | 65.5 µA |
-| Cc | at most 1 pF | 0.774 pF | ss_cold | 0.950 pF |
-| Reference start-up | 0.95 to 1.05 | 1.000 | every corner | 0.9999 |
-| Reference loop phase margin | at least 45° | 65.3° | ff_hot | 70.1° |
-| Reference current change from 0.4 V to 0.7 V (project row) | at most 1% | 0.0003% | ff_hot | 0.0003% |
-| Area (stretch) | under 20,000 µm² | 6,921 µm² | | 5,941 µm² |
+| Row | Limit | Worst, 13 corners | Where | Margin | 3 corners | Hand sizing, 3 corners | First cut, 3 corners |
+|---|---|---|---|---|---|---|---|
+| DC gain | at least 65 dB | 68.57 dB | ff_hot_lowvdd, 0.4 V | 3.57 dB | 68.71 dB | 70.2 dB | 67.1 dB |
+| Unity-gain frequency | at least 10 MHz | 10.76 MHz | ss_cold, 0.7 V | 7.6% | 10.76 MHz | 11.35 MHz | 10.67 MHz |
+| Phase margin | at least 55° | 60.9° | ss_cold_rclow, 0.4 V | 5.9° | 61.5° | 59.2° | 61.5° |
+| Least phase margin over all crossings (project row) | at least 55° | 60.9° | ss_cold_rclow, 0.4 V | 5.9° | 61.5° | 59.2° | 61.5° |
+| Gain margin (project row) | at least 6 dB | 6.81 dB | ff_hot_lowvdd, 0.7 V | 0.81 dB | 6.83 dB | 7.38 dB | 2.5 dB |
+| Systematic offset (project row) | at most 0.5 mV in magnitude | −0.485 mV | ff_hot, 0.4 V | 3% | −0.485 mV | 0.27 mV | 1.71 mV |
+| σ(Vos), 40 samples | at most 2 mV | 1.75 mV | tt, 0.4 V | 12.5% | 1.75 mV | 1.88 mV | 1.84 mV |
+| Supply current | at most 200 µA | 119.9 µA | ff_hot, 0.4 V | 40% | 119.9 µA | 119.9 µA | 65.5 µA |
+| Cc | at most 1 pF | 0.859 pF | ss_cold | 14% | 0.859 pF | 0.774 pF | 0.950 pF |
+| Reference start-up | 0.95 to 1.05 | 0.99999 to 1.000 | every corner | | 0.99999 | 1.000 | 0.9999 |
+| Reference loop phase margin | at least 45° | 54.4° | ss_cold_rclow | 9.4° | 56.4° | 65.3° | 70.1° |
+| Reference current change from 0.4 V to 0.7 V (project row) | at most 1% | 0.0004% | ff_hot | | 0.0004% | 0.0003% | 0.0003% |
+| Area (stretch) | under 20,000 µm² | 7,405 µm² | | | | 6,921 µm² | 5,941 µm² |
 
-The gain margin and the systematic offset at every corner and input level:
+Against the hand sizing, the sizer's block gains phase margin and σ(Vos) and gives up unity-gain frequency, gain margin, Cc and systematic offset, each still inside its row. The systematic offset keeps the thinnest margin (3%), followed by the unity-gain frequency (7.6%) and the gain margin (0.81 dB). The reference loop's phase margin fell from 65.3° to 56.4° at the three corners because the regulating pair has two units instead of one. The settling and PSRR rows have no bench yet.
+
+The gain margin and the systematic offset at the three corners and both input levels:
 
 | Figure | tt, 0.4 V | tt, 0.7 V | ss_cold, 0.4 V | ss_cold, 0.7 V | ff_hot, 0.4 V | ff_hot, 0.7 V |
 |---|---|---|---|---|---|---|
-| Gain margin | 7.93 dB | 7.96 dB | 9.17 dB | 9.19 dB | 7.38 dB | 7.42 dB |
-| Systematic offset | +0.17 mV | +0.10 mV | +0.27 mV | +0.21 mV | −0.04 mV | −0.09 mV |
+| Gain margin | 7.30 dB | 7.32 dB | 8.17 dB | 8.18 dB | 6.83 dB | 6.84 dB |
+| Systematic offset | +0.04 mV | −0.02 mV | +0.20 mV | +0.14 mV | −0.48 mV | −0.33 mV |
 
-A closed follower (the `follower` study bench, `signoff sim signoff/opamp_ifc.toml ac follower --at vcm=0.4,0.7 --at cload=5p`) now peaks by at most 0.84 dB (ff_hot, 0.7 V), against 5.8 dB in the first cut at tt.
-
-The σ(Vos) row keeps the thinnest margin (6%), followed by the phase margin (4.2° above its limit). The settling and PSRR rows have no bench yet.
+A closed follower (the follower run) peaks by at most 1.19 dB at the three corners (ff_hot, 0.7 V) and by at most 1.99 dB at the thirteen (ss_cold_rclow, 0.7 V), against 5.8 dB in the first cut at tt.
 
 ### Crossings
 
-Ten crossings of the specification's ranges are corners of `signoff/opamp_ifc.toml`, so every row holds there on every landing: ss at 125 °C, ff at −40 °C, tt at −40 °C and 125 °C, sf and fs at −40 °C, sf at 125 °C, ss at −40 °C with the low resistor and capacitor corner, ff at 125 °C with 1.62 V, and tt with 1.98 V. With them the worst phase margin is 55.5° (ss −40 °C, low corner, 0.4 V), the worst gain 70.0 dB (ff 125 °C, 1.62 V), the worst unity-gain frequency 11.19 MHz (ff −40 °C) and the worst systematic offset 0.38 mV (fs −40 °C), in a sign-off run on a copy of the tree with these corners. Two crossings are not corners, because the block misses a row there:
+Ten crossings of the specification's ranges are corners of `signoff/opamp_ifc.toml`, so every row holds there on every landing: ss at 125 °C, ff at −40 °C, tt at −40 °C and 125 °C, sf and fs at −40 °C, sf at 125 °C, ss at −40 °C with the low resistor and capacitor corner, ff at 125 °C with 1.62 V, and tt with 1.98 V. Two crossings are not corners, because the block misses a row there (study crossings run):
 
-| Crossing | Row missed | Figure |
-|---|---|---|
-| fs, 125 °C | DC gain at 0.4 V, systematic offset at 0.4 V | 62.8 dB, 0.547 mV |
-| ff, 125 °C, res and cap high | unity-gain frequency | 8.46 MHz at 0.4 V |
+| Crossing | Row missed | Figure | Every other row |
+|---|---|---|---|
+| fs, 125 °C | DC gain at 0.4 V | 61.63 dB | met; systematic offset −0.26 mV, unity-gain frequency 10.30 MHz, gain margin 6.82 dB |
+| ff, 125 °C, res and cap high | unity-gain frequency | 8.54 MHz at 0.4 V, 8.61 MHz at 0.7 V | met; phase margin 71.4° |
 
-ss at −40 °C with 1.62 V is a study case, because the specification fixes the supply at 1.8 V. There the block keeps 66.6° of phase margin and 11.4 MHz (the first cut had −4°).
+At fs 125 °C with the inputs at 0.4 V the input pair has the least drain-source room of any case, because `n1` sits near the second stage's gate-source voltage: m1 and m2 keep 77 mV and 89 mV over VDSAT in the sizer's operating point of the schematic, and their output resistance falls with it (the gain at 0.7 V is 72.5 dB). At ff 125 °C with the high resistor corner the reference gives its least current while Cc sits at its high corner. The sizer reports both as study corners and does not chase them, because raising fun there by 17% costs the phase margin at ss −40 °C with the low corner, where the reference gives its greatest current (fun 16.6 MHz).
+
+ss at −40 °C with 1.62 V is a study case, because the specification fixes the supply at 1.8 V. There the block keeps 66.8° of phase margin, 13.2 MHz and a gain margin of 6.03 dB at 0.7 V (the first cut had −4° of phase margin).
 
 ### Prediction and sign-off
 
-`fujis::size` judges a sizing from ngspice runs of its schematic at each corner: the node admittances feed `fujis::model`, and 40 followers in one mismatch run give σ(Vos). Its worst cases for this sizing, against the sign-off run of the extracted block:
+`fujis::size` judges a sizing from ngspice runs of its schematic at each corner: the node admittances feed `fujis::model`, and 40 followers in one mismatch run give σ(Vos). Its figures for this sizing (the sizer run) against the sign-off run of the extracted block, each as sizer / sign-off (ratio), at each corner as the worse of the two input levels:
 
-| Figure | Sizer, schematic | Sign-off, extracted | Ratio |
-|---|---|---|---|
-| DC gain | 70.17 dB | 70.15 dB | 1.00 |
-| Unity-gain frequency | 13.67 MHz | 11.35 MHz | 1.20 |
-| Phase margin | 57.9° | 59.2° | 0.98 |
-| Gain margin | 5.70 dB | 7.38 dB | 0.77 |
-| σ(Vos) | 1.82 mV | 1.88 mV | 0.96 |
-| Cc | 0.742 pF | 0.774 pF | 0.96 |
-| Supply current | 119.9 µA | 119.9 µA | 1.00 |
+| Corner | DC gain (dB) | fun (MHz) | Phase margin (°) | Gain margin (dB) | Supply current (µA) |
+|---|---|---|---|---|---|
+| tt | 74.00 / 73.98 (1.00) | 12.26 / 11.57 (1.06) | 65.8 / 66.9 (0.98) | 7.92 / 7.30 (1.08) | 81.84 / 81.84 (1.00) |
+| ss_cold | 75.48 / 75.46 (1.00) | 11.32 / 10.76 (1.05) | 71.5 / 71.9 (0.99) | 8.74 / 8.17 (1.07) | 60.15 / 60.15 (1.00) |
+| ff_hot | 68.74 / 68.71 (1.00) | 13.95 / 13.09 (1.07) | 59.7 / 61.5 (0.97) | 7.40 / 6.83 (1.08) | 119.9 / 119.9 (1.00) |
+| ss_hot | 72.65 / 72.63 (1.00) | 12.95 / 12.23 (1.06) | 64.9 / 66.1 (0.98) | 7.48 / 6.86 (1.09) | 106.1 / 106.1 (1.00) |
+| ff_cold | 74.43 / 74.41 (1.00) | 11.61 / 10.85 (1.07) | 66.7 / 67.6 (0.99) | 8.15 / 7.67 (1.06) | 64.77 / 64.77 (1.00) |
+| tt_cold | 74.91 / 74.89 (1.00) | 12.75 / 11.98 (1.06) | 66.1 / 67.2 (0.98) | 8.33 / 7.75 (1.07) | 68.25 / 68.25 (1.00) |
+| tt_hot | 71.23 / 71.21 (1.00) | 12.00 / 11.32 (1.06) | 65.3 / 66.4 (0.98) | 7.49 / 6.92 (1.08) | 100.3 / 100.3 (1.00) |
+| sf_cold | 76.10 / 76.08 (1.00) | 13.46 / 12.82 (1.05) | 68.0 / 68.8 (0.99) | 8.70 / 8.12 (1.07) | 67.91 / 67.91 (1.00) |
+| sf_hot | 73.97 / 73.95 (1.00) | 12.63 / 11.93 (1.06) | 66.2 / 67.3 (0.98) | 7.61 / 7.07 (1.08) | 99.96 / 99.96 (1.00) |
+| fs_cold | 72.43 / 72.41 (1.00) | 11.76 / 11.03 (1.07) | 64.4 / 65.6 (0.98) | 7.97 / 7.39 (1.08) | 68.61 / 68.61 (1.00) |
+| ss_cold_rclow | 74.97 / 74.95 (1.00) | 17.45 / 16.57 (1.05) | 58.7 / 60.9 (0.96) | 8.04 / 7.35 (1.09) | 90.51 / 90.51 (1.00) |
+| ff_hot_lowvdd | 68.59 / 68.57 (1.00) | 13.93 / 13.08 (1.07) | 59.7 / 61.5 (0.97) | 7.41 / 6.81 (1.09) | 119.4 / 119.4 (1.00) |
+| tt_highvdd | 74.05 / 74.03 (1.00) | 12.31 / 11.58 (1.06) | 65.8 / 66.9 (0.98) | 7.90 / 7.30 (1.08) | 82.48 / 82.48 (1.00) |
 
-The schematic has no wiring, so the sizer reads the unity-gain frequency 20% high and the gain margin 1.7 dB low. The model filled from the extracted block closes most of that gap (see the README).
+At tt, σ(Vos) is 1.98 mV from the sizer's 40 followers against 1.75 mV from the sign-off run's 40 samples (1.13), and Cc at ss_cold is 0.826 pF against 0.859 pF (0.96). The schematic has no wiring, so the sizer reads fun 5% to 7% high, the phase margin 1° to 2° low and the gain margin 0.5 dB to 0.7 dB high. Because the gain margin falls after extraction, the sizer's limit of 6 dB on the schematic leaves the extracted block about 0.6 dB short of what the sizer reports; this block keeps 6.81 dB.
 
 ## Hand calculation of the first cut
 
