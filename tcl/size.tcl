@@ -160,6 +160,8 @@ proc fujis::size::worst {cases figure sense} {
         set value [dict get $figures $figure]
         if {$value eq "inf"} {
             set value [expr {$sense eq "min" ? 1e300 : -1e300}]
+        } elseif {![fujis::finite $value]} {
+            error "the figure $figure at $where is \"$value\", which is not a number"
         }
         if {$result eq "" || ($sense eq "min" && $value < [lindex $result 1]) || ($sense eq "max" && $value > [lindex $result 1])} {
             set result [list $where $value]

@@ -196,3 +196,7 @@ tcltest::test size-study-misses {a study corner lists the limits it misses, judg
 tcltest::test size-study-garbled {a study corner with a figure that is not a number fails} -body {
     fujis::size::study_misses $spec [list {fs_hot vcm=0.4} [dict replace $passing gain_db ten]]
 } -returnCodes error -result {the figure gain_db at fs_hot vcm=0.4 is "ten", which is not a number}
+
+tcltest::test size-worst-garbled {a figure that is not a number stops the judgement} -body {
+    fujis::size::judge $spec [list a $low b [dict replace $high gain_db 7O.0]]
+} -returnCodes error -result {the figure gain_db at b is "7O.0", which is not a number}

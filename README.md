@@ -72,7 +72,7 @@ The search then moves one knob at a time (pair, mirror, second stage, load, Cc) 
 
 Its result is a dict: `sizing` (every device, capacitor and resistor), `judged` and `binding`, `study`, `cases` (every figure at every corner and level) and `predictions` (at every corner and level: fz, f1, f2 full and approximate, f3, the dominant pole, fn and Q or the real poles, the share, fun, phase and gain margins, DC gain, offset, supply current, the tail, side, second-stage and reference currents, the input capacitance and the output resistance).
 
-`make size` runs the command named in the header of `designs/opamp_ifc/sizing.tcl` again and fails when its output differs from the committed file.
+`make size` runs the command named in the header of `designs/opamp_ifc/sizing.tcl` again and fails when its output differs from the committed file. In a clean clone on 2026-12-25 it took about 25 minutes with seven jobs and wrote the committed file again.
 
 ### Small-signal model
 
