@@ -14,14 +14,12 @@ proc build_tables {} {
 }
 
 # Run the command named in the committed sizing again and compare its output
-proc judge_sizing {} {
+proc check_sizing {} {
     set path designs/opamp_ifc/sizing.tcl
+    set command [fujis::size::command $path]
     set channel [open $path]
     set committed [read $channel]
     close $channel
-    if {![regexp -line {^#   fujis::size opamp (.*)$} $committed -> command]} {
-        error "$path does not name the fujis::size command that wrote it"
-    }
     # Same options, written under build/ instead of designs/
     set options {}
     foreach {option value} $command {
@@ -49,7 +47,7 @@ if {[catch {
     switch -- [lindex $argv 0] {
         tables {build_tables}
         mismatch {fujis::mismatch}
-        size {judge_sizing}
+        size {check_sizing}
     }
 } message]} {
     puts stderr "fujis: $message"

@@ -308,3 +308,34 @@ proc fujis::mismatch {args} {
     }
     return $result
 }
+
+# Read the coefficients that the mismatch step wrote, in V um
+proc fujis::mismatch::coefficients {file} {
+    set channel [open $file]
+    set lines [split [read $channel] \n]
+    close $channel
+    set header [join {device a_mv_um kit_mv_um ratio sensitivity largest_a_mv_um kit_times_sensitivity pair_a_mv_um verdict} \t]
+    set start [lsearch -exact $lines $header]
+    if {$start < 0} {
+        error "$file holds no coefficient section"
+    }
+    set result {}
+    foreach line [lrange $lines $start+1 end] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set fields [split $line \t]
+        if {[llength $fields] != 9 || ![fujis::finite [lindex $fields 1]] || [lindex $fields 1] <= 0} {
+            error "$file: the coefficient row \"$line\" can't be read"
+        }
+        if {[lindex $fields end] ne "pass"} {
+            error "$file: the mismatch step failed for [lindex $fields 0]: [lindex $fields end]"
+        }
+        dict set result [lindex $fields 0] [expr {[lindex $fields 1] * 1e-3}]
+    }
+    if {![dict size $result]} {
+        error "$file holds no coefficient"
+    }
+    return $result
+}
+

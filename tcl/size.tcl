@@ -183,14 +183,9 @@ proc fujis::size::judge {spec cases} {
     return $result
 }
 
-# Judge one figure against one rule's limit and target
+# Judge one figure, as worst reads it, against one rule's limit and target
 proc fujis::size::judge_one {limit where value} {
     set sense [dict get $limit sense]
-    if {$value eq "inf"} {
-        set value [expr {$sense eq "min" ? 1e300 : -1e300}]
-    } elseif {![fujis::finite $value]} {
-        error "the figure [dict get $limit figure] at $where is \"$value\", which is not a number"
-    }
     set meets_limit [expr {$sense eq "min" ? $value >= [dict get $limit limit] : $value <= [dict get $limit limit]}]
     set meets_target [expr {$sense eq "min" ? $value >= [dict get $limit target] : $value <= [dict get $limit target]}]
     return [dict merge $limit [dict create value $value where $where limit_met $meets_limit target_met $meets_target]]
@@ -293,6 +288,17 @@ proc fujis::size::write {path sizing command} {
     file rename -force $path.part $path
 }
 
+# Options of the fujis::size command that wrote a sizing file
+proc fujis::size::command {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^#   fujis::size opamp (.*)$} $text -> options]} {
+        error "$path does not name the fujis::size command that wrote it"
+    }
+    return $options
+}
+
 # Knobs of opamp_ifc: devices, key and the values a knob may take
 proc fujis::size::knobs {lengths} {
     set short [lsearch -all -inline -real -exact -not $lengths 8]
@@ -379,17 +385,7 @@ proc fujis::size::cost {spec judged} {
 # Pelgrom coefficients of the devices, measured when missing
 proc fujis::size::coefficients {devices} {
     set file [file join $fujis::mismatch::root tt pelgrom.tsv]
-    set found {}
-    if {[file readable $file]} {
-        set channel [open $file]
-        foreach line [split [read $channel] \n] {
-            set fields [split $line \t]
-            if {[llength $fields] == 9 && [fujis::finite [lindex $fields 1]]} {
-                dict set found [lindex $fields 0] [expr {[lindex $fields 1] * 1e-3}]
-            }
-        }
-        close $channel
-    }
+    set found [expr {[file exists $file] ? [fujis::mismatch::coefficients $file] : {}}]
     set missing {}
     foreach device $devices {
         if {![dict exists $found $device]} {
@@ -450,12 +446,7 @@ proc fujis::size::search {spec topology sizing knobs coefficients options} {
         set judged [judge $spec [dict get $start cases]]
         puts [format "size: pass %d starts at cost %.3f, missing %s" $pass [cost $spec $judged] [missing $judged]]
         set names [lmap corner $active {dict get $corner name}]
-        set kept {}
-        foreach {where figures} [dict get $start cases] {
-            if {[lindex $where 0] in $names} {
-                lappend kept $where $figures
-            }
-        }
+        lassign [separate [dict get $start cases] $names] - kept
         set judged [judge $spec $kept]
         set best [cost $spec $judged]
         puts [format "size: pass %d tries the knobs at %s, cost %.3f there" $pass [join $names {, }] $best]
@@ -488,10 +479,11 @@ proc fujis::size::search {spec topology sizing knobs coefficients options} {
             }
         }
         if {!$moved} {
-            break
+            # This pass's first run is then the run of the sizing that the search returns
+            return [list $sizing $judged $best $start]
         }
     }
-    return [list $sizing $judged $best]
+    return [list $sizing $judged $best ""]
 }
 
 # Corners that bind: the worst of every rule, and every corner short of a limit
@@ -513,18 +505,18 @@ proc fujis::size::active {spec cases corners} {
     return [lmap corner $corners {expr {[dict get $corner name] in $names ? $corner : [continue]}}]
 }
 
-# Split the cases into those aimed at and those of the study corners
-proc fujis::size::separate {cases study} {
-    set kept {}
-    set studied {}
+# Split the cases into those at other corners and those at the named corners
+proc fujis::size::separate {cases names} {
+    set others {}
+    set named {}
     foreach {where figures} $cases {
-        if {[lindex $where 0] in $study} {
-            lappend studied $where $figures
+        if {[lindex $where 0] in $names} {
+            lappend named $where $figures
         } else {
-            lappend kept $where $figures
+            lappend others $where $figures
         }
     }
-    return [list $kept $studied]
+    return [list $others $named]
 }
 
 # Limits that each study corner misses
@@ -540,7 +532,8 @@ proc fujis::size::study_misses {spec studied} {
             if {![dict exists $figures [dict get $limit figure]]} {
                 continue
             }
-            set entry [judge_one $limit $where [dict get $figures [dict get $limit figure]]]
+            lassign [worst [list $where $figures] [dict get $limit figure] [dict get $limit sense]] - value
+            set entry [judge_one $limit $where $value]
             if {![dict get $entry limit_met]} {
                 dict lappend result $name [format "%s %.4g at %s (limit %.4g)" $rule [dict get $entry value] $where [dict get $entry limit]]
             }
@@ -553,12 +546,7 @@ proc fujis::size::study_misses {spec studied} {
 proc fujis::size::reach {spec cases} {
     variable corners
     set names [lmap corner $corners {dict get $corner name}]
-    set own {}
-    foreach {where figures} $cases {
-        if {[lindex $where 0] in $names} {
-            lappend own $where $figures
-        }
-    }
+    lassign [separate $cases $names] - own
     if {![llength $own]} {
         error "fujis::size: no case lies at the specification's corners [join $names {, }]"
     }
@@ -658,16 +646,33 @@ proc fujis::size {kind args} {
             error "fujis::size: -study names $name, which is not among the corners"
         }
     }
-    set aimed [lmap corner [dict get $own -corners] {expr {[dict get $corner name] in [dict get $own -study] ? [continue] : $corner}}]
+    set aimed {}
+    set study_corners {}
+    foreach corner [dict get $own -corners] {
+        if {[dict get $corner name] in [dict get $own -study]} {
+            lappend study_corners $corner
+        } else {
+            lappend aimed $corner
+        }
+    }
     if {![llength $aimed]} {
         error "fujis::size: -study leaves no corner to aim at"
     }
 
-    # Search, then judge with the mismatch run
+    # Search, then judge with the mismatch run, reusing the search's last run when it is of the same sizing
+    set settled ""
     if {[dict get $spec passes] > 0} {
-        lassign [size::search $spec $topology $sizing $knobs $coefficients [dict replace $own -corners $aimed]] sizing judged best
+        lassign [size::search $spec $topology $sizing $knobs $coefficients [dict replace $own -corners $aimed]] sizing judged best settled
     }
-    set final [size::evaluate $spec $topology $sizing -jobs [dict get $own -jobs] -corners [dict get $own -corners]]
+    if {$settled eq ""} {
+        set final [size::evaluate $spec $topology $sizing -jobs [dict get $own -jobs] -corners [dict get $own -corners]]
+    } elseif {[llength $study_corners]} {
+        set extra [size::evaluate $spec $topology $sizing -jobs [dict get $own -jobs] -corners $study_corners]
+        set final [dict create cases [concat [dict get $settled cases] [dict get $extra cases]] \
+            details [dict merge [dict get $settled details] [dict get $extra details]]]
+    } else {
+        set final $settled
+    }
     lassign [size::separate [dict get $final cases] [dict get $own -study]] kept studied
     set judged [size::judge $spec $kept]
 

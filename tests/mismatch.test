@@ -85,3 +85,25 @@ tcltest::test mismatch-deck {the deck places one diode per sample with a fixed s
 tcltest::test mismatch-current {a bias that is not a positive current is refused} -body {
     list [catch {fujis::mismatch -current 2q} first] $first [catch {fujis::mismatch -current -2u} second] $second
 } -result {1 {parameter -current is "2q", which is not a number} 1 {fujis::mismatch: -current must be positive, got "-2u"}}
+
+# Coefficient files of the mismatch step, constructed in tests/cases/fujis
+tcltest::test mismatch-read-pass {the coefficients of a passing step are read in V um} -body {
+    set found [fujis::mismatch::coefficients tests/cases/fujis/pelgrom_pass.tsv]
+    lmap device {nfet_01v8 pfet_01v8_lvt} {format %.4e [dict get $found $device]}
+} -result {3.5610e-03 8.3330e-03}
+
+tcltest::test mismatch-read-failed {a device whose step failed is refused, not read} -body {
+    fujis::mismatch::coefficients tests/cases/fujis/pelgrom_failed.tsv
+} -returnCodes error -match glob -result {*the mismatch step failed for pfet_01v8_lvt: *31% from the kit*}
+
+tcltest::test mismatch-read-garbled {a coefficient that is not a number fails} -body {
+    fujis::mismatch::coefficients tests/cases/fujis/pelgrom_garbled.tsv
+} -returnCodes error -match glob -result {*the coefficient row "nfet_01v8	3.56l*" can't be read}
+
+tcltest::test mismatch-read-no-section {a file without the coefficient section fails} -body {
+    fujis::mismatch::coefficients tests/cases/fujis/pelgrom_no_section.tsv
+} -returnCodes error -match glob -result {*pelgrom_no_section.tsv holds no coefficient section}
+
+tcltest::test mismatch-read-missing {a missing file fails} -body {
+    fujis::mismatch::coefficients tests/cases/fujis/pelgrom_none.tsv
+} -returnCodes error -match glob -result {couldn't open*}

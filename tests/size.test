@@ -146,11 +146,8 @@ tcltest::test size-committed-written {the committed sizing is exactly what the s
     set channel [open $path]
     set committed [read $channel]
     close $channel
-    if {![regexp -line {^#   (fujis::size opamp .*)$} $committed -> command]} {
-        error "$path does not name the fujis::size command that wrote it"
-    }
     set copy [file join [tcltest::makeDirectory written] opamp_ifc sizing.tcl]
-    fujis::size::write $copy [netlist::read_sizing $path] $command
+    fujis::size::write $copy [netlist::read_sizing $path] "fujis::size opamp [fujis::size::command $path]"
     set channel [open $copy]
     set written [read $channel]
     close $channel
@@ -200,3 +197,7 @@ tcltest::test size-study-garbled {a study corner with a figure that is not a num
 tcltest::test size-worst-garbled {a figure that is not a number stops the judgement} -body {
     fujis::size::judge $spec [list a $low b [dict replace $high gain_db 7O.0]]
 } -returnCodes error -result {the figure gain_db at b is "7O.0", which is not a number}
+
+tcltest::test size-command-missing {a sizing file that names no fujis::size command fails} -body {
+    fujis::size::command tests/cases/fujis/model_series.sp
+} -returnCodes error -result {tests/cases/fujis/model_series.sp does not name the fujis::size command that wrote it}
