@@ -4,11 +4,11 @@ PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # Blocks with a netlist, and those with a layout
-BLOCKS = opamp_ifc
+BLOCKS = opamp_ifc opamp_miller
 DRAWN = opamp_ifc
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all size netlist layout tables mismatch signoff test check clean
+.PHONY: all size netlist layout tables mismatch signoff verify test check clean
 
 all: size signoff
 
@@ -38,15 +38,22 @@ tables:
 mismatch:
 	tclsh tcl/make.tcl mismatch
 
-# Run the sizer again and compare its output with the committed sizing
+# Run the sizer again and compare its output with each committed sizing
 size:
-	tclsh tcl/make.tcl size
+	status=0; \
+	for block in $(BLOCKS); do tclsh tcl/make.tcl size $$block || status=1; done; \
+	exit $$status
 
 # Sign off every block
 signoff: layout
 	status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	exit $$status
+
+# Compare the predictions with ngspice on the schematic and on the netlist that signoff extracted
+verify:
+	tclsh tcl/make.tcl verify opamp_ifc
+	tclsh tcl/make.tcl verify opamp_ifc -extracted
 
 test: layout
 	tclsh tests/all.tcl
@@ -57,6 +64,7 @@ check: layout
 	$(MAKE) tables || status=1; \
 	$(MAKE) mismatch || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	$(MAKE) verify || status=1; \
 	tclsh tests/all.tcl || status=1; \
 	exit $$status
 

@@ -83,12 +83,20 @@ that ``fujis::size`` sized from the tables (its run of 2026-12-25).
        whose non-dominant poles form a complex pair.
      - high
      - ``fujis::model`` predicts from the exact roots of the full nodal model
-       and reports the non-dominant pair as fn and Q. The fit of a complex
-       pair to ngspice AC data arrives with ``fujis::verify``.
+       and reports the non-dominant pair as fn and Q. ``fujis::verify`` fits
+       a dominant pole, a zero and a complex pair to the ngspice AC data and
+       to the model's own response in the same band, compares fn² with
+       f2·f3, measures gmc by AC injection into ``inj`` and takes Cc from the
+       ``cc`` bench.
      - The model tests ``model-notes-pair`` (58.6 MHz, Q 1.22 where
        equations 6 and 7 give real poles), ``model-pair-by-hand`` and
        ``model-against-ngspice-series`` (exact roots against an ngspice AC run
-       of the same model within 2%).
+       of the same model within 2%). The verify tests ``verify-fit-paper``
+       and ``verify-fit-paper-real`` recover the exact roots of the Fig. 4
+       deck in ngspice, with a complex and with a real pair, within 2%, and
+       ``make verify`` runs ``fujis::verify`` at the three corners on the
+       schematic and on the extracted block (every ratio within 1.5; see the
+       ``opamp_ifc`` user guide).
    * - 7
      - Exchanging CL and C1 in f2 is invisible on the block.
      - high
@@ -101,8 +109,12 @@ that ``fujis::size`` sized from the tables (its run of 2026-12-25).
      - high
      - The fault is a real change of region, caught by the operating-point
        check of ``fujis::verify``.
-     - Not built yet (``fujis:fault:triode_swap``). The ``op`` study bench
-       prints VDS and VDSAT of m4b (56 mV against 130 mV at tt).
+     - The fault ``triode_swap`` in the signoff run: m3b and m4b become
+       ``nfet_01v8`` under the low-threshold top devices, and the
+       operating-point check of ``fujis::verify`` finds m4b in saturation at
+       every corner (VDS 142.6 mV against VDSAT 80.4 mV at tt, 0.4 V), while
+       none of its 84 ratios leaves 1.5. On the present block m4b keeps VDS
+       55 mV against VDSAT 83 mV at tt.
    * - 9
      - Cutting Cc to a third is least likely to fail at ss_cold.
      - medium
@@ -250,8 +262,10 @@ that ``fujis::size`` sized from the tables (its run of 2026-12-25).
      - The ``smallsignal`` study bench measures every model parameter by AC
        injection at the model's nodes, on the extracted block or the
        schematic, and ``fujis::model::fill`` maps it onto the model.
-     - The model test ``model-block-tt``. ``fujis::verify -extracted`` is
-       not built yet (``fujis:verify``).
+     - The model test ``model-block-tt``, and ``fujis::verify -extracted``
+       in ``make verify``, which finds every transistor of the extracted
+       netlist by its nets (test ``verify-match-nets`` on a renumbered netlist
+       with drain and source swapped) and reads its VDS from node voltages.
    * - 26
      - The locked pending list refused the rows that new project rows would
        need.

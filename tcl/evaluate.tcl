@@ -2,12 +2,25 @@
 
 namespace eval fujis::evaluate {
     variable root build/size
-    variable drives {n1 inj d1 out tail}
 
-    # Regions the topology asks of each device; the start-up branch is left out
-    variable regions {
-        opamp_ifc {triode {m3b m4b} ignore {msp msn mss}}
+    # Compensation, nodes driven for the small-signal figures, and the regions each block asks of
+    # its devices; the start-up branch is left out
+    variable blocks {
+        opamp_ifc {comp indirect_series drives {n1 inj d1 out tail} triode {m3b m4b} ignore {msp msn mss}}
+        opamp_miller {comp miller_rz drives {n1 z d1 out tail} triode {} ignore {msp msn mss}}
     }
+
+    # Least VDS over VDSAT of a saturated device
+    variable headroom 0.05
+}
+
+# What the evaluation knows of one block
+proc fujis::evaluate::block {name} {
+    variable blocks
+    if {![dict exists $blocks $name]} {
+        error "fujis::evaluate knows no block $name, expected one of [join [dict keys $blocks] {, }]"
+    }
+    return [dict get $blocks $name]
 }
 
 # Corner header, as signoff writes it
@@ -41,7 +54,7 @@ proc fujis::evaluate::probe {instance name model quantity} {
 
 # Write the evaluation deck
 proc fujis::evaluate::deck {kit topology sizing netlist corner vcm cload} {
-    variable drives
+    set drives [dict get [block [dict get $topology name]] drives]
     set vdd [dict get $corner vdd]
     set lines [header $kit $corner]
     lappend lines $netlist
@@ -71,7 +84,7 @@ proc fujis::evaluate::deck {kit topology sizing netlist corner vcm cload} {
             lappend echoes "echo \"op_${name}_$quantity = \$&${name}_$quantity\""
         }
     }
-    foreach node {n1 d1 inj tail vbp nr} {
+    foreach node [concat [lsearch -all -inline -exact -not $drives out] vbp nr] {
         lappend lines "let node_$node = v(xdut.$node)"
         lappend echoes "echo \"node_$node = \$&node_$node\""
     }
@@ -96,10 +109,9 @@ proc fujis::evaluate::deck {kit topology sizing netlist corner vcm cload} {
 }
 
 # Check each device's region
-proc fujis::evaluate::regions {topology sizing values {headroom 0.05}} {
-    variable regions
-    set block [dict get $topology name]
-    set wanted [expr {[dict exists $regions $block] ? [dict get $regions $block] : {triode {} ignore {}}}]
+proc fujis::evaluate::regions {topology sizing values} {
+    variable headroom
+    set wanted [block [dict get $topology name]]
     set result {}
     dict for {name pins} [dict get $topology mosfets] {
         if {$name in [dict get $wanted ignore]} {
@@ -123,8 +135,9 @@ proc fujis::evaluate::regions {topology sizing values {headroom 0.05}} {
 
 # Read one evaluation run
 proc fujis::evaluate::result {topology sizing values} {
-    set fill [fujis::model::fill $values]
-    set model [fujis::model opamp -comp indirect_series [dict get $fill params]]
+    set comp [dict get [block [dict get $topology name]] comp]
+    set fill [expr {$comp eq "miller_rz" ? [fujis::model::fill_miller $values] : [fujis::model::fill $values]}]
+    set model [fujis::model opamp -comp $comp [dict get $fill params]]
     if {[dict get $model unstable]} {
         set figures [dict create unstable 1]
     } else {

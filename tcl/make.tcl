@@ -13,9 +13,9 @@ proc build_tables {} {
     puts "tables: project set in [format %.1f $seconds] s with $runs ngspice runs, [format %.1f [expr {$seconds / $bare}]] times one bare model load"
 }
 
-# Run the command named in the committed sizing again and compare its output
-proc check_sizing {} {
-    set path designs/opamp_ifc/sizing.tcl
+# Run the command named in a committed sizing again and compare its output
+proc check_sizing {block} {
+    set path designs/$block/sizing.tcl
     set command [fujis::size::command $path]
     set channel [open $path]
     set committed [read $channel]
@@ -28,7 +28,7 @@ proc check_sizing {} {
         }
     }
     set result [fujis::size opamp {*}$options]
-    set fresh build/size/opamp_ifc/sizing.tcl
+    set fresh build/size/$block/sizing.tcl
     fujis::size::write $fresh [dict get $result sizing] "fujis::size opamp $command"
     set channel [open $fresh]
     set written [read $channel]
@@ -39,15 +39,18 @@ proc check_sizing {} {
     puts "size: $path is what its command writes"
 }
 
-if {[llength $argv] != 1 || [lindex $argv 0] ni {tables mismatch size}} {
-    puts stderr "usage: tclsh tcl/make.tcl tables|mismatch|size"
+set target [lindex $argv 0]
+if {$target ni {tables mismatch size verify} || ($target in {tables mismatch} && [llength $argv] != 1) \
+        || ($target eq "size" && [llength $argv] != 2) || ($target eq "verify" && [llength $argv] < 2)} {
+    puts stderr "usage: tclsh tcl/make.tcl tables|mismatch, tclsh tcl/make.tcl size BLOCK, or tclsh tcl/make.tcl verify BLOCK ?OPTIONS?"
     exit 2
 }
 if {[catch {
-    switch -- [lindex $argv 0] {
+    switch -- $target {
         tables {build_tables}
         mismatch {fujis::mismatch}
-        size {check_sizing}
+        size {check_sizing [lindex $argv 1]}
+        verify {fujis::verify {*}[lrange $argv 1 end]}
     }
 } message]} {
     puts stderr "fujis: $message"

@@ -6,11 +6,11 @@ namespace eval fujis::model {
     # Parameters of each compensation
     variable parameters {
         indirect_series {gm1 cgg cgd c_tail r1 c1 gm_top gmb_top cgd_top g_triode c_inj c_mirror_inj gm_mirror c_mirror gm2 cgd2 r2 cl cc}
-        miller_rz {gm1 cgg cgd c_tail r1 c1 gm_mirror cgd_top c_mirror gm2 cgd2 r2 cl cc rz}
+        miller_rz {gm1 cgg cgd c_tail r1 c1 gm_mirror cgd_top c_mirror gm2 cgd2 r2 cl cc rz c_z}
         paper {gm1 r1 c1 gmc c_inj gm2 r2 cl cc}
     }
-    variable capacitances {c1 c_inj c_mirror_inj c_mirror cl cc cgg cgd c_tail cgd_top cgd2}
-    variable may_be_zero {gmb_top c_mirror_inj cgd cgd_top cgd2}
+    variable capacitances {c1 c_inj c_mirror_inj c_mirror cl cc cgg cgd c_tail cgd_top cgd2 c_z}
+    variable may_be_zero {gmb_top c_mirror_inj cgd cgd_top cgd2 c_z}
     variable grid {-1 11 100}
 }
 
@@ -388,16 +388,36 @@ proc fujis::model::first_flip {flips frequency} {
 
 # Judge a loop response
 proc fujis::model::figures {numerator denominator follower_numerator follower_denominator} {
-    set points [response $numerator $denominator]
+    set result [margins [response $numerator $denominator] "the model's gain"]
+
+    # Follower peaking
+    set closed [response $follower_numerator $follower_denominator]
+    set peak [lindex $closed 0]
+    foreach point $closed {
+        if {[lindex $point 1] > [lindex $peak 1]} {
+            set peak $point
+        }
+    }
+    dict set result peak_db [lindex $peak 1]
+    dict set result peak_hz [lindex $peak 0]
+    return $result
+}
+
+# Gain, crossings and margins of points of frequency, gain in dB and unwrapped phase
+proc fujis::model::margins {points what} {
     set result [dict create gain_db [lindex $points 0 1]]
     if {abs([lindex $points 0 2]) > 90} {
-        error "the model's gain is inverting at low frequency, so the loop is not negative"
+        error "$what is inverting at low frequency, so the loop is not negative"
     }
+
+    # Dominant pole at the -3 dB point
+    set corner [crossings $points 1 [expr {[lindex $points 0 1] - 3.0}]]
+    dict set result f3db_hz [expr {[llength $corner] ? [lindex $corner 0 0] : "inf"}]
 
     # Unity-gain crossings
     set unity [crossings $points 1 0.0]
     if {[llength $unity] == 0} {
-        error "the model's gain never crosses 0 dB"
+        error "$what never crosses 0 dB"
     }
     set margins [lmap crossing $unity {expr {180.0 + [lindex $crossing 2]}}]
     dict set result ugf_hz [lindex $unity end 0]
@@ -414,17 +434,6 @@ proc fujis::model::figures {numerator denominator follower_numerator follower_de
         dict set result gm_db [expr {-[lindex $flip 1]}]
         dict set result f180_hz [lindex $flip 0]
     }
-
-    # Follower peaking
-    set closed [response $follower_numerator $follower_denominator]
-    set peak [lindex $closed 0]
-    foreach point $closed {
-        if {[lindex $point 1] > [lindex $peak 1]} {
-            set peak $point
-        }
-    }
-    dict set result peak_db [lindex $peak 1]
-    dict set result peak_hz [lindex $peak 0]
     return $result
 }
 
@@ -467,7 +476,7 @@ proc fujis::model::circuit {comp values {sign 1} {inverting 0}} {
                 [list g [expr {1.0 / $r1}] n1 0] [list c $c1 n1 0] \
                 [list gm $gm_mirror n1 0 d1 0] [list tc $cgd_top 0 n1 d1 0] \
                 [list g $gm_mirror d1 0] [list c $c_mirror d1 0] \
-                [list g [expr {1.0 / $rz}] n1 z] [list c $cc z out] \
+                [list g [expr {1.0 / $rz}] n1 z] [list c $cc z out] [list c $c_z z 0] \
                 [list gm $gm2 out 0 n1 0] [list c $cgd2 n1 out] [list g [expr {1.0 / $r2}] out 0] [list c $cl out 0]]
             lassign [pair_block $gm1 $cgg $cgd $c_tail $inverting] pair sources
             lappend elements {*}$pair
@@ -611,6 +620,49 @@ proc fujis::model::fill {figures {floor 1e-15}} {
         cl [expr {$c_out_out - $cc}] cc $cc]
     foreach {name value} $params {
         if {$value < 0 && $name ne "gmb_top"} {
+            error "the smallsignal figures give $name = $value, which can't be"
+        }
+    }
+    return [dict create params $params clamped $clamped]
+}
+
+# Map the smallsignal figures of the Miller block onto the model
+proc fujis::model::fill_miller {figures {floor 1e-15}} {
+    set names {}
+    foreach drive {n1 z d1 out tail inp} {
+        foreach sense {n1 z d1 out tail} {
+            lappend names g_${drive}_$sense c_${drive}_$sense
+        }
+    }
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "the smallsignal figures hold no $name"
+        }
+        set value [dict get $figures $name]
+        if {![fujis::finite $value]} {
+            error "the smallsignal figure $name is \"$value\", which is not a number"
+        }
+        set $name [expr {[string index $name 0] eq "c" ? $value * 1e-15 : $value * 1e-6}]
+    }
+
+    # Rz from the coupling of node 1 to z, and node 1 without it
+    set g_rz [expr {-$g_n1_z}]
+    if {$g_rz <= 0} {
+        error "the smallsignal figures give no conductance from n1 to z, so Rz is absent"
+    }
+    set cc [expr {-$c_out_z}]
+    set c_z [expr {$c_z_z - $cc}]
+    set clamped [expr {$c_z < $floor}]
+    if {$clamped} {
+        set c_z $floor
+    }
+    set cgg [expr {-$c_inp_tail}]
+    set params [dict create gm1 $g_inp_n1 cgg $cgg cgd [expr {-$c_inp_n1}] c_tail [expr {$c_tail_tail - 2 * $cgg}] \
+        r1 [expr {1.0 / ($g_n1_n1 - $g_rz)}] c1 [expr {$c_n1_n1 + $c_out_n1}] gm_mirror $g_d1_d1 \
+        cgd_top [expr {-$c_d1_n1}] c_mirror $c_d1_d1 gm2 $g_n1_out cgd2 [expr {-$c_out_n1}] \
+        r2 [expr {1.0 / $g_out_out}] cl [expr {$c_out_out - $cc}] cc $cc rz [expr {1.0 / $g_rz}] c_z $c_z]
+    dict for {name value} $params {
+        if {$value < 0} {
             error "the smallsignal figures give $name = $value, which can't be"
         }
     }

@@ -74,10 +74,10 @@ proc fujis::size::specification {args} {
         -gain 65 -gm 10 -margin 0.2 -cc_max 1p -offset 0.5m -yield {idd cc sigma_vos ugf gain pm}
         -passes 8 -name "" -kit ""
     } fujis::size]
-    if {[dict get $options -comp] ne "indirect_series"} {
-        error "fujis::size opamp: -comp [dict get $options -comp] is not built yet, expected indirect_series"
+    if {[dict get $options -comp] ni {indirect_series miller_rz}} {
+        error "fujis::size opamp: -comp [dict get $options -comp] is not built, expected indirect_series or miller_rz"
     }
-    set spec [dict create comp indirect_series name [dict get $options -name] kit [dict get [fujis::kit [dict get $options -kit]] name]]
+    set spec [dict create comp [dict get $options -comp] name [dict get $options -name] kit [dict get [fujis::kit [dict get $options -kit]] name]]
     foreach {option key} {-cl cl -gbw gbw -pm pm -itotal itotal -sigma_vos sigma_vos -vdd vdd -gain gain -gm gm
             -margin margin -cc_max cc_max -offset offset} {
         set value [fujis::model::number $option [dict get $options $option]]
@@ -254,7 +254,7 @@ proc fujis::size::evaluate {spec topology sizing args} {
                 set spread [fujis::evaluate::spread [dict get $results $name values] $nodes $vcm]
                 dict set figures sigma_mv [dict get $spread sigma_mv]
                 dict set evaluation spread $spread
-            } elseif {[dict get $corner name] eq "tt"} {
+            } elseif {[dict get $corner name] eq "tt" && [dict size [dict get $options -coefficients]]} {
                 dict set figures sigma_mv [expr {[dict get $options -spread] \
                     * [sigma $sizing [dict get $evaluation params] [dict get $options -coefficients]]}]
             } else {
@@ -299,25 +299,45 @@ proc fujis::size::command {path} {
     return $options
 }
 
-# Knobs of opamp_ifc: devices, key and the values a knob may take
-proc fujis::size::knobs {lengths} {
+# Knobs of each compensation: devices, key and the values a knob may take
+proc fujis::size::knobs {comp lengths} {
     set short [lsearch -all -inline -real -exact -not $lengths 8]
-    return [list \
+    set pair [list \
         pair_l      [list {m1 m2} l [lsearch -all -inline -not -real -exact $lengths 0.5]] \
         pair_w      {{m1 m2} w {2 3 3.5 4 4.5 5 6 7 8 10 12}} \
         pair_units  {{m1 m2} units {2 4 6 8 10 12 14 16}} \
-        tail_units  {{mtail} units {2 3 4 5 6 8 10}} \
+        tail_units  {{mtail} units {2 3 4 5 6 8 10}}]
+    set stage [list \
+        stage_w     {{m6} w {4 6 8 12 16 16.5 24 32 48}} \
+        stage_l     [list {m6} l $short] \
+        stage_units {{m6} units {1 2 3 4 6 7 8 9 10 12}} \
+        load_units  {{m7} units {4 5 6 7 8 9 10 12 14 16 18 20 22 24}}]
+    if {$comp eq "miller_rz"} {
+        return [concat $pair [list \
+            mirror_l     [list {m3 m4} l $lengths] \
+            mirror_w     {{m3 m4} w {4 6 8 10 12 16 20}} \
+            mirror_units {{m3 m4} units {1 2 3 4 5 6 7 8}}] $stage [list \
+            cc_side      {{cc} side {14 15 16 17 18 19 20 21 22 23 24 26 28 30}} \
+            rz_l         {{rz} l {1 1.5 2 2.5 3 4 5 6 8 10 12 16 20}}]]
+    }
+    return [concat $pair [list \
         top_l       [list {m3t m4t} l $short] \
         top_w       {{m3t m4t} w {4 6 8 10 12 16 20}} \
         top_units   {{m3t m4t} units {1 2 3 4 5 6 7 8}} \
         bottom_l    [list {m3b m4b} l $lengths] \
         bottom_w    {{m3b m4b} w {4 6 8 10 12 16 20 24}} \
-        bottom_units {{m3b m4b} units {1 2 3 4}} \
-        stage_w     {{m6} w {4 6 8 12 16 16.5 24 32 48}} \
-        stage_l     [list {m6} l $short] \
-        stage_units {{m6} units {1 2 3 4 6 7 8 9 10 12}} \
-        load_units  {{m7} units {4 5 6 7 8 9 10 12 14 16 18 20 22 24}} \
-        cc_side     {{cc} side {14 15 16 17 18 19 20 21 22}}]
+        bottom_units {{m3b m4b} units {1 2 3 4}}] $stage [list \
+        cc_side     {{cc} side {14 15 16 17 18 19 20 21 22}}]]
+}
+
+# Group of a sizing that holds a name
+proc fujis::size::group {sizing name} {
+    foreach group {devices capacitors resistors} {
+        if {[dict exists $sizing $group $name]} {
+            return $group
+        }
+    }
+    error "the sizing holds no $name"
 }
 
 # Read a knob's value from a sizing
@@ -327,7 +347,7 @@ proc fujis::size::knob_get {sizing knob} {
     if {$key eq "side"} {
         return [dict get $sizing capacitors $device w]
     }
-    return [dict get $sizing devices $device $key]
+    return [dict get $sizing [group $sizing $device] $device $key]
 }
 
 # Set a knob's value in a sizing
@@ -338,7 +358,7 @@ proc fujis::size::knob_set {sizing knob value} {
             dict set sizing capacitors $device w $value
             dict set sizing capacitors $device l $value
         } else {
-            dict set sizing devices $device $key $value
+            dict set sizing [group $sizing $device] $device $key $value
         }
     }
     return $sizing
@@ -346,6 +366,9 @@ proc fujis::size::knob_set {sizing knob value} {
 
 # Offset spread from the Pelgrom coefficients and the loop's conductances
 proc fujis::size::sigma {sizing params coefficients} {
+    if {[dict exists $sizing devices m4]} {
+        return [sigma_miller $sizing $params $coefficients]
+    }
     set area {}
     foreach device {m2 m4t m4b} {
         set entry [dict get $sizing devices $device]
@@ -360,6 +383,17 @@ proc fujis::size::sigma {sizing params coefficients} {
     set bottom [expr {[dict get $coefficients [dict get $sizing devices m4b model]] / sqrt([dict get $area m4b]) \
         * $gm_bottom * $source_gain / ($source_gain + $g_triode) / $gm1}]
     return [expr {1e3 * sqrt(2 * ($pair ** 2 + $top ** 2 + $bottom ** 2))}]
+}
+
+# Offset spread of the Miller block: the pair and the unsplit mirror
+proc fujis::size::sigma_miller {sizing params coefficients} {
+    foreach device {m2 m4} {
+        set entry [dict get $sizing devices $device]
+        set $device [expr {[dict get $coefficients [dict get $entry model]] \
+            / sqrt([dict get $entry w] * [dict get $entry l] * [dict get $entry units])}]
+    }
+    set mirror [expr {$m4 * [dict get $params gm_mirror] / [dict get $params gm1]}]
+    return [expr {1e3 * sqrt(2 * ($m2 ** 2 + $mirror ** 2))}]
 }
 
 # Cost of a judged sizing
@@ -600,7 +634,8 @@ proc fujis::size {kind args} {
         }
     }
     set spec [size::specification {*}$rest]
-    set topology [netlist::topology opamp_ifc]
+    set comp [dict get $spec comp]
+    set topology [netlist::topology [size::block $comp]]
     set lengths [dict get $own -lengths]
 
     # Data the rules read
@@ -610,29 +645,39 @@ proc fujis::size {kind args} {
 
     # Start from a sizing file, or from the tables
     set start [dict get $own -start]
-    set knobs [size::knobs $lengths]
+    set knobs [size::knobs $comp $lengths]
     if {$start ne ""} {
         set sizing [netlist::read_sizing $start]
     } else {
-        set sizing [size::skeleton]
+        set sizing [size::skeleton $comp]
         set first [size::initial $spec $coefficients -lengths $lengths]
         puts [format "size: from the tables, Cc %.0f fF (%d um side), gm1 %.1f uS, pair %.0f um2 at L = %s um, %.2f uA a side at gm/ID %.1f" \
             [expr {1e15 * [dict get $first cc]}] [dict get $first cc_side] [expr {1e6 * [dict get $first gm1]}] \
             [dict get $first pair_area] [dict get $first pair_l] [expr {1e6 * [dict get $first pair_current]}] [dict get $first pair_gm_id]]
-        set load [size::initial_load $first]
-        puts [format "size: mirror top %d units of 20/0.5 at gm/ID %.1f, d1 near %.3f V, second stage %d units of 16.5/0.5, load %d units" \
-            [dict get $load top_units] [dict get $load top_gm_id] [dict get $load d1] [dict get $load stage_units] [dict get $load load_units]]
+        set set {pair_l pair_w pair_units tail_units cc_side load_units stage_units}
+        if {$comp eq "miller_rz"} {
+            set load [size::initial_miller $spec $coefficients $first -lengths $lengths -rz_lengths [lindex [dict get $knobs rz_l] 2]]
+            puts [format "size: mirror %d units of 20/%s (%.0f um2) at gm/ID %.1f, d1 near %.3f V, second stage %d units of 16.5/0.5, load %d units, Rz %.2f kOhm (L = %s um)" \
+                [dict get $load mirror_units] [dict get $load mirror_l] [dict get $load mirror_area] [dict get $load mirror_gm_id] [dict get $load d1] \
+                [dict get $load stage_units] [dict get $load load_units] [expr {1e-3 * [dict get $load rz]}] [dict get $load rz_l]]
+            lappend set mirror_l mirror_units rz_l
+        } else {
+            set load [size::initial_load $first]
+            puts [format "size: mirror top %d units of 20/0.5 at gm/ID %.1f, d1 near %.3f V, second stage %d units of 16.5/0.5, load %d units" \
+                [dict get $load top_units] [dict get $load top_gm_id] [dict get $load d1] [dict get $load stage_units] [dict get $load load_units]]
+            lappend set top_units
+        }
         set first [dict merge $first $load]
-        foreach {knob key} {pair_l pair_l pair_w pair_w pair_units pair_units tail_units tail_units cc_side cc_side
-                top_units top_units load_units load_units stage_units stage_units} {
-            set sizing [size::knob_set $sizing [dict get $knobs $knob] [dict get $first $key]]
+        foreach knob $set {
+            set sizing [size::knob_set $sizing [dict get $knobs $knob] [dict get $first $knob]]
         }
 
     }
     dict for {name knob} $knobs {
         set value [size::knob_get $sizing $knob]
         # Move a length onto the tables; the search passes over other values off its list
-        if {[lindex $knob 1] eq "l" && [lsearch -exact -real $lengths $value] < 0} {
+        if {[lindex $knob 1] eq "l" && [size::group $sizing [lindex $knob 0 0]] eq "devices" \
+                && [lsearch -exact -real $lengths $value] < 0} {
             set value [size::nearest [lindex $knob 2] $value]
             puts "size: $name moves to L = $value um, the nearest length the tables hold"
         }
@@ -721,8 +766,10 @@ proc fujis::size::predictions {sizing final} {
         set model [dict get $evaluation model]
         set params [dict get $evaluation params]
         set entry [dict create]
-        foreach key {fz_hz f1_hz f2_hz f2_approx_hz f3_hz fun_share_hz share} {
-            dict set entry $key [dict get $model $key]
+        foreach key {fz_hz f1_hz f2_hz f2_approx_hz f3_hz fun_hz fun_share_hz share gmc} {
+            if {[dict exists $model $key]} {
+                dict set entry $key [dict get $model $key]
+            }
         }
         # Non-dominant roots, a complex pair or two real poles
         set roots [dict get $model roots]
@@ -750,9 +797,19 @@ proc fujis::size::predictions {sizing final} {
 }
 
 # Sizing of the fixed parts, with the sized devices at their first rules
-proc fujis::size::skeleton {} {
+proc fujis::size::skeleton {{comp indirect_series}} {
     variable reference
     variable reference_passives
+    if {$comp eq "miller_rz"} {
+        set devices [dict create \
+            m1 {model pfet_01v8_lvt w 4 l 4 nf 1 units 4} m2 {model pfet_01v8_lvt w 4 l 4 nf 1 units 4} \
+            m3 {model nfet_01v8_lvt w 20 l 1 nf 1 units 2} m4 {model nfet_01v8_lvt w 20 l 1 nf 1 units 2} \
+            m6 {model nfet_01v8_lvt w 16.5 l 0.5 nf 1 units 4} m7 {model pfet_01v8 w 8 l 2 nf 1 units 8} \
+            mtail {model pfet_01v8 w 8 l 2 nf 1 units 4}]
+        set capacitors [dict merge {cc {model cap_mim_m3_1 w 18 l 18}} [dict get $reference_passives capacitors]]
+        set resistors [dict merge {rz {model res_high_po_0p35 l 4 units 1}} [dict get $reference_passives resistors]]
+        return [dict create devices [dict merge $devices $reference] capacitors $capacitors resistors $resistors]
+    }
 
     # Split mirror of 20/4 bottom devices and an nfet_01v8_lvt second stage, from the exploration
     set devices [dict create \
@@ -764,6 +821,81 @@ proc fujis::size::skeleton {} {
     set capacitors [dict merge {cc {model cap_mim_m3_1 w 18 l 18}} [dict get $reference_passives capacitors]]
     return [dict create devices [dict merge $devices $reference] capacitors $capacitors \
         resistors [dict get $reference_passives resistors]]
+}
+
+# Block that a compensation sizes
+proc fujis::size::block {comp} {
+    dict for {name entry} $fujis::evaluate::blocks {
+        if {[dict get $entry comp] eq $comp} {
+            return $name
+        }
+    }
+    error "fujis::size: no block has the compensation $comp"
+}
+
+# Resistance of a kit resistor as R0 + rho L, from two lengths at tt
+proc fujis::size::resistance {kit model} {
+    set lines [list "* $model against its length" ".lib [dict get $kit library] tt"]
+    foreach length {10 20} {
+        lappend lines "xr$length a$length 0 0 sky130_fd_pr__$model l=$length" "v$length a$length 0 1"
+    }
+    lappend lines .control op "let r10 = -1 / i(v10)" "let r20 = -1 / i(v20)" \
+        {echo "r10 = $&r10"} {echo "r20 = $&r20"} .endc .end
+    set run [fujis::spice::run [join $lines \n] -name resistance_$model -corner tt -expect {r10 r20} -kit [dict get $kit name]]
+    set values [dict get $run values]
+    set rho [expr {([dict get $values r20] - [dict get $values r10]) / 10.0}]
+    if {$rho <= 0} {
+        error "fujis::size: $model does not grow with its length"
+    }
+    return [list [expr {[dict get $values r10] - 10 * $rho}] $rho]
+}
+
+# Mirror, second stage, load and Rz of the Miller block from the tables
+proc fujis::size::initial_miller {spec coefficients first args} {
+    set options [fujis::options $args [list -dir $fujis::table::root -unit 3.07e-6 -load_ratio 4.5 \
+        -mirror_gm_id 12 -mirror_share 0.5 -lengths {0.5 1 2 4 8} -rz_lengths {1 1.5 2 2.5 3 4 5 6 8 10 12 16 20}] \
+        fujis::size::initial_miller]
+    set dir [dict get $options -dir]
+    set unit [dict get $options -unit]
+    set side_current [expr {[dict get $first tail_units] * $unit / 2.0}]
+    set gm_id [dict get $options -mirror_gm_id]
+
+    # Least mirror area, from its part of the offset variance at the limit, referred to the input by gm_mirror/gm1
+    set sigma [expr {1e-3 * [dict get [limits $spec] sigma_vos limit]}]
+    set mirror_sigma [expr {$sigma * sqrt([dict get $options -mirror_share] / 2.0) * [dict get $first pair_gm_id] / $gm_id}]
+    set least [expr {([dict get $coefficients nfet_01v8_lvt] / $mirror_sigma) ** 2}]
+
+    # Shortest mirror length that holds that area at the mirror's gm/ID
+    set found ""
+    foreach length [dict get $options -lengths] {
+        set mirror [fujis::lookup nfet_01v8_lvt -L $length -gmid $gm_id -corner tt -vds 0.3 -dir $dir]
+        set width [expr {$side_current / [dict get $mirror id_w]}]
+        if {$width * $length >= $least} {
+            set found $length
+            break
+        }
+    }
+    if {$found eq ""} {
+        error "fujis::size: no mirror length in the tables holds [format %.0f $least] um2 at gm/ID $gm_id"
+    }
+    set mirror_l $found
+    set mirror_units [expr {max(1, int(round($width / 20.0)))}]
+    set point [fujis::lookup nfet_01v8_lvt -L $mirror_l -idw [expr {$side_current / (20.0 * $mirror_units)}] -corner tt -vds 0.3 -dir $dir]
+
+    # Second stage at the mirror's gate level, so that n1 balances it
+    set d1 [dict get $point vgs]
+    set load_units [expr {max(4, int(round([dict get $options -load_ratio] * [dict get $first tail_units])))}]
+    set load_current [expr {$load_units * $unit}]
+    set stage [fujis::lookup nfet_01v8_lvt -L 0.5 -vgs $d1 -corner tt -vds 0.9 -dir $dir]
+    set stage_units [expr {max(1, int(round($load_current / [dict get $stage id_w] / 16.5)))}]
+
+    # Rz that moves the zero onto the second pole, (1 + CL/Cc)/gm2
+    set gm2 [expr {[dict get $stage gm_id] * $load_current}]
+    set rz [expr {(1.0 + [dict get $spec cl] / [dict get $first cc]) / $gm2}]
+    lassign [resistance [fujis::kit [dict get $spec kit]] res_high_po_0p35] r0 rho
+    set rz_l [nearest [dict get $options -rz_lengths] [expr {($rz - $r0) / $rho}]]
+    return [dict create mirror_l $mirror_l mirror_gm_id $gm_id mirror_area [expr {20.0 * $mirror_units * $mirror_l}] \
+        mirror_units $mirror_units d1 $d1 load_units $load_units stage_units $stage_units gm2 $gm2 rz $rz rz_l $rz_l]
 }
 
 # MIM constants of one capacitor corner

@@ -147,7 +147,7 @@ tcltest::test model-against-ngspice-series {the series model deck agrees with th
 tcltest::test model-miller-forms {the Miller closed forms at one point} -body {
     # fz = 1 / (2 pi Cc (1/gm2 - Rz)) with Rz = 5 kOhm, gm2 = 400 uS: 1 / (2 pi 1e-12 (-2500)) = -63.66 MHz, a left half-plane zero
     set model [fujis::model opamp -comp miller_rz {gm1 40u cgg 0.3p cgd 0.1p c_tail 0.1p r1 1Meg c1 0.2p gm_mirror 90u
-        cgd_top 0.05p c_mirror 0.3p gm2 400u cgd2 0 r2 150k cl 5p cc 1p rz 5k}]
+        cgd_top 0.05p c_mirror 0.3p gm2 400u cgd2 0 r2 150k cl 5p cc 1p rz 5k c_z 0}]
     # f2 = gm2 Cc / (2 pi (C1 CL + Cc (C1 + CL))) = 4e-16 / (2 pi 6.2e-24) = 10.27 MHz
     list [format %.4g [dict get $model fz_hz]] [format %.4g [dict get $model f2_hz]] [format %.4g [dict get $model fun_hz]] \
         [format %.4g [dict get $model f3_hz]]
@@ -174,7 +174,7 @@ tcltest::test model-not-number {a value that is not a number is named} -body {
 } -returnCodes error -result {parameter gm2 is "fast", which is not a number}
 
 tcltest::test model-unknown-parameter {a parameter the compensation does not use is refused} -body {
-    fujis::model opamp -comp miller_rz [dict replace $series rz 5k]
+    fujis::model opamp -comp miller_rz [dict replace $series rz 5k c_z 0]
 } -returnCodes error -match glob -result {parameter * is not used by -comp miller_rz}
 
 tcltest::test model-unknown-comp {an unknown compensation is refused} -body {
@@ -206,3 +206,33 @@ tcltest::test model-three-crossings {a loop peaked back above 0 dB crosses three
     list [dict get $figures crossings] [expr {[dict get $figures pm_min_deg] < [dict get $figures pm_deg] || [dict get $figures pm_min_deg] == [dict get $figures pm_deg]}] \
         [expr {[dict get $figures pm_min_deg] < 0}]
 } -result {3 1 1}
+
+# Smallsignal figures of a Miller block with known parameters, in uS and fF
+proc miller_figures {} {
+    set figures {}
+    foreach drive {n1 z d1 out tail inp} {
+        foreach sense {n1 z d1 out tail} {
+            dict set figures g_${drive}_$sense 0.0
+            dict set figures c_${drive}_$sense 0.0
+        }
+    }
+    # Rz 8 kOhm, R1 2 MOhm, Cc 700 fF, c_z 20 fF, C1 100 fF, CL 5 pF, R2 80 kOhm
+    return [dict merge $figures {g_n1_z -125.0 g_n1_n1 125.5 c_out_z -700.0 c_z_z 720.0 g_inp_n1 50.0 c_inp_tail -300.0
+        c_inp_n1 -20.0 c_tail_tail 700.0 c_n1_n1 130.0 c_out_n1 -30.0 g_d1_d1 60.0 c_d1_n1 -10.0 c_d1_d1 400.0
+        g_n1_out 900.0 g_out_out 12.5 c_out_out 5700.0}]
+}
+
+tcltest::test model-fill-miller {the Miller smallsignal figures map onto Rz, R1, Cc, c_z, C1 and CL} -body {
+    set params [dict get [fujis::model::fill_miller [miller_figures]] params]
+    lmap {name scale} {rz 1e-3 r1 1e-6 cc 1e15 c_z 1e15 c1 1e15 cl 1e12 r2 1e-3 gm2 1e6} {
+        format %.4g [expr {[dict get $params $name] * $scale}]
+    }
+} -result {8 2 700 20 100 5 80 900}
+
+tcltest::test model-fill-miller-missing {a Miller figures set without one figure fails naming it} -body {
+    fujis::model::fill_miller [dict remove [miller_figures] c_out_z]
+} -returnCodes error -result {the smallsignal figures hold no c_out_z}
+
+tcltest::test model-fill-miller-no-rz {a Miller figures set without a path from n1 to z fails} -body {
+    fujis::model::fill_miller [dict replace [miller_figures] g_n1_z 0.0]
+} -returnCodes error -result {the smallsignal figures give no conductance from n1 to z, so Rz is absent}

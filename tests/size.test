@@ -22,7 +22,7 @@ foreach {name options pattern} {
     bad-unit {-cl 5q} {parameter -cl is "5q", which is not a number}
     low-gain-margin {-gm 5.9} {fujis::size: -gm is 5.9 dB, but a gain margin under 6 dB is never accepted}
     nokit {-kit nokit} {unknown kit nokit: fujis supports sky130A}
-    miller {-comp miller_rz} {fujis::size opamp: -comp miller_rz is not built yet*}
+    cascode {-comp cascode} {fujis::size opamp: -comp cascode is not built, expected indirect_series or miller_rz}
     vcm-outside {-vcm {0.4 1.9}} {fujis::size: -vcm level 1.9 V lies outside the supply}
     bad-yield {-yield {idd area}} {fujis::size: -yield names area*}
     bad-passes {-passes -1} {fujis::size: -passes is a count of 0 or more, got "-1"}
@@ -201,3 +201,31 @@ tcltest::test size-worst-garbled {a figure that is not a number stops the judgem
 tcltest::test size-command-missing {a sizing file that names no fujis::size command fails} -body {
     fujis::size::command tests/cases/fujis/model_series.sp
 } -returnCodes error -result {tests/cases/fujis/model_series.sp does not name the fujis::size command that wrote it}
+
+tcltest::test size-sigma-miller {the Miller offset spread from the pair and the unsplit mirror, against a hand figure} -body {
+    set sizing {devices {m2 {model pfet_01v8_lvt w 4 l 4 nf 1 units 4} m4 {model nfet_01v8_lvt w 20 l 8 nf 1 units 1}}}
+    # Pair 8.333 mV um / 8 um = 1.0416 mV, mirror 5.372 mV um / 12.65 um x 60/50 = 0.5096 mV,
+    # so sqrt(2 (1.0416^2 + 0.5096^2)) = 1.6399 mV
+    format %.4f [fujis::size::sigma $sizing {gm1 50e-6 gm_mirror 60e-6} {pfet_01v8_lvt 8.333e-3 nfet_01v8_lvt 5.372e-3}]
+} -result 1.6399
+
+tcltest::test size-knobs-miller {the Miller knobs move the unsplit mirror, Cc and the length of Rz} -body {
+    set knobs [fujis::size::knobs miller_rz {0.5 1 2 4 8}]
+    set sizing [fujis::size::skeleton miller_rz]
+    set sizing [fujis::size::knob_set $sizing [dict get $knobs rz_l] 8]
+    set sizing [fujis::size::knob_set $sizing [dict get $knobs mirror_units] 3]
+    list [dict exists $knobs top_units] [dict get $sizing resistors rz l] [dict get $sizing devices m3 units] \
+        [dict get $sizing devices m4 units] [fujis::size::knob_get $sizing [dict get $knobs rz_l]]
+} -result {0 8 3 3 8}
+
+tcltest::test size-resistance {R0 + rho L of res_high_po_0p35 predicts a third length within 1% in a second run} -body {
+    set kit [fujis::kit]
+    lassign [fujis::size::resistance $kit res_high_po_0p35] r0 rho
+    set deck [join [list "* res_high_po_0p35 at 6 um" ".lib [dict get $kit library] tt" \
+        "xr a 0 0 sky130_fd_pr__res_high_po_0p35 l=6" "v a 0 1" .control op "let r = -1 / i(v)" {echo "r = $&r"} .endc .end] \n]
+    set measured [dict get [fujis::spice::run $deck -name resistance_6 -corner tt -expect r -root [tcltest::makeDirectory runs]] values r]
+    set predicted [expr {$r0 + 6 * $rho}]
+    puts [format "size.test: res_high_po_0p35 at 6 um, %.1f Ohm predicted from R0 %.1f Ohm and %.1f Ohm/um, %.1f Ohm simulated" \
+        $predicted $r0 $rho $measured]
+    expr {abs($predicted / $measured - 1) < 0.01}
+} -result 1

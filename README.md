@@ -2,7 +2,7 @@
 
 Fujis sizes two-stage SKY130 op-amps with indirect feedback compensation, after "Indirect Feedback Compensation of CMOS Op-Amps" (Saxena and Baker), and proves each answer on a real block that is drawn, extracted and signed off. Its first block, `opamp_ifc`, is the amplifier that forces equal voltages on the PTAT core of an on-die temperature monitor. It holds a `pfet_01v8_lvt` input pair, a split-length NMOS mirror load with the compensation capacitor fed into the node between the split devices, an NMOS common-source second stage, and its own regulated-drain beta-multiplier reference.
 
-Its sizing is written by the sizer `fujis::size`, which judges every design rule at every corner from ngspice runs of the schematic. The `opamp_ifc` user guide in `doc/opamp_ifc.md` gives the sizing, how it was reached and the sign-off figures. Its data, the gm/ID tables and the Pelgrom coefficients of the kit, are measured by the `fujis` Tcl package in `tcl/`.
+Its sizing is written by the sizer `fujis::size`, which judges every design rule at every corner from ngspice runs of the schematic, and `fujis::verify` compares the sizer's predictions with ngspice on the schematic and the extracted block. The `opamp_ifc` user guide in `doc/opamp_ifc.md` gives the sizing, how it was reached and the sign-off figures. A rival design, `opamp_miller`, is sized to the same specification with Miller compensation and a zero-nulling resistor and judged on its schematic, and `doc/compensation.md` compares the two. Its data, the gm/ID tables and the Pelgrom coefficients of the kit, are measured by the `fujis` Tcl package in `tcl/`.
 
 ## Set-up
 
@@ -21,8 +21,8 @@ Two commands cover the project.
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: runs the command that wrote the committed sizing and checks that `fujis::size` still writes the same file, checks each netlist against its `sizing.tcl`, draws each layout into `build/gds` and `build/lef`, and runs `signoff run` on every configuration in `signoff/` |
-| `make check` | the tables, the mismatch step, the tests in `tests/` and every `signoff run`, failing when any of them fails |
+| `make` | the main job: runs the command that wrote each committed sizing and checks that `fujis::size` still writes the same file, checks each netlist against its `sizing.tcl`, draws each layout into `build/gds` and `build/lef`, and runs `signoff run` on every configuration in `signoff/` |
+| `make check` | the tables, the mismatch step, every `signoff run`, `make verify` and the tests in `tests/`, failing when any of them fails |
 
 `.ci/run` installs what it uses and runs `make check`, then prints `signoff/pending`.
 
@@ -72,7 +72,31 @@ The search then moves one knob at a time (pair, mirror, second stage, load, Cc) 
 
 Its result is a dict: `sizing` (every device, capacitor and resistor), `judged` and `binding`, `study`, `cases` (every figure at every corner and level) and `predictions` (at every corner and level: fz, f1, f2 full and approximate, f3, the dominant pole, fn and Q or the real poles, the share, fun, phase and gain margins, DC gain, offset, supply current, the tail, side, second-stage and reference currents, the input capacitance and the output resistance).
 
-`make size` runs the command named in the header of `designs/opamp_ifc/sizing.tcl` again and fails when its output differs from the committed file. In a clean clone on 2026-12-25 it took about 25 minutes with seven jobs and wrote the committed file again.
+`make size` runs the command named in the header of `designs/opamp_ifc/sizing.tcl` and of `designs/opamp_miller/sizing.tcl` again and fails when an output differs from the committed file. In a clean clone on 2026-12-25 the first took about 25 minutes with seven jobs and wrote the committed file again. The second command took about 20 minutes on this machine when it wrote the committed file.
+
+With `-comp miller_rz` the sizer sizes `opamp_miller` (topology in `designs/opamp_miller/topology.tcl`): Cc from `out` to node 1 through Rz, a `res_high_po_0p35`, and an unsplit mirror. The first cut takes Cc, gm1, the tail and the pair as above, starts the mirror at gm/ID 12 and the shortest length whose area keeps half of the σ(Vos) variance at the limit (referred to the input by gm_mirror/gm1), sets the second stage at the mirror's gate level, and starts Rz at (1 + CL/Cc)/gm2 with a length from R0 + ρL of the resistor, which one ngspice run at tt measures. The search moves the mirror's length, width and units, and Rz's length, in place of the split mirror's knobs. `fujis::model::fill_miller` maps the node admittances onto `-comp miller_rz`, whose parameters add `c_z`, the capacitance of the node between Rz and Cc.
+
+### Verification against ngspice
+
+`fujis::verify opamp_ifc ?-extracted? ?-corners {tt ss_cold ff_hot}?` recomputes every prediction of `fujis::size` from the schematic's operating point and compares it with ngspice, at each corner and input level. `make verify` runs it on the schematic and on the netlist that `signoff run` extracted (`build/signoff/opamp_ifc/netlists/opamp_ifc.spice`, or `-netlist PATH`), and `make check` runs `make verify` after the sign-off.
+
+| Figure | Predicted by | Simulated as |
+|---|---|---|
+| `dc_gain`, `fun_hz`, `pm_deg`, `gm_db` | the exact model | the open-loop AC response of the ac bench's circuit, the least phase margin over every crossing |
+| `fun_closed_hz`, `f1_closed_hz` | gm1/(2π Cc) and 1/(2π gm2 R1 R2 Cc) | the last 0 dB crossing and the −3 dB point |
+| `f1_hz`, `fit_f1_hz` | the dominant root of the exact model | the −3 dB point, and the dominant pole of the fit |
+| `fn_hz`, `q` | the fit of the model's response | the fit of the simulated response, both up to four times the predicted fun |
+| `f2f3_hz` (indirect) | √(f2·f3) of the closed forms | fn of the fit |
+| `f2_hz` (Miller) | the full closed form of f2 | the lower real pole of the fit, or fn |
+| `gmc_s` (indirect) | gm_top + gmb_top + g_triode | the current that an AC source drives into `inj` at 1 kHz, with `n1` and `d1` held |
+| `cc_f` | Cc from the node admittances | the `cc` bench of the block |
+| `fz_hz` (indirect) | gmc/(2π Cc) | the measured gmc over 2π times the measured Cc |
+
+The fit is one real pole, one real zero and a complex pair. On this circuit the exact model has two real poles near 11 MHz and 25 MHz and a zero pair near 20 MHz besides its complex pair, which the fitted form can't hold, so the fitted pair is compared with the same fit of the model's own response in the same band, and not with the exact pair. The paper's f2 alone is not a pole of `opamp_ifc`, where f2 and f3 form the pair, so √(f2·f3) is compared with fn. Every ratio must lie within 1.5 either way. A change of sign counts as the worst possible ratio.
+
+It also finds each transistor of the netlist by its nets (drain and source in either order, gate, body and model), since `signoff` renumbers devices in the extracted netlist, skips dummies (drain, gate and source on one net), and fails on a transistor that matches no device or a device without one. On the schematic it reads VDS and VDSAT of every transistor. On the extracted netlist it reads VDS from the node voltages and VDSAT from the schematic's operating point. A triode device needs VDS under VDSAT, and every other device VDS at least 50 mV over VDSAT, as in the sizer.
+
+It prints the table and one line for each device at its transistor of least margin, returns a dict (`rows`, `regions`, `worst`, `failed`, `failed_regions`), and fails naming the worst ratio and the worst region. A fit that does not converge, a missing net, a failed run or a garbled AC file fails too.
 
 ### Small-signal model
 
@@ -87,7 +111,7 @@ Its result is a dict: `sizing` (every device, capacitor and resistor), `judged` 
 | `g_triode`, `c_inj`, `c_mirror_inj` | conductance of the triode device, capacitance of the injection node, and the capacitance between it and the mirror node |
 | `gm_mirror`, `c_mirror` | conductance and capacitance of the mirror's diode node `d1` |
 | `gm2`, `cgd2`, `r2`, `cl`, `cc` | second stage and its gate-drain capacitance between `n1` and `out`, output resistance, load and compensation capacitor |
-| `rz` | zero-nulling resistor, for `-comp miller_rz` only |
+| `rz`, `c_z` | zero-nulling resistor, and the capacitance of the node between it and Cc, for `-comp miller_rz` only |
 
 The nodal model holds `n1`, the injection node, `d1`, `out` and the tail. The paper's Fig. 4 leaves out the last three, and on `opamp_ifc` the tail and the two transcapacitances decide the gain margin: without them the model gave 21 dB, against 2.6 dB in the ac bench. Equation (1) of the paper is printed with the sign of positive feedback. The model uses the sign that makes the loop negative, and `-comp paper` with the printed sign comes out unstable in the tests.
 
@@ -139,5 +163,5 @@ Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off. A run 
 | `designs/NAME/` | one folder per block: `topology.tcl` (the terminals of every device), `sizing.tcl`, the netlist `NAME.spice` written from them, the layout generator `layout.tcl` and the block's `benches/` |
 | `signoff/` | configurations, locked limits and the pending list |
 | `lef/` | the committed LEF view |
-| `doc/` | the `opamp_ifc` user guide and the design review table |
+| `doc/` | the `opamp_ifc` user guide, the comparison of indirect and Miller compensation, and the design review table |
 | `tests/` | tcltest files, run by `tests/all.tcl`, with their inputs in `tests/cases/NAME/` for each block and `tests/cases/fujis/` for the package |

@@ -92,6 +92,7 @@ Every simulated figure in this guide comes from one of these runs. The op, mirro
 | margins | `signoff sim signoff/opamp_ifc.toml ac follower smallsignal --corner tt --at vcm=0.55 --at cload=5p` | extracted |
 | offset, no mismatch | `signoff sim signoff/opamp_ifc.toml offset --samples 0 --at vcm=0.4,0.7` | extracted |
 | mismatch | `make mismatch` (Pelgrom coefficients of the kit, seed 1) | single devices |
+| verify | `make verify`, which runs `fujis::verify opamp_ifc` and `fujis::verify opamp_ifc -extracted` (2026-12-25) | schematic and extracted |
 
 The `mirror` bench needs both `vcm` and `cload` on its command line, because it reads both parameters.
 
@@ -160,6 +161,31 @@ ss at −40 °C with 1.62 V is a study case, because the specification fixes the
 | tt_highvdd | 74.05 / 74.03 (1.00) | 12.31 / 11.58 (1.06) | 65.8 / 66.9 (0.98) | 7.90 / 7.30 (1.08) | 82.48 / 82.48 (1.00) |
 
 At tt, σ(Vos) is 1.98 mV from the sizer's 40 followers against 1.75 mV from the sign-off run's 40 samples (1.13), and Cc at ss_cold is 0.826 pF against 0.859 pF (0.96). The schematic has no wiring, so the sizer reads fun 5% to 7% high, the phase margin 1° to 2° low and the gain margin 0.5 dB to 0.7 dB high. Because the gain margin falls after extraction, the sizer's limit of 6 dB on the schematic leaves the extracted block about 0.6 dB short of what the sizer reports; this block keeps 6.81 dB.
+
+### Predictions against ngspice
+
+`fujis::verify` recomputes the sizer's predictions from the schematic's operating point and compares them with ngspice runs of the schematic and of the extracted block (`make verify`, run on 2026-12-25 on the netlist of the sign-off run). At tt, as predicted / simulated (ratio), with the inputs at 0.4 V:
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| DC gain | 5011 / 4999 (0.998) | 5011 / 4999 (0.998) |
+| fun, exact model | 12.30 / 12.31 MHz (1.001) | 12.30 / 11.58 MHz (0.941) |
+| fun, gm1/(2π Cc) | 10.61 / 12.31 MHz (1.160) | 10.61 / 11.58 MHz (1.091) |
+| Phase margin | 65.8 / 65.8° (1.000) | 65.8 / 66.9° (1.017) |
+| Gain margin | 7.92 / 7.10 dB (0.897) | 7.92 / 7.30 dB (0.923) |
+| f1, exact model against the −3 dB point | 2593 / 2575 Hz (0.993) | 2593 / 2444 Hz (0.943) |
+| f1, 1/(2π gm2 R1 R2 Cc) against the −3 dB point | 2118 / 2575 Hz (1.216) | 2118 / 2444 Hz (1.154) |
+| f1, exact model against the fit | 2593 / 2560 Hz (0.987) | 2593 / 2434 Hz (0.939) |
+| fn of the fit, model / ngspice | 42.6 / 43.5 MHz (1.021) | 42.6 / 42.3 MHz (0.992) |
+| Q of the fit, model / ngspice | 0.93 / 1.00 (1.080) | 0.93 / 1.00 (1.078) |
+| √(f2·f3) against fn of the fit | 56.4 / 43.5 MHz (0.771) | 56.4 / 42.3 MHz (0.750) |
+| gmc, injected at `inj` | 234.8 / 236.8 µS (1.008) | 234.8 / 236.8 µS (1.008) |
+| Cc, `cc` bench | 0.733 / 0.733 pF (1.000) | 0.733 / 0.767 pF (1.045) |
+| fz = gmc/(2π Cc) | 50.9 / 51.4 MHz (1.008) | 50.9 / 49.2 MHz (0.965) |
+
+Over the three corners and both input levels every ratio lies between 0.70 and 1.25, inside the factor of 1.5. The closed form √(f2·f3) is furthest off (0.709 at ss_cold, 0.7 V, on the extracted block), because the real poles near 11 MHz and 25 MHz and the zeros near them, which the closed forms leave out, move the fitted pair. The closed form of f1 reads 10% to 20% below the −3 dB point, and gm1/(2π Cc) reads 4% to 17% below the simulated fun.
+
+Every device keeps its region at every corner and level on both netlists. The thinnest margins are those of the triode devices m3b and m4b at ss_cold (VDS 42.2 mV against VDSAT 59.6 mV) and of mra at ff_hot (VDS 343 mV against VDSAT 212 mV, 81 mV above the 50 mV that the sizer asks).
 
 ## Hand calculation of the first cut
 

@@ -1,0 +1,76 @@
+# Indirect and Miller compensation compared
+
+`opamp_ifc` feeds the compensation current of Cc into the low-impedance node `inj` between the two series devices of its split mirror. `opamp_miller` is its rival: the same `pfet_01v8_lvt` input pair, an unsplit `nfet_01v8_lvt` mirror, the same `nfet_01v8_lvt` second stage and PMOS load style and the same reference, with Cc from `out` to node 1 through a zero-nulling resistor Rz, a `res_high_po_0p35` of the kit. You size both with the same options:
+
+```tcl
+fujis::size opamp -comp indirect_series -cl 5p -gbw 10Meg -pm 55 -itotal 200u -sigma_vos 2m -passes 6 -jobs 7 -name opamp_ifc
+fujis::size opamp -comp miller_rz -cl 5p -gbw 10Meg -pm 55 -itotal 200u -sigma_vos 2m -passes 6 -jobs 7 -name opamp_miller
+```
+
+Both designs are judged by the same design rules at the same three corners and twelve crossings. For `miller_rz` the sizer starts the mirror at the shortest length whose area keeps half of the σ(Vos) variance at the limit, sets the second stage at the mirror's gate level, and starts Rz at (1 + CL/Cc)/gm2, which puts the left half-plane zero on the second pole. Its search moves Rz by the resistor's length as well. `opamp_miller` is never laid out. Its rows in `signoff/opamp_ifc.toml` are stretch rows, measured on the schematic at every corner of every landing.
+
+## Side by side
+
+The figures are at tt with 5 pF and the inputs at 0.4 V, on the schematic of each design, so that wiring favours neither. Cc over the corners comes from the `cc` and `miller_cc` benches at tt, ss_cold and ff_hot.
+
+| Figure | `opamp_ifc` | `opamp_miller` | Run |
+|---|---|---|---|
+| Cc, drawn | 19 µm × 19 µm MIM | 16 µm × 16 µm MIM | sizings |
+| Cc, tt / ss_cold / ff_hot | 0.733 / 0.826 / 0.646 pF | 0.522 / 0.588 / 0.459 pF | cc |
+| Rz | none | 20.9 kΩ (L = 20 µm) | sizer |
+| gm2 | 1.22 mS | 1.09 mS | sizer |
+| f2, closed form | 62.2 MHz (full), 62.5 MHz (approximate) | 25.4 MHz | sizer |
+| Zero, closed form | 51.0 MHz, left half plane (gmc/2πCc) | 15.3 MHz, left half plane | sizer |
+| Non-dominant poles, exact model | 11.4 MHz, 25.4 MHz and a pair at 30.8 MHz (Q 1.08) | 8.5 MHz, 24.8 MHz and a pair at 45.2 MHz | sizer |
+| Equivalent second pole, fun · tan(pm), predicted | 27.4 MHz | 27.4 MHz | sizer |
+| Equivalent second pole, fun · tan(pm), simulated | 27.4 MHz | 28.9 MHz | ac |
+| DC gain | 73.98 dB | 76.36 dB | ac |
+| Unity-gain frequency | 12.32 MHz | 12.71 MHz | ac |
+| Phase margin | 65.8° | 66.2° | ac |
+| Gain margin | 7.10 dB | 10.98 dB | ac |
+| 0.1% settling of a 0.5 V step, falling / rising output | 159.9 / 241.6 ns | 160.4 / 234.9 ns | settle |
+| Slew rate, falling / rising output | 8.0 / 8.5 V/µs | 8.6 / 9.6 V/µs | settle |
+| Overshoot, falling / rising output | 3.6 / 165 mV | 13.1 / 124 mV | settle |
+| Supply current, reference included | 81.8 µA | 88.0 µA | dc |
+| Capacitor area of Cc | 361 µm² | 256 µm² | sizings |
+
+The non-dominant poles of the exact model are no single "f2" in either design. In `opamp_ifc` the paper's f2 and f3 merge into a complex pair, and the mirror, tail and injection nodes add real poles that nearly cancel against zeros. In `opamp_miller` the long mirror (20/8) puts a pole at 8.5 MHz, under fun, whose zero joins the tail's in a pair at 21.7 MHz, beside the Rz zero at 15.3 MHz. The equivalent second pole fun · tan(pm), the single pole that would give the same phase margin, is therefore the figure that compares the two designs' stability.
+
+## Rows over the corners
+
+Every row of the specification holds for both designs at the three corners and the ten crossings that are corners of `signoff/opamp_ifc.toml`. The worst case of each, `opamp_ifc` on its extracted block (signed off) and `opamp_miller` on its schematic (stretch rows), both from the same sign-off run:
+
+| Row | Limit | `opamp_ifc`, extracted | `opamp_miller`, schematic |
+|---|---|---|---|
+| DC gain | at least 65 dB | 68.57 dB | 65.38 dB |
+| Unity-gain frequency | at least 10 MHz | 10.76 MHz | 11.90 MHz |
+| Least phase margin | at least 55° | 60.9° | 60.1° |
+| Gain margin | at least 6 dB | 6.81 dB | 9.45 dB |
+| σ(Vos), 40 samples | at most 2 mV | 1.75 mV | 1.57 mV |
+| Systematic offset | at most 0.5 mV in magnitude | −0.485 mV | 0.495 mV |
+| Supply current | at most 200 µA | 119.9 µA | 128.9 µA |
+| Cc | at most 1 pF | 0.859 pF | 0.588 pF |
+
+## Runs
+
+| Run | Command |
+|---|---|
+| sizings | the two commands above (2026-12-25), whose output is `designs/opamp_ifc/sizing.tcl` and `designs/opamp_miller/sizing.tcl` |
+| sizer | `fujis::size::evaluate` of each committed sizing at tt, the sizer's evaluation with the model filled from the schematic's node admittances |
+| ac | `signoff sim signoff/opamp_ifc.toml ac miller_ac --corner tt --schematic --at cload=5p --at vcm=0.4,0.7` |
+| settle | `signoff sim signoff/opamp_ifc.toml settle miller_settle --corner tt --schematic --at cload=5p` |
+| dc | `signoff sim signoff/opamp_ifc.toml dc miller_dc --corner tt --schematic --at vcm=0.4,0.7` |
+| cc | `signoff sim signoff/opamp_ifc.toml cc miller_cc --corner tt,ss_cold,ff_hot --schematic` |
+| sign-off | `signoff run signoff/opamp_ifc.toml` (SIGNOFF PASS on 2026-12-25 with both cells) |
+
+The `settle` and `miller_settle` study benches run each design at a gain of −1 around 0.55 V, with 1 pF from the input to `inn` and 1 pF from `inn` to `out`, both biased at DC through 1 GΩ. The input steps from 0.3 V to 0.8 V at 1 µs and back at 3 µs, so the output falls from 0.8 V to 0.3 V and rises again, and both inputs of the amplifier stay at 0.55 V outside the edges. A follower can't be used, because its inputs would have to move by 0.5 V and the working input range is only about 0.43 V to 0.70 V at the hot crossings. Each edge is timed from the input step's 50% point to the last time the output leaves a band of 0.5 mV around the value that it holds 1.95 µs later.
+
+A hand estimate of the rising edge of `opamp_ifc` checks the settle run. The feedback factor is 1 pF/(1 pF + 1 pF + 0.44 pF) = 0.41 with the input capacitance that the sizer reports, so the loop crosses at 0.41 × 12.3 MHz = 5.0 MHz and τ = 31.7 ns. The amplifier slews at 8.5 V/µs until the error falls to 8.5 V/µs × 31.7 ns = 0.27 V, which takes 27 ns, and then settles linearly from 0.27 V to 0.5 mV in 31.7 ns × ln(540) = 200 ns, 227 ns in all against 241.6 ns simulated. The same estimate gives 216 ns for `opamp_miller` against 234.9 ns.
+
+## Does Cc shrink by 4 to 10 times?
+
+Not on this kit at this specification. The Miller design needs 0.71 times the Cc of the indirect design (0.588 pF against 0.826 pF at ss_cold) and 0.71 times its capacitor area, at 8% more supply current and with 3.9 dB more gain margin.
+
+The paper's argument is that a Miller capacitor must grow until the right half-plane zero and the second pole leave enough phase margin, and that CL must stay well under gm2·Cc/gm1, which its loads of up to 30 pF make hard. Here Rz turns that zero into a left half-plane zero at 15.3 MHz, and 1.09 mS of gm2 puts the second pole near 25 MHz with 5 pF, so Cc is left to set fun. Both designs reach about the same fun with about the same gm1 (48.9 µS and 52.4 µS at tt), and the Miller search cut the Cc side from 18 µm to 16 µm while the sized design kept at least 59.7° of phase margin over the three corners and ten crossings that it aims at. In the indirect design Cc is held up by its stability instead: the non-dominant pair near 31 MHz with Q 1.08 leaves a gain margin of 7.10 dB at tt (6.81 dB at the worst signed-off corner, extracted), and the sizer reports Cc, the phase margin and the gain margin among its binding rules, so a smaller Cc is refused there. With a 5 pF load the Miller design with Rz is therefore the smaller one.
+
+What the indirect design keeps is a compensation without a resistor whose value moves with the resistor corner and temperature (Rz sits at the top of the sizer's list of lengths), and a settling time within 3% of the Miller design's. `fujis::verify` can fit the indirect design's response, but not the Miller design's, whose mirror pole under fun and three zeros near it the fitted form of one pole, one zero and a pair can't hold (the test `verify-miller-tt`, a listed miss).
