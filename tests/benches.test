@@ -390,3 +390,38 @@ tcltest::test bench-ac-last-crossing {the ac deck judges the last crossing of a 
     list [expr {abs([dict get $figures ugf_mhz] / $ugf - 1) < 0.01}] \
         [expr {abs([dict get $figures pm_deg] - $margin) < 1}] [expr {$margin < 0}]
 } -result {1 1 1}
+
+tcltest::test bench-settle {the settle deck gives the one-pole stand-in's settling, slew and overshoot by hand} -body {
+    set figures [run_bench settle.sp standin_settle.spice {vdd 1.8 cload 5p}]
+    puts [format "settle deck on the one-pole stand-in: %s ns falling, %s ns rising, %s V/us, overshoot %s mV" \
+        [dict get $figures settle_fall_ns] [dict get $figures settle_rise_ns] [dict get $figures slew_fall_v_us] \
+        [dict get $figures overshoot_rise_mv]]
+    list [expr {abs([dict get $figures settle_ns] / 219.9 - 1) < 0.02}] \
+        [expr {abs([dict get $figures settle_fall_ns] / 219.9 - 1) < 0.02}] \
+        [expr {abs([dict get $figures slew_rise_v_us] / 6.80 - 1) < 0.02}] \
+        [expr {abs([dict get $figures overshoot_fall_mv]) < 0.5}] [bench_voided]
+} -result {1 1 1 1 0}
+
+tcltest::test bench-settle-slow {a stand-in that can't settle within the window gives an error and no settling time} -body {
+    set figures [run_bench settle.sp standin_settle_slow.spice {vdd 1.8 cload 5p}]
+    list [dict exists $figures settle_ns] [bench_voided]
+} -result {0 1}
+
+tcltest::test bench-settle-no-load {the settle deck prints nothing without its load parameter} -body {
+    set figures [run_bench settle.sp standin_settle.spice {vdd 1.8}]
+    list [dict exists $figures settle_ns] [bench_voided]
+} -result {0 1}
+
+tcltest::test bench-miller-copies {each Miller bench but cc is the opamp_ifc bench with the cell renamed} -body {
+    set result {}
+    foreach bench {open_loop ac dc offset settle} {
+        set texts {}
+        foreach block {opamp_ifc opamp_miller} {
+            set channel [open designs/$block/benches/$bench.sp]
+            lappend texts [read $channel]
+            close $channel
+        }
+        lappend result $bench [expr {[string map {opamp_ifc opamp_miller} [lindex $texts 0]] eq [lindex $texts 1]}]
+    }
+    set result
+} -result {open_loop 1 ac 1 dc 1 offset 1 settle 1}

@@ -115,6 +115,19 @@ tcltest::test verify-verdict-region {a device out of its region fails, named wit
     fujis::verify::verdict opamp_ifc schematic $judged $regions
 } -returnCodes error -result {fujis::verify: opamp_ifc (schematic) fails 0 of 1 comparisons and 1 of 1 regions: m4b (xm4b_1) at tt vcm=0.4 is in saturation with VDS 143.0 mV and VDSAT 80.0 mV, but must be in triode}
 
+tcltest::test verify-verdict-worst-region {of two devices out of their regions the one of least margin is named, in both orders} -body {
+    set judged [fujis::verify::judge [list [entry cc_f 1e-12 1.1e-12]]]
+    set far {{tt vcm=0.4} m4b xm4b_1 0.143 0.080}
+    set near {{tt vcm=0.4} m6 xm6_1 0.120 0.080}
+    set result {}
+    foreach readings [list [list $far $near] [list $near $far]] {
+        catch {fujis::verify::verdict opamp_ifc schematic $judged [fujis::verify::regions {m4b triode m6 saturation} $readings]} message
+        regexp {regions: (.*)$} $message -> cause
+        lappend result $cause
+    }
+    set result
+} -result {{m4b (xm4b_1) at tt vcm=0.4 is in saturation with VDS 143.0 mV and VDSAT 80.0 mV, but must be in triode} {m4b (xm4b_1) at tt vcm=0.4 is in saturation with VDS 143.0 mV and VDSAT 80.0 mV, but must be in triode}}
+
 # Read the committed netlist of the block
 proc schematic {} {
     set channel [open designs/opamp_ifc/opamp_ifc.spice]

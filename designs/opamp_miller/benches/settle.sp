@@ -19,6 +19,15 @@ let vo = v(out)
 * falling output after the input rises at 1 us, rising output after it falls at 3 us
 meas tran fall_final find vo at=2.95u
 meas tran rise_final find vo at=4.95u
+
+* Stop when the output still moves by 50 uV, a tenth of the band, over the last 200 ns
+* of either window, because its last value is then no final value.
+meas tran fall_before find vo at=2.75u
+meas tran rise_before find vo at=4.75u
+let moving = (abs(fall_final - fall_before) gt 50u) + (abs(rise_final - rise_before) gt 50u)
+if moving > 0.5
+  echo "Error: the output still moves at the end of a window, so it has not settled"
+end
 let fall_error = abs(vo - fall_final)
 let rise_error = abs(vo - rise_final)
 meas tran fall_last when fall_error=0.5m cross=last from=1u to=2.95u
@@ -41,12 +50,14 @@ meas tran fall_low min vo from=1u to=2.95u
 meas tran rise_high max vo from=3u to=4.95u
 let overshoot_fall_mv = (fall_final - fall_low) * 1000
 let overshoot_rise_mv = (rise_high - rise_final) * 1000
-echo "settle_fall_ns = $&settle_fall_ns"
-echo "settle_rise_ns = $&settle_rise_ns"
-echo "settle_ns = $&settle_ns"
-echo "slew_fall_v_us = $&slew_fall_v_us"
-echo "slew_rise_v_us = $&slew_rise_v_us"
-echo "overshoot_fall_mv = $&overshoot_fall_mv"
-echo "overshoot_rise_mv = $&overshoot_rise_mv"
+if moving < 0.5
+  echo "settle_fall_ns = $&settle_fall_ns"
+  echo "settle_rise_ns = $&settle_rise_ns"
+  echo "settle_ns = $&settle_ns"
+  echo "slew_fall_v_us = $&slew_fall_v_us"
+  echo "slew_rise_v_us = $&slew_rise_v_us"
+  echo "overshoot_fall_mv = $&overshoot_fall_mv"
+  echo "overshoot_rise_mv = $&overshoot_rise_mv"
+end
 .endc
 .end
