@@ -63,14 +63,14 @@ Every row of the specification holds for both designs at the three corners and t
 | cc | `signoff sim signoff/opamp_ifc.toml cc miller_cc --corner tt,ss_cold,ff_hot --schematic` |
 | sign-off | `signoff run signoff/opamp_ifc.toml` (SIGNOFF PASS on 2026-12-25 with both cells) |
 
-The `settle` and `miller_settle` study benches run each design at a gain of −1 around 0.55 V, with 1 pF from the input to `inn` and 1 pF from `inn` to `out`, both biased at DC through 1 GΩ. The input steps from 0.3 V to 0.8 V at 1 µs and back at 3 µs, so the output falls from 0.8 V to 0.3 V and rises again, and both inputs of the amplifier stay at 0.55 V outside the edges. A follower can't be used, because its inputs would have to move by 0.5 V and the working input range is only about 0.43 V to 0.70 V at the hot crossings. Each edge is timed from the input step's 50% point to the last time the output leaves a band of 0.5 mV around the value that it holds 1.95 µs later.
+The `settle` and `miller_settle` study benches run each design at a gain of −1 around 0.55 V, with 1 pF from the input to `inn` and 1 pF from `inn` to `out`, both biased at DC through 1 GΩ. The input steps from 0.3 V to 0.8 V at 1 µs and back at 3 µs, so the output falls from 0.8 V to 0.3 V and rises again, and both inputs of the amplifier stay at 0.55 V outside the edges. A follower is not used, because its inputs would have to move by 0.5 V, beyond the 0.4 V to 0.7 V over which the specification holds the amplifier. Each edge is timed from the input step's 50% point to the last time the output leaves a band of 0.5 mV around the value that it holds 1.95 µs later, and the deck refuses a window in which the output still moves by more than 50 µV over its last 200 ns.
 
-A hand estimate of the rising edge of `opamp_ifc` checks the settle run. The feedback factor is 1 pF/(1 pF + 1 pF + 0.44 pF) = 0.41 with the input capacitance that the sizer reports, so the loop crosses at 0.41 × 12.3 MHz = 5.0 MHz and τ = 31.7 ns. The amplifier slews at 8.5 V/µs until the error falls to 8.5 V/µs × 31.7 ns = 0.27 V, which takes 27 ns, and then settles linearly from 0.27 V to 0.5 mV in 31.7 ns × ln(540) = 200 ns, 227 ns in all against 241.6 ns simulated. The same estimate gives 216 ns for `opamp_miller` against 234.9 ns.
+A hand estimate of the rising edge of `opamp_ifc` checks the settle run. The feedback factor is 1 pF/(1 pF + 1 pF + 0.40 pF) = 0.42 with the input capacitance that the sizer reports (404 fF), so the loop crosses at 0.42 × 12.3 MHz = 5.1 MHz and τ = 31.1 ns. The amplifier slews at 8.5 V/µs until the error falls to 8.5 V/µs × 31.1 ns = 0.26 V, which takes 28 ns, and then settles linearly from 0.26 V to 0.5 mV in 31.1 ns × ln(528) = 195 ns, 223 ns in all against 241.6 ns simulated. The same estimate gives 216 ns for `opamp_miller` (442 fF of input capacitance) against 234.9 ns.
 
 ## Does Cc shrink by 4 to 10 times?
 
 Not on this kit at this specification. The Miller design needs 0.71 times the Cc of the indirect design (0.588 pF against 0.826 pF at ss_cold) and 0.71 times its capacitor area, at 8% more supply current and with 3.9 dB more gain margin.
 
-The paper's argument is that a Miller capacitor must grow until the right half-plane zero and the second pole leave enough phase margin, and that CL must stay well under gm2·Cc/gm1, which its loads of up to 30 pF make hard. Here Rz turns that zero into a left half-plane zero at 15.3 MHz, and 1.09 mS of gm2 puts the second pole near 25 MHz with 5 pF, so Cc is left to set fun. Both designs reach about the same fun with about the same gm1 (48.9 µS and 52.4 µS at tt), and the Miller search cut the Cc side from 18 µm to 16 µm while the sized design kept at least 59.7° of phase margin over the three corners and ten crossings that it aims at. In the indirect design Cc is held up by its stability instead: the non-dominant pair near 31 MHz with Q 1.08 leaves a gain margin of 7.10 dB at tt (6.81 dB at the worst signed-off corner, extracted), and the sizer reports Cc, the phase margin and the gain margin among its binding rules, so a smaller Cc is refused there. With a 5 pF load the Miller design with Rz is therefore the smaller one.
+The paper's argument is that a Miller capacitor must grow until the right half-plane zero and the second pole leave enough phase margin, and that CL must stay well under gm2·Cc/gm1, which its loads of up to 30 pF make hard. Here Rz turns that zero into a left half-plane zero at 15.3 MHz, and 1.09 mS of gm2 puts the second pole near 25 MHz with 5 pF, so Cc is left to set fun. Both designs reach about the same fun with about the same gm1 (48.9 µS and 52.4 µS at tt), and the Miller search cut the Cc side from 18 µm to 16 µm while the sized design kept at least 59.7° of phase margin over the three corners and ten crossings that it aims at. In the indirect design Cc is held up by its stability instead: the non-dominant pair near 31 MHz with Q 1.08 leaves a gain margin of 7.10 dB at tt (6.81 dB at the worst signed-off corner, extracted), the sizer lists Cc, the phase margin and the gain margin among the rules that miss their targets, and its search found no smaller Cc that lowered the cost. With a 5 pF load the Miller design with Rz is therefore the smaller one.
 
 What the indirect design keeps is a compensation without a resistor whose value moves with the resistor corner and temperature (Rz sits at the top of the sizer's list of lengths), and a settling time within 3% of the Miller design's. `fujis::verify` can fit the indirect design's response, but not the Miller design's, whose mirror pole under fun and three zeros near it the fitted form of one pole, one zero and a pair can't hold (the test `verify-miller-tt`, a listed miss).
