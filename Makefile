@@ -8,7 +8,7 @@ BLOCKS = opamp_ifc opamp_miller
 DRAWN = opamp_ifc
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all size netlist layout tables mismatch signoff verify test check clean
+.PHONY: all size netlist xschem layout tables mismatch signoff verify datasheet test check clean
 
 all: size signoff
 
@@ -22,13 +22,29 @@ build/%/netlist.spice: designs/%/sizing.tcl designs/%/topology.tcl tcl/netlist.t
 
 netlist: $(foreach block,$(BLOCKS),build/$(block)/netlist.spice)
 
+# Emit each drawn block's schematic, symbol, testbenches and datasheet, check them against the
+# committed ones, and netlist them with xschem; the block's netlist is the LVS source
+XSCHEM = cd designs/$*/xschem && xschem -n -s -q -x --rcfile ./xschemrc
+
+build/xschem/%.spice: designs/%/sizing.tcl designs/%/topology.tcl tcl/emit.tcl designs/$$*/xschem/$$*.sch
+	@mkdir -p $(HOME)/.xschem build/xschem/tb
+	tclsh tcl/make.tcl emit $* -cace $*.yaml
+	$(XSCHEM) --tcl "set top_is_subckt 1" -o $(CURDIR)/build/xschem $*.sch > $(CURDIR)/build/xschem/$*.log 2>&1
+	@grep -q "^.subckt $* inp inn out vdd vss" $@ || { cat build/xschem/$*.log; echo "xschem wrote no subcircuit $* to $@"; exit 1; }
+	for bench in tb_ac tb_dc tb_tran; do \
+		( $(XSCHEM) -o $(CURDIR)/build/xschem/tb $$bench.sch > $(CURDIR)/build/xschem/tb/$$bench.log 2>&1 ) || exit 1; \
+		grep -q "^x1 " build/xschem/tb/$$bench.spice || { echo "xschem wrote no testbench $$bench"; exit 1; }; \
+	done
+
+xschem: $(foreach block,$(DRAWN),build/xschem/$(block).spice)
+
 # Draw each layout
 build/gds/%.gds build/lef/%.lef: designs/%/layout.tcl tcl/layout.tcl tcl/netlist.tcl designs/%/sizing.tcl designs/%/topology.tcl
 	@mkdir -p build
 	$(MAGIC) designs/$*/layout.tcl > build/magic_$*.log 2>&1 || { tail -20 build/magic_$*.log; exit 1; }
 	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
 
-layout: netlist $(foreach block,$(DRAWN),build/gds/$(block).gds)
+layout: netlist xschem $(foreach block,$(DRAWN),build/gds/$(block).gds)
 
 # Build the gm/ID tables
 tables:
@@ -55,6 +71,12 @@ verify:
 	tclsh tcl/make.tcl verify opamp_ifc
 	tclsh tcl/make.tcl verify opamp_ifc -extracted
 
+# Run the CACE datasheet of each drawn block at tt on its schematic, or the same benches in ngspice without CACE
+datasheet: xschem
+	status=0; \
+	for block in $(DRAWN); do tclsh tcl/make.tcl datasheet $$block || status=1; done; \
+	exit $$status
+
 test: layout
 	tclsh tests/all.tcl
 
@@ -65,6 +87,7 @@ check: layout
 	$(MAKE) mismatch || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(MAKE) verify || status=1; \
+	$(MAKE) datasheet || status=1; \
 	tclsh tests/all.tcl || status=1; \
 	exit $$status
 

@@ -39,10 +39,35 @@ proc check_sizing {block} {
     puts "size: $path is what its command writes"
 }
 
+# Emit a block's views under build/ and compare them with the committed ones
+proc check_emitted {block args} {
+    set fresh build/emit/$block
+    file delete -force $fresh
+    set written [fujis::emit -xschem $block {*}$args -to $fresh]
+    foreach path $written {
+        set committed designs/$block/[string range $path [string length $fresh/] end]
+        foreach file [list $path $committed] {
+            if {![file readable $file]} {
+                error "$file is missing: run fujis::emit -xschem $block $args"
+            }
+        }
+        set channel [open $path]
+        set new [read $channel]
+        close $channel
+        set channel [open $committed]
+        set old [read $channel]
+        close $channel
+        if {$new ne $old} {
+            error "$committed is not what fujis::emit writes now (see $path)"
+        }
+    }
+    puts "emit: the committed views of $block are what fujis::emit writes"
+}
+
 set target [lindex $argv 0]
-if {$target ni {tables mismatch size verify} || ($target in {tables mismatch} && [llength $argv] != 1) \
-        || ($target eq "size" && [llength $argv] != 2) || ($target eq "verify" && [llength $argv] < 2)} {
-    puts stderr "usage: tclsh tcl/make.tcl tables|mismatch, tclsh tcl/make.tcl size BLOCK, or tclsh tcl/make.tcl verify BLOCK ?OPTIONS?"
+if {$target ni {tables mismatch size verify emit datasheet} || ($target in {tables mismatch} && [llength $argv] != 1) \
+        || ($target eq "size" && [llength $argv] != 2) || ($target in {verify emit datasheet} && [llength $argv] < 2)} {
+    puts stderr "usage: tclsh tcl/make.tcl tables|mismatch, tclsh tcl/make.tcl size BLOCK, or tclsh tcl/make.tcl verify|emit|datasheet BLOCK ?OPTIONS?"
     exit 2
 }
 if {[catch {
@@ -51,6 +76,8 @@ if {[catch {
         mismatch {fujis::mismatch}
         size {check_sizing [lindex $argv 1]}
         verify {fujis::verify {*}[lrange $argv 1 end]}
+        emit {check_emitted {*}[lrange $argv 1 end]}
+        datasheet {fujis::datasheet {*}[lrange $argv 1 end]}
     }
 } message]} {
     puts stderr "fujis: $message"

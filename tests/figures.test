@@ -65,20 +65,23 @@ tcltest::test figures-op-balance {the operating point's branch currents add up t
     expr {$rest > 0 && $rest < 3}
 } -result 1
 
-tcltest::test figures-op-units {each unit count that the op bench multiplies by is the sizing's} -body {
+tcltest::test figures-op-devices {each probe of the op bench names a whole device of the sizing, with no multiplier} -body {
     set channel [open designs/opamp_ifc/benches/op.sp]
     set text [read $channel]
     close $channel
     set wrong {}
     set found 0
-    foreach {-> count device} [regexp -all -inline -line {^let \w+ = (\d+) \* @m\.xdut\.x(\w+)_1\.} $text] {
+    foreach {-> device} [regexp -all -inline {@m\.xdut\.x(\w+)\.} $text] {
         incr found
-        if {$count != [dict get $sizing devices $device units]} {
-            lappend wrong "$device: $count in the bench, [dict get $sizing devices $device units] in the sizing"
+        if {![dict exists $sizing devices $device]} {
+            lappend wrong "$device is no device of the sizing"
         }
     }
+    foreach {line} [regexp -all -inline -line {^let \w+ = \d+ \* @m.*$} $text] {
+        lappend wrong "a multiplied probe: $line"
+    }
     if {$found == 0} {
-        error "the op bench multiplies no device by its units"
+        error "the op bench probes no device"
     }
     join $wrong {; }
 } -result {}

@@ -1,0 +1,18 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {code.sym} 0 0 0 0 {name=CACE only_toplevel=false value="
+* settling, written by fujis::emit -xschem opamp_ifc -cace opamp_ifc.yaml from designs/opamp_ifc/sizing.tcl
+.include CACE\{root\}/../../build/cace/corners/CACE\{corner\}.spice
+.include CACE\{DUT_path\}
+.param vdd=CACE\{vdd\}
+.param cload=CACE\{cload\}
+.include CACE\{root\}/benches/settle.sp
+.control
+let cace_settle = tran1.settle_ns * 1e-9
+echo $&cace_settle > CACE\{filename\}_CACE\{N\}.data
+.endc
+"}

@@ -1,0 +1,17 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {code.sym} 0 0 0 0 {name=CACE only_toplevel=false value="
+* startup, written by fujis::emit -xschem opamp_ifc -cace opamp_ifc.yaml from designs/opamp_ifc/sizing.tcl
+.include CACE\{root\}/../../build/cace/corners/CACE\{corner\}.spice
+.include CACE\{DUT_path\}
+.param vdd=CACE\{vdd\}
+.include CACE\{root\}/benches/startup.sp
+.control
+let cace_ref_ratio = tran1.ref_ratio
+echo $&cace_ref_ratio > CACE\{filename\}_CACE\{N\}.data
+.endc
+"}

@@ -1,0 +1,18 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {code.sym} 0 0 0 0 {name=CACE only_toplevel=false value="
+* supply_current, written by fujis::emit -xschem opamp_ifc -cace opamp_ifc.yaml from designs/opamp_ifc/sizing.tcl
+.include CACE\{root\}/../../build/cace/corners/CACE\{corner\}.spice
+.include CACE\{DUT_path\}
+.param vdd=CACE\{vdd\}
+.param vcm=CACE\{vcm\}
+.include CACE\{root\}/benches/dc.sp
+.control
+let cace_idd = op1.idd * 1e-6
+echo $&cace_idd > CACE\{filename\}_CACE\{N\}.data
+.endc
+"}

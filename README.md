@@ -16,17 +16,19 @@ You need the machine's EDA tools on `PATH` and the sky130A PDK under `PDK_ROOT` 
 | Netgen, KLayout | called by `signoff` for LVS and DRC |
 | tclsh 8.6 with tcltest 2.5 | the `fujis` package, the netlist writer, the reference-loop bench and the tests |
 | GNU make | the two set-up commands |
+| xschem 3.4 | netlisting the schematic and testbenches that `fujis::emit` writes |
+| Python 3 with `venv` | CACE 2.13.0, installed by `.ci/run` into `build/venv` from the Python package index |
 
 Two commands cover the project.
 
 | Command | What it does |
 |---|---|
 | `make` | the main job: runs the command that wrote each committed sizing and checks that `fujis::size` still writes the same file, checks each netlist against its `sizing.tcl`, draws each layout into `build/gds` and `build/lef`, and runs `signoff run` on every configuration in `signoff/` |
-| `make check` | the tables, the mismatch step, every `signoff run`, `make verify` and the tests in `tests/`, failing when any of them fails |
+| `make check` | the tables, the mismatch step, every `signoff run`, `make verify`, `make datasheet` and the tests in `tests/`, failing when any of them fails |
 
 `.ci/run` installs what it uses and runs `make check`, then prints `signoff/pending`.
 
-Every built file goes under `build/`. After you change `designs/opamp_ifc/sizing.tcl`, run `tclsh tcl/netlist.tcl opamp_ifc` to write the schematic netlist again, and copy `build/lef/opamp_ifc.lef` to `lef/` when the layout has changed, because `signoff` holds the committed LEF equal to the built one.
+Every built file goes under `build/`. After you change `designs/opamp_ifc/sizing.tcl`, run `tclsh tcl/netlist.tcl opamp_ifc` to write the schematic netlist again and `fujis::emit -xschem opamp_ifc -cace opamp_ifc.yaml` to write the xschem views and the datasheet again, and copy `build/lef/opamp_ifc.lef` to `lef/` when the layout has changed, because `signoff` holds the committed LEF equal to the built one.
 
 ## The fujis package
 
@@ -97,6 +99,24 @@ The fit is one real pole, one real zero and a complex pair. On this circuit the 
 It also finds each transistor of the netlist by its nets (drain and source in either order, gate, body and model), since `signoff` renumbers devices in the extracted netlist, skips dummies (drain, gate and source on one net), and fails on a transistor that matches no device or a device without one. On the schematic it reads VDS and VDSAT of every transistor. On the extracted netlist it reads VDS from the node voltages and VDSAT from the schematic's operating point. A triode device needs VDS under VDSAT, and every other device VDS at least 50 mV over VDSAT, as in the sizer.
 
 It prints the table and one line for each device at its transistor of least margin, returns a dict (`rows`, `regions`, `worst`, `failed`, `failed_regions`), and fails naming the worst ratio and the worst region. A fit that does not converge, a missing net, a failed run or a garbled AC file fails too.
+
+### Schematic, symbol, testbenches and datasheet
+
+`fujis::emit -xschem opamp_ifc -cace opamp_ifc.yaml` writes the designer's views of the committed sizing, each marked as generated with its command and sizing. It refuses a sizing that names a device the topology does not hold, or lacks one of a device's sizes, and then writes nothing.
+
+| File | Contents |
+|---|---|
+| `designs/opamp_ifc/xschem/opamp_ifc.sch` | the block with the kit's xschem symbols, one symbol for each device of the sizing with its units as `mult`, in groups (input pair and tail, split mirror with `inj`, compensation, second stage, reference, start-up), and a net label on every pin |
+| `designs/opamp_ifc/xschem/opamp_ifc.sym` | the block's symbol, pins in the order `inp inn out vdd vss` |
+| `designs/opamp_ifc/xschem/tb_ac.sch`, `tb_dc.sch`, `tb_tran.sch` | testbenches around the symbol, with the kit's models from `$::SKYWATER_MODELS` and an ngspice control block, to open and run in xschem |
+| `designs/opamp_ifc/xschem/xschemrc` | the kit's xschem set-up with this folder on the library path (written by hand) |
+| `designs/opamp_ifc/cace/opamp_ifc.yaml` | the CACE datasheet (CACE 2.13.0, format 5.2): pins, conditions (1.8 V, 5 pF, vcm 0.4 V and 0.7 V), the corners tt, ss_cold and ff_hot, and every row of the specification with its limit, the stretch rows with `fail: false` |
+| `designs/opamp_ifc/cace/templates/*.sch` | CACE's testbench for each row: the corner, the block and the project's own bench deck from `designs/opamp_ifc/benches/` |
+| `designs/opamp_ifc/benches/sigma.sp` | 40 followers in one mismatch run at tt, whose spread is σ(Vos) |
+
+`make xschem` (part of `make layout`) writes the views again under `build/emit/` and fails when they differ from the committed ones, then netlists the schematic and the testbenches with xschem into `build/xschem/`. xschem's netlist of the schematic, `build/xschem/opamp_ifc.spice`, is the schematic that `signoff` compares the layout with in LVS. The test `emit-netgen` matches it with the netlist writer's `designs/opamp_ifc/opamp_ifc.spice` in netgen.
+
+`make datasheet` runs the datasheet at tt on the schematic with CACE (`build/venv/bin/cace`, which `.ci/run` installs, or `cace` on `PATH`). It writes the corner files and the ngspice start-up file that the templates include under `build/cace/`, judges CACE's figures again against the datasheet's limits, and writes `build/cace/summary.md`, whose first line after the title names the path taken. When CACE is absent, or fails, or writes a summary that can't be read, the same benches run as plain ngspice control scripts on xschem's netlist, and the summary says so. A CACE run that failed is reported as a failure even when the ngspice path passes. Area is measured by `signoff` on the layout, so CACE skips it on the schematic.
 
 ### Small-signal model
 

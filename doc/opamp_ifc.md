@@ -265,6 +265,8 @@ Per device, σ(VT) is the matching constant over √(WL). The mismatch run fits 
 | follower | closed-loop AC response of a unity follower (study) | peak_db, gm_db |
 | smallsignal | each model node driven through 1 F while the others are held at AC ground (study) | g_DRIVE_SENSE (µS), c_DRIVE_SENSE (fF) |
 | settle | gain of −1 around 0.55 V through 1 pF and 1 pF, a 0.5 V output step each way (study) | settle_ns (slower edge), settle_fall_ns, settle_rise_ns, slew_fall_v_us, slew_rise_v_us, overshoot_fall_mv, overshoot_rise_mv |
+| psrr | unity follower with 1 V of AC on `vdd` (datasheet only) | psrr_db, 1/(vout/vdd) at 1 MHz |
+| sigma | 40 followers in one mismatch run, written by `fujis::emit` (datasheet only) | sigma_vos_mv, mean_vos_mv |
 
 The `miller_*` benches in `designs/opamp_miller/benches/` are these benches with the cell renamed (test `bench-miller-copies`), and `miller_cc` measures the current into `z` in place of `inj`. The comparison of the two designs is in `doc/compensation.md`.
 
