@@ -406,7 +406,6 @@ proc fujis::emit::template {name origin} {
     set parameter [dict get $parameters $name]
     set results [dict get $parameter results]
     set names {}
-    set vectors {}
     dict for {result entry} $results {
         lappend names [list $result [dict get $entry vector]]
     }
