@@ -8,7 +8,7 @@ BLOCKS = opamp_ifc opamp_miller
 DRAWN = opamp_ifc
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all size netlist xschem layout tables mismatch signoff verify datasheet test check clean
+.PHONY: all size netlist xschem layout layout-check tables mismatch signoff verify datasheet test check clean
 
 all: size signoff
 
@@ -45,6 +45,10 @@ build/gds/%.gds build/lef/%.lef: designs/%/layout.tcl tcl/layout.tcl tcl/netlist
 	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
 
 layout: netlist xschem $(foreach block,$(DRAWN),build/gds/$(block).gds)
+
+# Check the guard ring, the dummies and the pair's centroid of the built layout in Magic
+layout-check: layout
+	CHECK_GDS=build/gds/opamp_ifc.gds CHECK_CELL=opamp_ifc CHECK_DIR=build/check $(MAGIC) layout/check.tcl
 
 # Build the gm/ID tables
 tables:
@@ -83,6 +87,7 @@ test: layout
 # Run the tests, the data steps and every sign-off, then fail on any
 check: layout
 	status=0; \
+	$(MAKE) layout-check || status=1; \
 	$(MAKE) tables || status=1; \
 	$(MAKE) mismatch || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \

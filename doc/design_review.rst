@@ -119,7 +119,12 @@ that ``fujis::size`` sized from the tables (its run of 2026-12-25).
      - Cutting Cc to a third is least likely to fail at ss_cold.
      - medium
      - The sizer predicts the margin after the cut at every corner.
-     - Not built yet (``fujis:fault:cc_third``).
+     - The fault ``cc_third`` in the signoff run (Cc of 11 µm × 11 µm in
+       place of 19 µm × 19 µm): the phase margin fails at all 13 corners
+       and both levels, from 11.1° at ff_hot to 20.5° at ss_cold, which is
+       the highest, as the row says. The sizer's evaluation of the same
+       sizing on the schematic predicts 4.9° to 16.2° (ss_cold 14.7° and
+       16.2°, tt 9.9° and 10.3°, ff_hot 5.2° and 4.9°).
    * - 10
      - Tables at L of 0.5 um to 2 um can't size a pair that needs about
        200 um² a device.

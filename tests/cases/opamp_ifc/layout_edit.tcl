@@ -1,0 +1,31 @@
+# Damaged copy of a GDS for the layout check's tests
+
+# EDIT_GDS, EDIT_OUT and EDIT_KIND come from the environment, with EDIT_X and EDIT_Y in microns
+snap internal
+gds read $env(EDIT_GDS)
+load opamp_ifc
+set x [expr {int(round($env(EDIT_X) / 0.005))}]
+set y [expr {int(round($env(EDIT_Y) / 0.005))}]
+switch -- $env(EDIT_KIND) {
+    instance {
+        # Delete the transistor cell at the point
+        box values $x $y [expr {$x + 1}] [expr {$y + 1}]
+        select clear
+        select area
+        set found [lindex [what -list] 2 0 0]
+        if {$found eq ""} {
+            puts stderr "no cell at ($env(EDIT_X), $env(EDIT_Y)) um"
+            exit 1
+        }
+        select clear
+        select cell $found
+        delete
+    }
+    gap {
+        # Cut every layer of the top cell for 0.6 um across the point
+        box values [expr {$x - 120}] [expr {$y - 60}] [expr {$x + 120}] [expr {$y + 60}]
+        erase
+    }
+}
+gds write $env(EDIT_OUT)
+quit -noprompt

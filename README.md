@@ -24,7 +24,7 @@ Two commands cover the project.
 | Command | What it does |
 |---|---|
 | `make` | the main job: runs the command that wrote each committed sizing and checks that `fujis::size` still writes the same file, checks each netlist against its `sizing.tcl`, draws each layout into `build/gds` and `build/lef`, and runs `signoff run` on every configuration in `signoff/` |
-| `make check` | the tables, the mismatch step, every `signoff run`, `make verify`, `make datasheet` and the tests in `tests/`, failing when any of them fails |
+| `make check` | the layout check, the tables, the mismatch step, every `signoff run`, `make verify`, `make datasheet` and the tests in `tests/`, failing when any of them fails |
 
 `.ci/run` installs what it uses and runs `make check`, then prints `signoff/pending`.
 
@@ -171,6 +171,18 @@ The table set is timed against one bare model load of the combined library at tt
 
 The bare load itself varies from 2 s to 4 s between runs on this machine, which moves the ratio more than the table set does. A ratio near three shows that each corner loads the models once, with every device, length and VDS sweep in the same process.
 
+## Layout check
+
+`make layout-check` (part of `make check`) runs `layout/check.tcl` in Magic on `build/gds/opamp_ifc.gds`, because `signoff` drops shorted dummies in LVS and does not judge a guard ring. It flattens and extracts the cell, finds the input pair by its gates on `inp` and `inn`, its tail as the node that all of the pair's transistors share, and the mirror by its gates on the drain node of the `inn` side, and checks:
+
+| Item | Rule |
+|---|---|
+| Dummies | each row of the pair and of the mirror ends on both sides in a transistor of the row's cell whose gate, drain and source are all on `tail` (pair) or `vss` (mirror) |
+| Common centroid | the gate-area centroids of the `inp` and `inn` transistors lie within 0.1 µm of each other |
+| Guard ring | a P+ ring encloses the matched rows: the first P+ strip outside them on each side that runs along them is followed from corner to corner in 0.1 µm steps, and each side holds a contact |
+
+It prints what it found, fails with the row, side and coordinate of what is missing, and fails when the GDS or the cell is missing or a step stops. You give another GDS, cell or work folder with `CHECK_GDS`, `CHECK_CELL` and `CHECK_DIR`. The tests damage copies of the built GDS with `tests/cases/opamp_ifc/layout_edit.tcl`.
+
 ## Sign-off
 
 Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on items that `signoff/pending` lists, and each row there gives the reason and the figure reached. No release is cut while that list holds a row. The limits themselves are locked in `signoff/opamp_ifc.limits.toml` and `signoff/ptat_core.limits.toml` and never change. `signoff/opamp_ifc.toml` adds the cell, the benches and the project's own rows. `signoff/ptat_core.toml` holds the core without a layout, so that its rows are judged, and open, until it is designed.
@@ -179,6 +191,7 @@ Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off. A run 
 
 | Path | Contents |
 |---|---|
+| `layout/` | the layout check in Magic Tcl |
 | `tcl/` | the `fujis` package (ngspice runner, tables, lookups and the mismatch step, with `make.tcl` for the make targets), the netlist writer `netlist.tcl` and the Magic Tcl layout library `layout.tcl` |
 | `designs/NAME/` | one folder per block: `topology.tcl` (the terminals of every device), `sizing.tcl`, the netlist `NAME.spice` written from them, the layout generator `layout.tcl` and the block's `benches/` |
 | `signoff/` | configurations, locked limits and the pending list |
