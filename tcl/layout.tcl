@@ -720,6 +720,25 @@ proc stack::draw_ring {bottom_name top_name left right} {
         paint_rect mcon {*}$cut
         paint_rect m1 [expr {$x1 - 23}] [expr {$bottom - 23}] [expr {$x2 + 23}] [expr {$top + 23}]
     }
+
+    # Keep chip fill off the ring and what it guards
+    paint_rect fillblock [expr {$left - 29}] [expr {$y1 - 29}] [expr {$right + 29}] [expr {$y2 + 29}]
+}
+
+# Tie a horizontal ring side to a trunk that crosses or ends at it, through via1 and via2
+proc stack::tie_ring {trunk y} {
+    variable via1_size
+    variable via2_size
+    variable track_end
+    lassign $trunk x low high
+    if {$y < $low - $track_end - 100 || $y > $high + $track_end + 100} {
+        error "the trunk at x $x runs from $low to $high and does not reach the ring at y $y"
+    }
+    paint_rect m3 [expr {$x - 40}] [expr {$y - 50}] [expr {$x + 40}] [expr {$y + 50}]
+    paint_rect m1 [expr {$x - 43}] [expr {$y - 43}] [expr {$x + 43}] [expr {$y + 43}]
+    paint_square via1 $x $y $via1_size
+    paint_rect m2 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
+    paint_square via2 $x $y $via2_size
 }
 
 # Ask for a net to reach a height, within an optional column range

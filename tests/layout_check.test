@@ -51,7 +51,7 @@ tcltest::test check-built {the built GDS passes: a closed ring with contacts on 
     puts $clean_output
     list $clean_status [lindex [split [string trim $clean_output] \n] end] [llength [lines $clean_output "pair row"]] \
         [llength [lines $clean_output "mirror row"]]
-} -result {0 {LAYOUT CHECK PASS} 3 2}
+} -result {0 {LAYOUT CHECK PASS} 3 3}
 
 tcltest::test check-dummy-removed {a copy without the left dummy of the first pair row fails naming the row, side and place} -body {
     lassign [check_gds [damaged instance $row_left $row_y]] status output

@@ -110,15 +110,27 @@ for {set row 0} {$row < $pair_units / 2} {incr row} {
     lappend pair_rows [framed $slots tail [tap_for n tail $slots]]
 }
 
-# Build the mirror rows
-set slots [interleave [unit_slots m3t] [unit_slots m4t] 0]
-set mirror_top [framed $slots vss [tap_for p vss $slots]]
+# Build the mirror rows, the top devices in two rows (ABBA over BAAB) when their units split evenly
+set mirror_rows {}
+set top_units [size m3t units]
+if {$top_units == [size m4t units] && $top_units % 2 == 0 && $top_units >= 2} {
+    set half [expr {$top_units / 2}]
+    set first [unit_slots m3t]
+    set second [unit_slots m4t]
+    foreach start [list 0 $half] mirrored {0 1} {
+        set slots [interleave [lrange $first $start [expr {$start + $half - 1}]] [lrange $second $start [expr {$start + $half - 1}]] $mirrored]
+        lappend mirror_rows [framed $slots vss [tap_for p vss $slots]]
+    }
+} else {
+    set slots [interleave [unit_slots m3t] [unit_slots m4t] 0]
+    lappend mirror_rows [framed $slots vss [tap_for p vss $slots]]
+}
 set slots [interleave [unit_slots m3b] [unit_slots m4b] 1]
-set mirror_bottom [framed $slots vss [tap_for p vss $slots]]
+lappend mirror_rows [framed $slots vss [tap_for p vss $slots]]
 
 # Size the block to the widest array
 set limit [tcl::mathfunc::max [stack::row_width [lindex $pair_rows 0]] \
-    [stack::row_width $mirror_top] [stack::row_width $mirror_bottom]]
+    {*}[lmap row $mirror_rows {stack::row_width $row}]]
 
 # Pack the output stage and the reference
 # Each region sits in its own well when its taps are n-taps, because those
@@ -161,7 +173,7 @@ dict for {name pins} [dict get $topology capacitors] {
 # Stack the regions from the pair upwards
 stack::add_item ring ring_bottom
 stack::add_rows pair $pair_rows well tail
-stack::add_rows mirror [list $mirror_top $mirror_bottom]
+stack::add_rows mirror $mirror_rows
 stack::add_item ring ring_top
 foreach {region rows options} $regions {
     stack::add_rows $region $rows {*}$options
@@ -182,6 +194,7 @@ foreach item $stack::items {
 set ring_left [expr {[tcl::mathfunc::min {*}[lmap box $inner {dict get $box left}]] - 120}]
 set ring_right [expr {[tcl::mathfunc::max {*}[lmap box $inner {dict get $box right}]] + 120}]
 stack::add_landing $ring_channel $ring_left vss
+stack::add_landing $ring_channel $ring_right vss
 lassign [stack::outline] left bottom right top
 set left [expr {min($left, $ring_left - 29)}]
 set right [expr {max($right, $ring_right + 29)}]
@@ -235,6 +248,11 @@ puts "opamp_ifc: placing devices"
 stack::draw_instances
 stack::draw_wells
 stack::draw_ring ring_bottom ring_top $ring_left $ring_right
+
+# Tie the ring's bottom and top sides to the vss trunk, which crosses both
+foreach side {ring_bottom ring_top} {
+    stack::tie_ring [dict get $stack::trunks vss] [dict get [stack::item $side] base]
+}
 puts "opamp_ifc: routing"
 stack::draw_routes
 foreach strap $straps {

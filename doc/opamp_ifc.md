@@ -18,6 +18,27 @@ The reference is a beta multiplier (mna, mnb with K = 4, rref) whose PMOS mirror
 
 The mirror devices are `nfet_01v8_lvt` rather than `nfet_01v8`. At ff_hot with the inputs at 0.4 V the pair's drains must stay below about vcm + |VTH,p| = 0.4 V + 0.16 V, and an `nfet_01v8` top device alone takes about 0.5 V there.
 
+## Layout
+
+`designs/opamp_ifc/layout.tcl` draws the block in Magic as a stack of rows, from the bottom: the guard ring's lower side, three rows of the input pair (ABBA, BAAB, ABBA), the top mirror devices m3t and m4t in two rows (ABBA over BAAB), the bottom devices m3b and m4b in one row (BAAB), the ring's upper side, then the second stage, the load and tail sources, the reference, its resistor and the two capacitors. Every row of the pair and of the mirror ends on both sides in a dummy of its own cell, tied to `tail` (pair) or `vss` (mirror). The P+ ring around the pair and the mirror is tied to `vss` through via1 on each of its four sides: on the left and right sides by the `vss` track between the first two mirror rows, and on the lower and upper sides by the `vss` trunk, which crosses both. `fillblock` covers the ring and what it guards, so that chip fill stays off the matched devices. `layout/check.tcl` checks the ring, the dummies and the pair's centroid on every build.
+
+The repairs of this floorplan against the sign-off run before them (2026-12-25), both extracted:
+
+| Figure | Before | After |
+|---|---|---|
+| Area (bounding box) | 7,405 µm² | 8,416 µm² |
+| Top mirror rows | one (m3t and m4t interleaved) | two, ABBA over BAAB |
+| Ring ties to `vss` through via1 | one, on the left side | one on each side |
+| `inj` to `vss` | 24.0 fF | 17.8 fF |
+| `inj` to `n1` | 16.5 fF | 17.0 fF |
+| `inj` to `d1` | 13.4 fF | 15.2 fF |
+| `inj` to `out`, besides Cc | 33.2 fF | 36.3 fF |
+| `out` to `vss` | 50.3 fF | 42.8 fF |
+| `out` to `vdd` | 32.3 fF | 32.3 fF |
+| σ(Vos), 300 samples at tt, 0.4 V and 0.7 V | 1.674 mV and 1.674 mV | 1.660 mV and 1.660 mV |
+
+The couplings are the sums of the extracted netlist's capacitors between the two nets. σ(Vos) comes from `signoff sim signoff/opamp_ifc.toml offset --corner tt --samples 300 --at vcm=0.4,0.7` on each layout. It does not move, because Monte Carlo draws each device's mismatch at random and can't see a placement that favours one side. Three repairs that a review of the layout asked for are not made: the metal-3 trunks still run over some of the mirror's gates and not others, Cc, m6 and cm do not yet sit in one band above the ring, and the `inn` and `inp` trunks still have different neighbours.
+
 ## Sizing
 
 `designs/opamp_ifc/sizing.tcl` holds every size, and `designs/opamp_ifc/topology.tcl` the terminals of every device. `fujis::size` wrote the sizing file from the tables, and its header names the command. After you change either file, run `tclsh tcl/netlist.tcl opamp_ifc` to write `designs/opamp_ifc/opamp_ifc.spice` again. Each unit is one instance in the netlist and one device in the layout.
@@ -98,7 +119,7 @@ The `mirror` bench needs both `vcm` and `cload` on its command line, because it 
 
 ## Results
 
-Each row holds at tt, ss_cold and ff_hot and at the ten crossings that are corners of `signoff/opamp_ifc.toml`, and the amplifier rows also at inputs of 0.4 V and 0.7 V. The worst case over those thirteen corners comes from the sign-off run of the present block. Beside it are the worst cases at the three corners of the specification for the present block, for the hand sizing that it replaces (its sign-off run of 2026-12-25) and for the first cut.
+Each row holds at tt, ss_cold and ff_hot and at the ten crossings that are corners of `signoff/opamp_ifc.toml`, and the amplifier rows also at inputs of 0.4 V and 0.7 V. The worst case over those thirteen corners comes from the sign-off run of the sizer's block before the layout repairs. Beside it are the worst cases at the three corners of the specification for the present block, for the hand sizing that it replaces (its sign-off run of 2026-12-25) and for the first cut.
 
 | Row | Limit | Worst, 13 corners | Where | Margin | 3 corners | Hand sizing, 3 corners | First cut, 3 corners |
 |---|---|---|---|---|---|---|---|
@@ -115,6 +136,20 @@ Each row holds at tt, ss_cold and ff_hot and at the ten crossings that are corne
 | Reference loop phase margin | at least 45° | 54.4° | ss_cold_rclow | 9.4° | 56.4° | 65.3° | 70.1° |
 | Reference current change from 0.4 V to 0.7 V (project row) | at most 1% | 0.0004% | ff_hot | | 0.0004% | 0.0003% | 0.0003% |
 | Area (stretch) | under 20,000 µm² | 7,405 µm² | | | | 6,921 µm² | 5,941 µm² |
+
+The sign-off run on the repaired layout (2026-12-25, SIGNOFF PASS with seven faults caught) moves the worst cases over the thirteen corners as follows. The rows not listed are unchanged to the digits above.
+
+| Row | Before the repairs | After | Where, after |
+|---|---|---|---|
+| Unity-gain frequency | 10.76 MHz | 10.61 MHz | ss_cold, 0.7 V |
+| Least phase margin | 60.9° | 60.7° | ss_cold_rclow, 0.4 V |
+| Gain margin | 6.81 dB | 7.04 dB | ff_hot_lowvdd, 0.7 V |
+| σ(Vos), 40 samples | 1.75 mV | 1.41 mV | tt, 0.4 V |
+| Cc | 0.859 pF | 0.862 pF | ss_cold |
+| Reference loop phase margin | 54.4° | 54.3° | ss_cold_rclow |
+| Area | 7,405 µm² | 8,416 µm² | |
+
+The 40-sample σ(Vos) falls from 1.75 mV to 1.41 mV while the 300-sample figure stays within 1% (see Layout), because each layout draws its 40 samples for different devices and 40 samples leave about 11% of spread in a standard deviation.
 
 Against the hand sizing, the sizer's block gains phase margin and σ(Vos) and gives up unity-gain frequency, gain margin, Cc and systematic offset, each still inside its row. The systematic offset keeps the thinnest margin (3%), followed by the unity-gain frequency (7.6%) and the gain margin (0.81 dB). The reference loop's phase margin fell from 65.3° to 56.4° at the three corners because the regulating pair has two units instead of one. The settling and PSRR rows have no bench yet.
 
