@@ -313,7 +313,7 @@ variable fujis::emit::parameters {
         results {settle {display "Settling time" unit ns vector "tran1.settle_ns * 1e-9" maximum 200 stretch 1}}
     }
     psrr {
-        display "PSRR of a follower at 1 MHz (stretch)" bench psrr conditions {vcm cload}
+        display "PSRR of a follower at 1 MHz (stretch)" bench psrr conditions {cload}
         results {psrr_db {display "PSRR at 1 MHz" unit dB vector ac1.psrr_db minimum 40 stretch 1}}
     }
 }

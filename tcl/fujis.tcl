@@ -105,7 +105,7 @@ proc fujis::device {name {kit ""}} {
     return $polarity
 }
 
-foreach part {spice tables mismatch model fit netlist evaluate size verify emit datasheet} {
+foreach part {spice tables mismatch model fit netlist evaluate size verify emit datasheet vamodel sheet} {
     source [file join $fujis::home $part.tcl]
 }
 unset part

@@ -65,9 +65,9 @@ proc check_emitted {block args} {
 }
 
 set target [lindex $argv 0]
-if {$target ni {tables mismatch size verify emit datasheet} || ($target in {tables mismatch} && [llength $argv] != 1) \
-        || ($target eq "size" && [llength $argv] != 2) || ($target in {verify emit datasheet} && [llength $argv] < 2)} {
-    puts stderr "usage: tclsh tcl/make.tcl tables|mismatch, tclsh tcl/make.tcl size BLOCK, or tclsh tcl/make.tcl verify|emit|datasheet BLOCK ?OPTIONS?"
+if {$target ni {tables mismatch size verify emit datasheet vamodel sheet} || ($target in {tables mismatch} && [llength $argv] != 1) \
+        || ($target eq "size" && [llength $argv] != 2) || ($target in {verify emit datasheet vamodel sheet} && [llength $argv] < 2)} {
+    puts stderr "usage: tclsh tcl/make.tcl tables|mismatch, tclsh tcl/make.tcl size BLOCK, or tclsh tcl/make.tcl verify|emit|datasheet|vamodel|sheet BLOCK ?OPTIONS?"
     exit 2
 }
 if {[catch {
@@ -78,6 +78,8 @@ if {[catch {
         verify {fujis::verify {*}[lrange $argv 1 end]}
         emit {check_emitted {*}[lrange $argv 1 end]}
         datasheet {fujis::datasheet {*}[lrange $argv 1 end]}
+        vamodel {fujis::vamodel {*}[lrange $argv 1 end]}
+        sheet {fujis::sheet {*}[lrange $argv 1 end]}
     }
 } message]} {
     puts stderr "fujis: $message"

@@ -1,6 +1,8 @@
 # Bench deck tests on stand-in circuits
 
 source tests/loops.tcl
+lappend auto_path tcl
+package require fujis
 
 # Run a bench deck on a stand-in cell
 proc run_bench {bench standin parameters} {
@@ -425,3 +427,29 @@ tcltest::test bench-miller-copies {each Miller bench but cc is the opamp_ifc ben
     }
     set result
 } -result {open_loop 1 ac 1 dc 1 offset 1 settle 1}
+
+tcltest::test bench-psrr-open-loop {the follower's PSRR at 1 MHz agrees with A_dm/A_supply of the open loop within 0.5 dB at tt} -body {
+    set kit [fujis::kit]
+    set corner [lindex $fujis::size::corners 0]
+    set channel [open designs/opamp_ifc/opamp_ifc.spice]
+    set cell [read $channel]
+    close $channel
+    set header [join [fujis::evaluate::header $kit $corner] \n]
+
+    # Follower, as the psrr bench
+    set channel [open designs/opamp_ifc/benches/psrr.sp]
+    set bench [read $channel]
+    close $channel
+    set follower [join [list $header ".param vdd=1.8 cload=5p" $cell {*}[lrange [split $bench \n] 1 end]] \n]
+    set closed [dict get [fujis::spice::run $follower -name psrr_follower -root [tcltest::makeDirectory runs] -corner tt -expect psrr_db] values psrr_db]
+
+    # Open loop held at 0.9 V through a DC-only loop, driven from inp and then from vdd
+    set open [join [list $header $cell \
+        "xdut inp inn out vdd vss opamp_ifc" "vvdd vdd 0 dc 1.8 ac 0" "vvss vss 0 0" "vinp inp 0 dc 0.55 ac 1" "cl out 0 5p" \
+        "vshift out fb 0.35" "lfb fb inn 1e9" "cfb inn 0 1" \
+        ".control" "ac lin 1 1meg 1meg" "let a_dm = v(out)" "alter vinp ac = 0" "alter vvdd ac = 1" "ac lin 1 1meg 1meg" \
+        "let ratio_db = db(ac1.a_dm / v(out))" {echo "ratio_db = $&ratio_db"} ".endc" ".end"] \n]
+    set ratio [dict get [fujis::spice::run $open -name psrr_open -root [tcltest::makeDirectory runs] -corner tt -expect ratio_db] values ratio_db]
+    puts [format "benches.test: PSRR at 1 MHz, tt, schematic: follower %.2f dB, A_dm/A_supply of the open loop %.2f dB" $closed $ratio]
+    expr {abs($closed - $ratio) < 0.5}
+} -result 1

@@ -9,7 +9,6 @@ C {code.sym} 0 0 0 0 {name=CACE only_toplevel=false value="
 .include CACE\{root\}/../../build/cace/corners/CACE\{corner\}.spice
 .include CACE\{DUT_path\}
 .param vdd=CACE\{vdd\}
-.param vcm=CACE\{vcm\}
 .param cload=CACE\{cload\}
 .include CACE\{root\}/benches/psrr.sp
 .control

@@ -1,0 +1,295 @@
+# Datasheet of a signed-off block
+
+namespace eval fujis::sheet {
+    variable root build/sheet
+    variable corners {tt ss_cold ff_hot}
+}
+
+# Rows of the specification from the configuration and its included limits
+proc fujis::sheet::rows {config} {
+    set files [list $config]
+    set channel [open $config]
+    set text [read $channel]
+    close $channel
+    if {[regexp -line {^include\s*=\s*"([^"]+)"} $text -> included]} {
+        set files [list $included $config]
+    }
+    set rows {}
+    foreach path $files {
+        set channel [open $path]
+        set lines [split [read $channel] \n]
+        close $channel
+        set current ""
+        foreach line [concat $lines {{[[end]]}}] {
+            set line [string trim $line]
+            if {[string match {\[\[*\]\]} $line] || [string match {\[*\]} $line]} {
+                if {$current ne "" && [dict exists $current name]} {
+                    lappend rows $current
+                }
+                set current [expr {$line eq {[[spec]]} ? [dict create stretch false] : ""}]
+                continue
+            }
+            if {$current eq "" || ![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
+                continue
+            }
+            if {[regexp {^"(.*)"$} $value -> inner]} {
+                set value $inner
+            }
+            dict set current $key $value
+        }
+    }
+    return $rows
+}
+
+# Fields of one CSV line, some of them quoted
+proc fujis::sheet::csv {line} {
+    set fields {}
+    set rest $line
+    while {1} {
+        if {[regexp {^"([^"]*)"(,|$)(.*)$} $rest -> field separator rest] || [regexp {^([^,"]*)(,|$)(.*)$} $rest -> field separator rest]} {
+            lappend fields $field
+            if {$separator eq ""} {
+                return $fields
+            }
+        } else {
+            error "fujis::sheet: a CSV line can't be read: $line"
+        }
+    }
+}
+
+# Values of every row at every case from signoff's values.csv
+proc fujis::sheet::values {path} {
+    if {![file readable $path]} {
+        error "fujis::sheet: there is no $path: run signoff run first"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "fujis::sheet: $path does not start with the header of signoff's values"
+    }
+    set result {}
+    foreach line [lrange $lines 1 end] {
+        set fields [csv $line]
+        if {[llength $fields] != 5} {
+            error "fujis::sheet: $path has a line that is not five fields: $line"
+        }
+        lassign $fields row where value unit netlist
+        if {![fujis::finite $value]} {
+            error "fujis::sheet: $path gives $row at $where the value \"$value\""
+        }
+        dict lappend result $row [list $where $value $unit]
+    }
+    return $result
+}
+
+# One line of an SVG plot through points scaled onto a box
+proc fujis::sheet::polyline {points xmin xmax ymin ymax left top width height colour {logx 1}} {
+    set coordinates {}
+    foreach point $points {
+        lassign $point x y
+        set fx [expr {$logx ? (log10($x) - log10($xmin)) / (log10($xmax) - log10($xmin)) : ($x - $xmin) / ($xmax - $xmin)}]
+        set fy [expr {($y - $ymin) / ($ymax - $ymin)}]
+        if {$fx < 0 || $fx > 1} {
+            continue
+        }
+        set fy [expr {max(0.0, min(1.0, $fy))}]
+        lappend coordinates [format "%.1f,%.1f" [expr {$left + $fx * $width}] [expr {$top + (1 - $fy) * $height}]]
+    }
+    return "<polyline fill=\"none\" stroke=\"$colour\" stroke-width=\"1.5\" points=\"[join $coordinates]\"/>"
+}
+
+# A framed panel with labelled ticks
+proc fujis::sheet::panel {left top width height xticks yticks xmin xmax ymin ymax title {logx 1}} {
+    set lines [list "<rect x=\"$left\" y=\"$top\" width=\"$width\" height=\"$height\" fill=\"none\" stroke=\"#888\"/>" \
+        "<text x=\"[expr {$left + 4}]\" y=\"[expr {$top + 14}]\" font-size=\"12\" font-family=\"sans-serif\">$title</text>"]
+    foreach {value label} $xticks {
+        set fx [expr {$logx ? (log10($value) - log10($xmin)) / (log10($xmax) - log10($xmin)) : ($value - $xmin) / ($xmax - $xmin)}]
+        set x [expr {$left + $fx * $width}]
+        lappend lines "<line x1=\"$x\" y1=\"$top\" x2=\"$x\" y2=\"[expr {$top + $height}]\" stroke=\"#ddd\"/>" \
+            "<text x=\"$x\" y=\"[expr {$top + $height + 14}]\" font-size=\"10\" text-anchor=\"middle\" font-family=\"sans-serif\">$label</text>"
+    }
+    foreach value $yticks {
+        set y [expr {$top + (1 - ($value - $ymin) / double($ymax - $ymin)) * $height}]
+        lappend lines "<line x1=\"$left\" y1=\"$y\" x2=\"[expr {$left + $width}]\" y2=\"$y\" stroke=\"#ddd\"/>" \
+            "<text x=\"[expr {$left - 4}]\" y=\"[expr {$y + 4}]\" font-size=\"10\" text-anchor=\"end\" font-family=\"sans-serif\">$value</text>"
+    }
+    return $lines
+}
+
+# Bode plot of the open loop at the corners
+proc fujis::sheet::bode {responses path} {
+    set colours {tt #1f77b4 ss_cold #2ca02c ff_hot #d62728}
+    set lines [list {<svg xmlns="http://www.w3.org/2000/svg" width="640" height="520">} {<rect width="640" height="520" fill="white"/>}]
+    set ticks {1 1Hz 100 100Hz 1e4 10kHz 1e6 1MHz 1e8 100MHz 1e10 10GHz}
+    lappend lines {*}[panel 60 20 560 200 $ticks {-40 0 40 80} 1 1e10 -60 90 "Gain (dB)"]
+    lappend lines {*}[panel 60 280 560 200 $ticks {-270 -180 -90 0} 1 1e10 -300 10 "Phase (deg)"]
+    set y 500
+    set x 60
+    dict for {corner points} $responses {
+        set colour [dict get $colours $corner]
+        lappend lines [polyline [lmap point $points {list [lindex $point 0] [lindex $point 1]}] 1 1e10 -60 90 60 20 560 200 $colour]
+        lappend lines [polyline [lmap point $points {list [lindex $point 0] [lindex $point 2]}] 1 1e10 -300 10 60 280 560 200 $colour]
+        lappend lines "<text x=\"$x\" y=\"515\" font-size=\"11\" fill=\"$colour\" font-family=\"sans-serif\">$corner</text>"
+        incr x 90
+    }
+    lappend lines {</svg>}
+    write $path [join $lines \n]
+}
+
+# Step response of the tran bench
+proc fujis::sheet::step {points path} {
+    set lines [list {<svg xmlns="http://www.w3.org/2000/svg" width="640" height="280">} {<rect width="640" height="280" fill="white"/>}]
+    lappend lines {*}[panel 60 20 560 220 {0 0us 1e-6 1us 2e-6 2us 3e-6 3us 4e-6 4us 5e-6 5us} {0.2 0.4 0.6 0.8 1.0} 0 5e-6 0.1 1.1 "Output (V), tt" 0]
+    lappend lines [polyline $points 0 5e-6 0.1 1.1 60 20 560 220 #1f77b4 0] {</svg>}
+    write $path [join $lines \n]
+}
+
+# Write a file
+proc fujis::sheet::write {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
+# Read a waveform of two or three columns
+proc fujis::sheet::wave {path} {
+    if {![file readable $path]} {
+        error "fujis::sheet: there is no waveform at $path"
+    }
+    set channel [open $path]
+    set result {}
+    foreach line [split [read $channel] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields]} {
+            lappend result $fields
+        }
+    }
+    close $channel
+    return $result
+}
+
+# Write the datasheet of a block from its last signoff run
+proc fujis::sheet {block args} {
+    variable sheet::root
+    variable sheet::corners
+    set options [fujis::options $args [list -config signoff/$block.toml -out doc/${block}_datasheet.md -root $root] fujis::sheet]
+    set report_path build/signoff/$block/report.json
+    set values_path build/signoff/$block/spec/values.csv
+    set netlist_path build/signoff/$block/netlists/$block.spice
+    foreach path [list $report_path $netlist_path] {
+        if {![file readable $path]} {
+            error "fujis::sheet: there is no $path: run signoff run first"
+        }
+    }
+    set values [sheet::values $values_path]
+    set rows [sheet::rows [dict get $options -config]]
+    set channel [open $report_path]
+    set report [read $channel]
+    close $channel
+    if {![regexp {"verdict":\s*"(\w+)"} $report -> verdict] || ![regexp {"version":\s*"([^"]+)"} $report -> version]} {
+        error "fujis::sheet: $report_path names no verdict or version"
+    }
+    if {![regexp "\"build/gds/$block.gds\":\\s*\"(\[0-9a-f\]+)\"" $report -> gds_hash]} {
+        error "fujis::sheet: $report_path names no GDS of $block"
+    }
+    set figures_folder [file rootname [dict get $options -out]]
+    set media [file tail $figures_folder]
+
+    # Open loop at the three corners and the tran bench at tt, on the extracted netlist
+    set kit [fujis::kit]
+    set channel [open $netlist_path]
+    set netlist [read $channel]
+    close $channel
+    set runs {}
+    foreach name $corners {
+        set corner [lsearch -inline -index 1 $fujis::size::corners $name]
+        lappend runs [list ac_$name [join [concat [fujis::evaluate::header $kit $corner] [list $netlist \
+            "xdut inp inn out vdd vss $block" "vvdd vdd 0 [dict get $corner vdd]" "vvss vss 0 0" "vinp inp 0 dc 0.4 ac 1" "cl out 0 5p" \
+            "vshift out fb 0.5" "lfb fb inn 1e9" "cfb inn 0 1" ".control" "ac dec 20 1 10g" "wrdata response.data v(out)" ".endc" ".end"]] \n] $name {}]
+    }
+    set channel [open designs/$block/benches/settle.sp]
+    set bench [split [read $channel] \n]
+    close $channel
+    lappend runs [list step [join [concat [fujis::evaluate::header $kit [lindex $fujis::size::corners 0]] \
+        [list ".param vdd=1.8 cload=5p" $netlist] \
+        [lmap line [lrange $bench 1 end] {expr {$line eq "let vo = v(out)" ? "let vo = v(out)\nwrdata wave.data v(out)" : $line}}]] \n] tt settle_ns]
+    set results [fujis::spice::batch $runs -jobs 4 -kit [dict get $kit name] -root [dict get $options -root]]
+    set responses {}
+    foreach name $corners {
+        set points [fujis::fit::read [file join [dict get $results ac_$name folder] response.data]]
+        dict set responses $name [fujis::verify::bode $points]
+    }
+    sheet::bode $responses $figures_folder/bode.svg
+    # Keep one point in five of the transient
+    set wave [sheet::wave [file join [dict get $results step folder] wave.data]]
+    set kept {}
+    for {set index 0} {$index < [llength $wave]} {incr index 5} {
+        lappend kept [lrange [lindex $wave $index] 0 1]
+    }
+    sheet::step $kept $figures_folder/step.svg
+
+    # Predictions against the extracted block
+    set verified [fujis::verify $block -extracted 1 -netlist $netlist_path -corners $corners -root [file join [dict get $options -root] verify]]
+
+    # Layout picture and symbol
+    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    exec $python layout/picture.py build/gds/$block.gds $figures_folder/layout.png 2>@1
+    file mkdir $::env(HOME)/.xschem
+    exec sh -c "cd designs/$block/xschem && xschem -q -x --rcfile ./xschemrc --svg --plotfile [file normalize $figures_folder/symbol.svg] $block.sym" 2>@1
+    if {![file exists $figures_folder/symbol.svg]} {
+        error "fujis::sheet: xschem wrote no symbol picture"
+    }
+    set lines {}
+    lappend lines "# $block datasheet" "" \
+        "Generated by fujis::sheet from build/signoff/$block/report.json and spec/values.csv of the signoff run below, with the\
+plots and the model table simulated on that run's extracted netlist. Do not edit." "" \
+        "`$block` is a two-stage amplifier with indirect feedback compensation and its own bias reference, for the PTAT core of a temperature monitor." "" \
+        "!\[symbol\]($media/symbol.svg)" "" "## Pins" "" "| Pin | Direction | Description |" "|---|---|---|" \
+        "| `inp` | input | non-inverting input |" "| `inn` | input | inverting input |" "| `out` | output | amplifier output, up to 5 pF |" \
+        "| `vdd` | supply | 1.8 V |" "| `vss` | supply | ground and substrate |" "" \
+        "## Conditions" "" "| Condition | Value |" "|---|---|" "| Supply | 1.8 V |" "| Load | 5 pF |" "| Input level | 0.4 V and 0.7 V |" \
+        "| Corners | tt 27 °C; ss −40 °C with res and cap high; ff 125 °C with res and cap low; and the ten crossings of `signoff/$block.toml` |" ""
+
+    # Every row over the corners
+    lappend lines "## Specification" "" "Least, typical (tt, the first input level) and greatest value over every corner and input level, on the extracted block." "" \
+        "| Row | Limit | Min | Typ | Max | Unit | Kind |" "|---|---|---|---|---|---|---|"
+    foreach row $rows {
+        if {[dict exists $row cell] && [dict get $row cell] ne $block} {
+            continue
+        }
+        set name [dict get $row name]
+        if {![dict exists $values $name]} {
+            continue
+        }
+        set cases [dict get $values $name]
+        set numbers [lmap case $cases {lindex $case 1}]
+        set typical [lindex [lsearch -inline -glob -index 0 $cases "tt*"] 1]
+        set limit [string trim "[expr {[dict exists $row min] ? ">= [dict get $row min]" : ""}] [expr {[dict exists $row max] ? "<= [dict get $row max]" : ""}]"]
+        lappend lines [format "| %s | %s | %.4g | %s | %.4g | %s | %s |" $name $limit [tcl::mathfunc::min {*}$numbers] \
+            [expr {$typical eq "" ? "" : [format %.4g $typical]}] [tcl::mathfunc::max {*}$numbers] [lindex $cases 0 2] \
+            [expr {[dict get $row stretch] eq "true" ? "stretch" : "binding"}]]
+    }
+
+    # Model against the block
+    lappend lines "" "## Model and extracted block" "" "The sizer's predictions from the schematic's operating point against the extracted block, inputs at 0.4 V (`fujis::verify -extracted`)." "" \
+        "| Figure | [join $corners { | }] |" "|---[string repeat |--- [llength $corners]]|"
+    foreach figure {dc_gain fun_hz pm_deg gm_db f1_hz fn_hz cc_f fz_hz} {
+        set cells {}
+        foreach name $corners {
+            set row [lindex [lmap row [dict get $verified rows] {expr {[dict get $row where] eq "$name vcm=0.4" && [dict get $row name] eq $figure ? $row : [continue]}}] 0]
+            lappend cells [format "%.4g / %.4g" [dict get $row predicted] [dict get $row simulated]]
+        }
+        lappend lines "| $figure, predicted / extracted | [join $cells { | }] |"
+    }
+
+    lappend lines "" "## Frequency response" "" "Open-loop gain and phase with 5 pF, inputs at 0.4 V, at tt, ss_cold and ff_hot." "" "!\[Bode plot\]($media/bode.svg)" "" \
+        "## Step response" "" "The tran bench at tt: a gain of −1 around 0.55 V, the output stepping from 0.8 V to 0.3 V at 1 µs and back at 3 µs." "" "!\[Step response\]($media/step.svg)" "" \
+        "## Layout" "" "!\[Layout\]($media/layout.png)" "" \
+        [format "Area %.0f µm² (bounding box)." [lindex [dict get $values area] 0 1]] "" \
+        "## Sign-off" "" "SIGNOFF $verdict $block, `signoff run signoff/$block.toml` with signoff $version on the GDS of SHA-256 `[string range $gds_hash 0 15]…`."
+    sheet::write [dict get $options -out] [join $lines \n]
+    puts "sheet: wrote [dict get $options -out] and $figures_folder"
+    return [dict get $options -out]
+}

@@ -171,6 +171,23 @@ The table set is timed against one bare model load of the combined library at tt
 
 The bare load itself varies from 2 s to 4 s between runs on this machine, which moves the ratio more than the table set does. A ratio near three shows that each corner loads the models once, with every device, length and VDS sweep in the same process.
 
+## Behavioural model and datasheet
+
+`models/opamp_ifc.va` is a Verilog-A model of the block (written by hand): DC gain, a dominant pole, one real zero and a pair, the input offset, slew limits on each edge, the output swing and the supply current. OpenVAF compiles it (`openvaf models/opamp_ifc.va -o build/osdi/opamp_ifc.osdi`), and ngspice loads it with `pre_osdi` in a `.control` block before the netlist. `models/opamp_ifc_tt.spice` holds its parameters at tt, written by `tclsh tcl/make.tcl vamodel opamp_ifc` from the last signoff run: the gain, zero and pair frequency from a fit of the extracted block's open loop, the dominant pole and Q moved onto its unity-gain frequency and phase margin, the offset and supply current from the signoff run, the swing from a DC run and the slew limits from the steepest slope of each edge of the `tran` bench.
+
+| Figure at tt, inputs 0.4 V | Model | Extracted block |
+|---|---|---|
+| DC gain | 4999.5 | 4999.4 |
+| Unity-gain frequency | 11.427 MHz | 11.427 MHz |
+| Phase margin | 66.61° | 66.64° |
+| Supply current | 81.84 µA | 81.84 µA |
+| Slew, rising / falling (20% to 80%) | 6.24 / 7.45 V/µs | 8.18 / 7.98 V/µs |
+| Settling (`tran` bench) | 287 ns | 496 ns |
+
+The model's step is linear once its slew limit lets go, so its rising edge is slower than the block's, which overshoots by 163 mV and keeps its full slope to the 80% point, and it has no bias line, whose recovery sets the block's settling (tests `va-step-slew` and `va-step-settling`, listed misses).
+
+`tclsh tcl/make.tcl sheet opamp_ifc` writes `doc/opamp_ifc_datasheet.md` and its pictures in `doc/opamp_ifc_datasheet/` from the last signoff run's `report.json` and `spec/values.csv`, with Bode plots, the step response and the model table simulated on that run's extracted netlist, the layout drawn by KLayout (`layout/picture.py`) and the symbol by xschem. The test `sheet-current` writes it again and compares it with the committed one.
+
 ## Layout check
 
 `make layout-check` (part of `make check`) runs `layout/check.tcl` in Magic on `build/gds/opamp_ifc.gds`, because `signoff` drops shorted dummies in LVS and does not judge a guard ring. It flattens and extracts the cell, finds the input pair by its gates on `inp` and `inn`, its tail as the node that all of the pair's transistors share, and the mirror by its gates on the drain node of the `inn` side, and checks:
@@ -191,7 +208,8 @@ Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off. A run 
 
 | Path | Contents |
 |---|---|
-| `layout/` | the layout check in Magic Tcl |
+| `layout/` | the layout check in Magic Tcl and the layout picture in KLayout Python |
+| `models/` | the Verilog-A model and its parameters at tt |
 | `tcl/` | the `fujis` package (ngspice runner, tables, lookups and the mismatch step, with `make.tcl` for the make targets), the netlist writer `netlist.tcl` and the Magic Tcl layout library `layout.tcl` |
 | `designs/NAME/` | one folder per block: `topology.tcl` (the terminals of every device), `sizing.tcl`, the netlist `NAME.spice` written from them, the layout generator `layout.tcl` and the block's `benches/` |
 | `signoff/` | configurations, locked limits and the pending list |

@@ -58,12 +58,12 @@ Every row of the specification holds for both designs at the three corners and t
 | sizings | the two commands above (2026-12-25), whose output is `designs/opamp_ifc/sizing.tcl` and `designs/opamp_miller/sizing.tcl` |
 | sizer | `fujis::size::evaluate` of each committed sizing at tt, the sizer's evaluation with the model filled from the schematic's node admittances |
 | ac | `signoff sim signoff/opamp_ifc.toml ac miller_ac --corner tt --schematic --at cload=5p --at vcm=0.4,0.7` |
-| settle | `signoff sim signoff/opamp_ifc.toml settle miller_settle --corner tt --schematic --at cload=5p` |
+| settle | `signoff sim signoff/opamp_ifc.toml tran miller_tran --corner tt --schematic --at cload=5p` |
 | dc | `signoff sim signoff/opamp_ifc.toml dc miller_dc --corner tt --schematic --at vcm=0.4,0.7` |
 | cc | `signoff sim signoff/opamp_ifc.toml cc miller_cc --corner tt,ss_cold,ff_hot --schematic` |
 | sign-off | `signoff run signoff/opamp_ifc.toml` (SIGNOFF PASS on 2026-12-25 with both cells) |
 
-The `settle` and `miller_settle` study benches run each design at a gain of −1 around 0.55 V, with 1 pF from the input to `inn` and 1 pF from `inn` to `out`, both biased at DC through 1 GΩ. The input steps from 0.3 V to 0.8 V at 1 µs and back at 3 µs, so the output falls from 0.8 V to 0.3 V and rises again, and both inputs of the amplifier stay at 0.55 V outside the edges. A follower is not used, because its inputs would have to move by 0.5 V, beyond the 0.4 V to 0.7 V over which the specification holds the amplifier. Each edge is timed from the input step's 50% point to the last time the output leaves a band of 0.5 mV around the value that it holds 1.95 µs later, and the deck refuses a window in which the output still moves by more than 50 µV over its last 200 ns.
+The `tran` and `miller_tran` benches run each design at a gain of −1 around 0.55 V, with 1 pF from the input to `inn` and 1 pF from `inn` to `out`, both biased at DC through 1 GΩ. The input steps from 0.3 V to 0.8 V at 1 µs and back at 3 µs, so the output falls from 0.8 V to 0.3 V and rises again, and both inputs of the amplifier stay at 0.55 V outside the edges. A follower is not used, because its inputs would have to move by 0.5 V, beyond the 0.4 V to 0.7 V over which the specification holds the amplifier. Each edge is timed from the input step's 50% point to the last time the output leaves a band of 0.5 mV around the value that it holds 1.95 µs later, and the deck refuses a window in which the output still moves by more than 50 µV over its last 200 ns.
 
 A hand estimate of the rising edge of `opamp_ifc` checks the settle run. The feedback factor is 1 pF/(1 pF + 1 pF + 0.40 pF) = 0.42 with the input capacitance that the sizer reports (404 fF), so the loop crosses at 0.42 × 12.3 MHz = 5.1 MHz and τ = 31.1 ns. The amplifier slews at 8.5 V/µs until the error falls to 8.5 V/µs × 31.1 ns = 0.26 V, which takes 28 ns, and then settles linearly from 0.26 V to 0.5 mV in 31.1 ns × ln(528) = 195 ns, 223 ns in all against 241.6 ns simulated. The same estimate gives 216 ns for `opamp_miller` (442 fF of input capacitance) against 234.9 ns.
 

@@ -151,7 +151,7 @@ The sign-off run on the repaired layout (2026-12-25, SIGNOFF PASS with seven fau
 
 The 40-sample σ(Vos) falls from 1.75 mV to 1.41 mV while the 300-sample figure stays within 1% (see Layout), because each layout draws its 40 samples for different devices and 40 samples leave about 11% of spread in a standard deviation.
 
-Against the hand sizing, the sizer's block gains phase margin and σ(Vos) and gives up unity-gain frequency, gain margin, Cc and systematic offset, each still inside its row. The systematic offset keeps the thinnest margin (3%), followed by the unity-gain frequency (7.6%) and the gain margin (0.81 dB). The reference loop's phase margin fell from 65.3° to 56.4° at the three corners because the regulating pair has two units instead of one. The settling and PSRR rows have no bench yet.
+Against the hand sizing, the sizer's block gains phase margin and σ(Vos) and gives up unity-gain frequency, gain margin, Cc and systematic offset, each still inside its row. The systematic offset keeps the thinnest margin (3%), followed by the unity-gain frequency (7.6%) and the gain margin (0.81 dB). The reference loop's phase margin fell from 65.3° to 56.4° at the three corners because the regulating pair has two units instead of one. The settling and PSRR rows are studied under Settling and PSRR.
 
 The gain margin and the systematic offset at the three corners and both input levels:
 
@@ -221,6 +221,41 @@ At tt, σ(Vos) is 1.98 mV from the sizer's 40 followers against 1.75 mV from the
 Over the three corners and both input levels every ratio lies between 0.70 and 1.25, inside the factor of 1.5. The closed form √(f2·f3) is furthest off (0.709 at ss_cold, 0.7 V, on the extracted block), because the real poles near 11 MHz and 25 MHz and the zeros near them, which the closed forms leave out, move the fitted pair. The closed form of f1 reads 10% to 20% below the −3 dB point, and gm1/(2π Cc) reads 4% to 17% below the simulated fun.
 
 Every device keeps its region at every corner and level on both netlists. The thinnest margins are those of the triode devices m3b and m4b at ss_cold (VDS 42.2 mV against VDSAT 59.6 mV) and of mra at ff_hot (VDS 343 mV against VDSAT 212 mV, 81 mV above the 50 mV that the sizer asks).
+
+### Settling and PSRR
+
+The stretch rows of 0.1% settling in 200 ns and 40 dB of PSRR at 1 MHz are measured on every landing by the `tran` and `psrr` benches, and the block misses both at every corner (sign-off run on the repaired layout, extracted):
+
+| Corner | Settling, falling / rising | Slew, falling / rising | Rising overshoot | PSRR |
+|---|---|---|---|---|
+| tt | 489.6 / 496.5 ns | 7.98 / 8.18 V/µs | 163 mV | 34.37 dB |
+| ss_cold | 448.9 / 462.9 ns | 6.71 / 5.88 V/µs | 197 mV | 33.52 dB |
+| ff_hot | 505.2 / 508.3 ns | 9.98 / 11.81 V/µs | 105 mV | 35.34 dB |
+| ss_hot | 502.9 / 506.9 ns | 8.75 / 10.48 V/µs | 111 mV | 34.66 dB |
+| ff_cold | 480.1 / 491.0 ns | 7.24 / 6.41 V/µs | 197 mV | 33.58 dB |
+| tt_cold | 448.6 / 459.6 ns | 7.90 / 6.77 V/µs | 209 mV | 34.20 dB |
+| tt_hot | 524.7 / 528.9 ns | 8.12 / 9.86 V/µs | 101 mV | 34.27 dB |
+| sf_cold | 414.1 / 426.3 ns | 8.12 / 6.77 V/µs | 211 mV | 34.76 dB |
+| sf_hot | 496.8 / 501.4 ns | 8.43 / 9.90 V/µs | 112 mV | 34.59 dB |
+| fs_cold | 492.6 / 502.2 ns | 7.54 / 6.77 V/µs | 196 mV | 33.66 dB |
+| ss_cold_rclow | 386.0 / 393.7 ns | 11.46 / 9.16 V/µs | 239 mV | 37.17 dB |
+| ff_hot_lowvdd | 507.2 / 510.4 ns | 9.96 / 11.79 V/µs | 105 mV | 35.43 dB |
+| tt_highvdd | 488.8 / 495.7 ns | 7.99 / 8.18 V/µs | 163 mV | 34.22 dB |
+
+The `tran` bench runs the block at a gain of −1 around 0.55 V through 1 pF and 1 pF, because a follower's inputs would have to move by 0.5 V, beyond the 0.4 V to 0.7 V over which the specification holds the amplifier. On the schematic at tt the same bench settles in 159.9 ns and 241.6 ns, and a hand estimate from the slew and the closed-loop time constant gives 223 ns (see the compensation comparison). The extracted block settles in about twice that, because of a slow tail. The output step kicks the bias line `vbp` by 3 mV through the extracted coupling of `out` to `vbp` (13.8 fF), and `vbp` returns through the reference's regulation loop over about 1 µs. The output follows it with an error of up to 0.8 mV, which holds it outside the 0.5 mV band until 1.5 µs.
+
+The PSRR of the follower at 1 MHz equals the open loop's A_dm/A_supply at tt on the schematic (35.48 dB against 35.47 dB, test `bench-psrr-open-loop`). It is set by the supply ripple that reaches the output through the PMOS sources m7 and mtail, whose gate line `vbp` does not follow `vdd` at 1 MHz.
+
+One change helps both rows: a capacitor from `vbp` to `vdd`, which holds the PMOS sources' gate-source voltage at high frequency and keeps the step's kick off `vbp`. Added to the extracted netlist at tt (study runs of the `tran` and `psrr` decks with the capacitor in the deck):
+
+| Capacitor from `vbp` to `vdd` | Settling | PSRR at 1 MHz |
+|---|---|---|
+| none | 496.5 ns | 34.37 dB |
+| 1 pF | 534.5 ns | 34.85 dB |
+| 5 pF | 201.7 ns | 39.43 dB |
+| 20 pF | 198.3 ns | 48.79 dB |
+
+About 20 pF meets both rows at tt. As a MIM capacitor that is about 10,000 µm², more than the block's area, and the reference's loop margin (row ref_pm) with it has not been run, so the change is not made. A gate capacitor of a PMOS device would take about a quarter of that area.
 
 ## Hand calculation of the first cut
 
@@ -299,8 +334,8 @@ Per device, σ(VT) is the matching constant over √(WL). The mismatch run fits 
 | mirror | AC current into `d1` (study) | mirror_mhz |
 | follower | closed-loop AC response of a unity follower (study) | peak_db, gm_db |
 | smallsignal | each model node driven through 1 F while the others are held at AC ground (study) | g_DRIVE_SENSE (µS), c_DRIVE_SENSE (fF) |
-| settle | gain of −1 around 0.55 V through 1 pF and 1 pF, a 0.5 V output step each way (study) | settle_ns (slower edge), settle_fall_ns, settle_rise_ns, slew_fall_v_us, slew_rise_v_us, overshoot_fall_mv, overshoot_rise_mv |
-| psrr | unity follower with 1 V of AC on `vdd` (datasheet only) | psrr_db, 1/(vout/vdd) at 1 MHz |
+| tran | gain of −1 around 0.55 V through 1 pF and 1 pF, a 0.5 V output step each way, from `settle.sp` | settle_ns (slower edge), settle_fall_ns, settle_rise_ns, slew_fall_v_us, slew_rise_v_us, overshoot_fall_mv, overshoot_rise_mv |
+| psrr | unity follower at 0.55 V with 1 V of AC on `vdd` | psrr_db, 1/(vout/vdd) at 1 MHz |
 | sigma | 40 followers in one mismatch run, written by `fujis::emit` (datasheet only) | sigma_vos_mv, mean_vos_mv |
 
 The `miller_*` benches in `designs/opamp_miller/benches/` are these benches with the cell renamed (test `bench-miller-copies`), and `miller_cc` measures the current into `z` in place of `inj`. The comparison of the two designs is in `doc/compensation.md`.
