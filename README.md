@@ -18,6 +18,8 @@ You need the machine's EDA tools on `PATH` and the sky130A PDK under `PDK_ROOT` 
 | GNU make | the two set-up commands |
 | xschem 3.4 | netlisting the schematic and testbenches that `fujis::emit` writes |
 | Python 3 with `venv` | CACE 2.13.0, installed by `.ci/run` into `build/venv` from the Python package index |
+| OpenVAF | compiling the Verilog-A model |
+| `$PYTHON_EXE` with the `klayout` module | the layout picture of the datasheet |
 
 Two commands cover the project.
 
