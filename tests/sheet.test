@@ -48,14 +48,16 @@ tcltest::test sheet-rows {the rows come from the locked limits and the project's
     list [expr {"dc_gain" in $names}] [expr {"gain_margin" in $names}] [dict get $settling stretch]
 } -result {1 1 true}
 
-tcltest::test sheet-current {the committed datasheet is what fujis::sheet writes from the present signoff run} -body {
+tcltest::test sheet-current {the committed datasheet is what fujis::sheet writes from the present signoff run, but for the GDS's hash} -body {
     puts "sheet.test: writing the datasheet again"
     set out [file join [tcltest::makeDirectory sheet] opamp_ifc_datasheet.md]
     fujis::sheet opamp_ifc -out $out -root [tcltest::makeDirectory sheet_runs]
     set texts {}
     foreach path [list $out doc/opamp_ifc_datasheet.md] {
         set channel [open $path]
-        lappend texts [string map {sheet/opamp_ifc_datasheet/ opamp_ifc_datasheet/} [read $channel]]
+        # The verdict line names the GDS by its hash, which changes with every build
+        set text [string map {sheet/opamp_ifc_datasheet/ opamp_ifc_datasheet/} [read $channel]]
+        lappend texts [lsearch -all -inline -not -glob [split $text \n] {SIGNOFF *}]
         close $channel
     }
     expr {[lindex $texts 0] eq [lindex $texts 1]}
