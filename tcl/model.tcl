@@ -577,24 +577,30 @@ proc fujis::model {kind args} {
     return $result
 }
 
+# Node admittances of the smallsignal figures in siemens and farads, every drive onto every sensed node
+proc fujis::model::admittances {figures nodes} {
+    set result {}
+    foreach drive [concat $nodes inp] {
+        foreach sense $nodes {
+            foreach name [list g_${drive}_$sense c_${drive}_$sense] {
+                if {![dict exists $figures $name]} {
+                    error "the smallsignal figures hold no $name"
+                }
+                set value [dict get $figures $name]
+                if {![fujis::finite $value]} {
+                    error "the smallsignal figure $name is \"$value\", which is not a number"
+                }
+                dict set result $name [expr {[string index $name 0] eq "c" ? $value * 1e-15 : $value * 1e-6}]
+            }
+        }
+    }
+    return $result
+}
+
 # Map the smallsignal bench onto the model
 proc fujis::model::fill {figures {floor 1e-15}} {
-    set names {}
-    foreach drive {n1 inj d1 out tail inp} {
-        foreach sense {n1 inj d1 out tail} {
-            lappend names g_${drive}_$sense c_${drive}_$sense
-        }
-    }
-    foreach name $names {
-        if {![dict exists $figures $name]} {
-            error "the smallsignal figures hold no $name"
-        }
-        set value [dict get $figures $name]
-        if {![fujis::finite $value]} {
-            error "the smallsignal figure $name is \"$value\", which is not a number"
-        }
-        set $name [expr {[string index $name 0] eq "c" ? $value * 1e-15 : $value * 1e-6}]
-    }
+    set values [admittances $figures {n1 inj d1 out tail}]
+    dict with values {}
 
     # Split the conductances at node 1
     set gds_top [expr {-$g_n1_inj}]
@@ -628,22 +634,8 @@ proc fujis::model::fill {figures {floor 1e-15}} {
 
 # Map the smallsignal figures of the Miller block onto the model
 proc fujis::model::fill_miller {figures {floor 1e-15}} {
-    set names {}
-    foreach drive {n1 z d1 out tail inp} {
-        foreach sense {n1 z d1 out tail} {
-            lappend names g_${drive}_$sense c_${drive}_$sense
-        }
-    }
-    foreach name $names {
-        if {![dict exists $figures $name]} {
-            error "the smallsignal figures hold no $name"
-        }
-        set value [dict get $figures $name]
-        if {![fujis::finite $value]} {
-            error "the smallsignal figure $name is \"$value\", which is not a number"
-        }
-        set $name [expr {[string index $name 0] eq "c" ? $value * 1e-15 : $value * 1e-6}]
-    }
+    set values [admittances $figures {n1 z d1 out tail}]
+    dict with values {}
 
     # Rz from the coupling of node 1 to z, and node 1 without it
     set g_rz [expr {-$g_n1_z}]
