@@ -41,7 +41,9 @@ xschem: $(foreach block,$(DRAWN),build/xschem/$(block).spice)
 # Draw each layout
 build/gds/%.gds build/lef/%.lef: designs/%/layout.tcl tcl/layout.tcl tcl/netlist.tcl designs/%/sizing.tcl designs/%/topology.tcl
 	@mkdir -p build
+	@rm -f build/gds/$*.gds build/lef/$*.lef
 	$(MAGIC) designs/$*/layout.tcl > build/magic_$*.log 2>&1 || { tail -20 build/magic_$*.log; exit 1; }
+	@! grep -q "^Error" build/magic_$*.log || { grep "^Error" build/magic_$*.log; exit 1; }
 	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
 
 layout: netlist xschem $(foreach block,$(DRAWN),build/gds/$(block).gds)

@@ -14,7 +14,7 @@ Figures named "signoff run" come from ``signoff run signoff/opamp_ifc.toml`` on
 the extracted block: the first cut where a row says so, and otherwise the block
 that ``fujis::size`` sized from the tables (its run of 2026-12-25, before the
 layout repairs that the ``opamp_ifc`` user guide lists under Layout, which moved
-the worst unity-gain frequency to 10.61 MHz and the least phase margin to 60.7°).
+the worst unity-gain frequency to 10.62 MHz and the least phase margin to 60.7°).
 
 .. list-table::
    :header-rows: 1

@@ -748,7 +748,7 @@ proc stack::add_end {net y {low {}} {high {}}} {
 }
 
 # Choose a trunk column for every net that spans channels
-proc stack::plan_trunks {left right {order {}}} {
+proc stack::plan_trunks {left right {order {}} {keepout {}}} {
     variable channels
     variable ends
     variable trunks
@@ -804,6 +804,14 @@ proc stack::plan_trunks {left right {order {}}} {
     set trunks {}
     foreach entry $nets {
         lassign $entry net low high
+
+        # A net that passes over the keep-out box without a track inside it runs outside it
+        set outside 0
+        if {[llength $keepout]} {
+            lassign $keepout box_left box_bottom box_right box_top
+            set inside [llength [lmap y [dict get $spans $net] {expr {$y > $box_bottom && $y < $box_top ? $y : [continue]}}]]
+            set outside [expr {!$inside && $low < $box_top && $high > $box_bottom}]
+        }
         set want 0
         if {[dict exists $xs $net]} {
             set points [dict get $xs $net]
@@ -811,6 +819,9 @@ proc stack::plan_trunks {left right {order {}}} {
         }
         set chosen {}
         foreach x [lsort -command [list stack::closer $want] $columns] {
+            if {$outside && $x > $box_left - $trunk_clear && $x < $box_right + $trunk_clear} {
+                continue
+            }
             if {[dict exists $limits $net]} {
                 lassign [dict get $limits $net] lowest highest
                 if {$x < $lowest || $x > $highest} {
@@ -830,6 +841,14 @@ proc stack::plan_trunks {left right {order {}}} {
             if {$free} {
                 set chosen $x
                 break
+            }
+        }
+        # Past the box's right side when no column outside it is free, which widens the cell
+        if {$chosen eq {} && $outside} {
+            for {set x [expr {$box_right + $trunk_clear + $trunk_pitch}]} {$chosen eq {}} {incr x $trunk_pitch} {
+                if {![dict exists $used $x]} {
+                    set chosen $x
+                }
             }
         }
         if {$chosen eq {}} {

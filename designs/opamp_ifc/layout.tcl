@@ -238,8 +238,12 @@ foreach port [dict keys $ports] {
         dict set pins $port [list {} $bottom [expr {$bottom + 160}]]
     }
 }
+# Keep the trunks of nets without a track between the ring's sides off the matched rows; the
+# port pins lie just above the ring's lower side, so the box starts 0.5 um above it
+set keepout [list [expr {$ring_left - 29}] [expr {[dict get [stack::item ring_bottom] base] + 100}] \
+    [expr {$ring_right + 29}] [expr {[dict get [stack::item ring_top] base] + 29}]]
 stack::plan_trunks $left $right [list {*}[dict get $topology capacitors cc] \
-    {*}[dict get $topology capacitors cm] {*}[dict keys $ports]]
+    {*}[dict get $topology capacitors cm] {*}[dict keys $ports]] $keepout
 
 # Draw everything into the top cell
 cellname create opamp_ifc

@@ -180,10 +180,10 @@ The bare load itself varies from 2 s to 4 s between runs on this machine, which 
 | Figure at tt, inputs 0.4 V | Model | Extracted block |
 |---|---|---|
 | DC gain | 4999.5 | 4999.4 |
-| Unity-gain frequency | 11.427 MHz | 11.427 MHz |
-| Phase margin | 66.61° | 66.64° |
+| Unity-gain frequency | 11.437 MHz | 11.437 MHz |
+| Phase margin | 66.58° | 66.61° |
 | Supply current | 81.84 µA | 81.84 µA |
-| Slew, rising / falling (20% to 80%) | 6.24 / 7.45 V/µs | 8.18 / 7.98 V/µs |
+| Slew, rising / falling (20% to 80%) | 6.24 / 7.46 V/µs | 8.18 / 7.98 V/µs |
 | Settling (`tran` bench) | 287 ns | 496 ns |
 
 The model's step is linear once its slew limit lets go, so its rising edge is slower than the block's, which overshoots by 163 mV and keeps its full slope to the 80% point, and it has no bias line, whose recovery sets the block's settling (tests `va-step-slew` and `va-step-settling`, listed misses).

@@ -38,18 +38,18 @@ The non-dominant poles of the exact model are no single "f2" in either design. I
 
 ## Rows over the corners
 
-Every row of the specification holds for both designs at the three corners and the ten crossings that are corners of `signoff/opamp_ifc.toml`. The worst case of each, `opamp_ifc` on its extracted block (signed off) and `opamp_miller` on its schematic (stretch rows), both from the same sign-off run:
+Every row of the specification holds for both designs at the three corners and the ten crossings that are corners of `signoff/opamp_ifc.toml`. The worst case of each, `opamp_ifc` on its extracted block (signed off) and `opamp_miller` on its schematic (stretch rows), both from the sign-off run on the repaired layout (2026-12-25):
 
 | Row | Limit | `opamp_ifc`, extracted | `opamp_miller`, schematic |
 |---|---|---|---|
 | DC gain | at least 65 dB | 68.57 dB | 65.38 dB |
-| Unity-gain frequency | at least 10 MHz | 10.76 MHz | 11.90 MHz |
-| Least phase margin | at least 55° | 60.9° | 60.1° |
-| Gain margin | at least 6 dB | 6.81 dB | 9.45 dB |
-| σ(Vos), 40 samples | at most 2 mV | 1.75 mV | 1.57 mV |
+| Unity-gain frequency | at least 10 MHz | 10.62 MHz | 11.90 MHz |
+| Least phase margin | at least 55° | 60.7° | 60.1° |
+| Gain margin | at least 6 dB | 7.03 dB | 9.45 dB |
+| σ(Vos), 40 samples | at most 2 mV | 1.41 mV | 1.57 mV |
 | Systematic offset | at most 0.5 mV in magnitude | −0.485 mV | 0.495 mV |
 | Supply current | at most 200 µA | 119.9 µA | 128.9 µA |
-| Cc | at most 1 pF | 0.859 pF | 0.588 pF |
+| Cc | at most 1 pF | 0.862 pF | 0.588 pF |
 
 ## Runs
 
@@ -69,8 +69,8 @@ A hand estimate of the rising edge of `opamp_ifc` checks the settle run. The fee
 
 ## Does Cc shrink by 4 to 10 times?
 
-Not on this kit at this specification. The Miller design needs 0.71 times the Cc of the indirect design (0.588 pF against 0.826 pF at ss_cold) and 0.71 times its capacitor area, at 8% more supply current and with 3.9 dB more gain margin.
+Not on this kit at this specification. The Miller design needs 0.71 times the Cc of the indirect design (0.588 pF against 0.826 pF at ss_cold, both on the schematic) and 0.71 times its capacitor area, at 8% more supply current and with 3.9 dB more gain margin.
 
-The paper's argument is that a Miller capacitor must grow until the right half-plane zero and the second pole leave enough phase margin, and that CL must stay well under gm2·Cc/gm1, which its loads of up to 30 pF make hard. Here Rz turns that zero into a left half-plane zero at 15.3 MHz, and 1.09 mS of gm2 puts the second pole near 25 MHz with 5 pF, so Cc is left to set fun. Both designs reach about the same fun with about the same gm1 (48.9 µS and 52.4 µS at tt), and the Miller search cut the Cc side from 18 µm to 16 µm while the sized design kept at least 59.7° of phase margin over the three corners and ten crossings that it aims at. In the indirect design Cc is held up by its stability instead: the non-dominant pair near 31 MHz with Q 1.08 leaves a gain margin of 7.10 dB at tt (6.81 dB at the worst signed-off corner, extracted), the sizer lists Cc, the phase margin and the gain margin among the rules that miss their targets, and its search found no smaller Cc that lowered the cost. With a 5 pF load the Miller design with Rz is therefore the smaller one.
+The paper's argument is that a Miller capacitor must grow until the right half-plane zero and the second pole leave enough phase margin, and that CL must stay well under gm2·Cc/gm1, which its loads of up to 30 pF make hard. Here Rz turns that zero into a left half-plane zero at 15.3 MHz, and 1.09 mS of gm2 puts the second pole near 25 MHz with 5 pF, so Cc is left to set fun. Both designs reach about the same fun with about the same gm1 (48.9 µS and 52.4 µS at tt), and the Miller search cut the Cc side from 18 µm to 16 µm while the sized design kept at least 59.7° of phase margin over the three corners and ten crossings that it aims at. In the indirect design Cc is held up by its stability instead: the non-dominant pair near 31 MHz with Q 1.08 leaves a gain margin of 7.10 dB at tt (7.03 dB at the worst signed-off corner, extracted), the sizer lists Cc, the phase margin and the gain margin among the rules that miss their targets, and its search found no smaller Cc that lowered the cost. With a 5 pF load the Miller design with Rz is therefore the smaller one.
 
 What the indirect design keeps is a compensation without a resistor whose value moves with the resistor corner and temperature (Rz sits at the top of the sizer's list of lengths), and a settling time within 3% of the Miller design's. `fujis::verify` can fit the indirect design's response, but not the Miller design's, whose mirror pole under fun and three zeros near it the fitted form of one pole, one zero and a pair can't hold (the test `verify-miller-tt`, a listed miss).

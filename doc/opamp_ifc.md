@@ -22,7 +22,7 @@ The mirror devices are `nfet_01v8_lvt` rather than `nfet_01v8`. At ff_hot with t
 
 `designs/opamp_ifc/layout.tcl` draws the block in Magic as a stack of rows, from the bottom: the guard ring's lower side, three rows of the input pair (ABBA, BAAB, ABBA), the top mirror devices m3t and m4t in two rows (ABBA over BAAB), the bottom devices m3b and m4b in one row (BAAB), the ring's upper side, then the second stage, the load and tail sources, the reference, its resistor and the two capacitors. Every row of the pair and of the mirror ends on both sides in a dummy of its own cell, tied to `tail` (pair) or `vss` (mirror). The P+ ring around the pair and the mirror is tied to `vss` through via1 on each of its four sides: on the left and right sides by the `vss` track between the first two mirror rows, and on the lower and upper sides by the `vss` trunk, which crosses both. `fillblock` covers the ring and what it guards, so that chip fill stays off the matched devices. `layout/check.tcl` checks the ring, the dummies and the pair's centroid on every build.
 
-The repairs of this floorplan against the sign-off run before them (2026-12-25), both extracted:
+The repairs of this floorplan against the sign-off run before them (2026-12-25), both extracted. The trunk of `vdd`, which has no track between the ring's sides, now runs outside the ring, where it used to cross the matched rows at x = 1.3 µm.
 
 | Figure | Before | After |
 |---|---|---|
@@ -33,11 +33,11 @@ The repairs of this floorplan against the sign-off run before them (2026-12-25),
 | `inj` to `n1` | 16.5 fF | 17.0 fF |
 | `inj` to `d1` | 13.4 fF | 15.2 fF |
 | `inj` to `out`, besides Cc | 33.2 fF | 36.3 fF |
-| `out` to `vss` | 50.3 fF | 42.8 fF |
-| `out` to `vdd` | 32.3 fF | 32.3 fF |
+| `out` to `vss` | 50.3 fF | 44.5 fF |
+| `out` to `vdd` | 32.3 fF | 30.1 fF |
 | σ(Vos), 300 samples at tt, 0.4 V and 0.7 V | 1.674 mV and 1.674 mV | 1.660 mV and 1.660 mV |
 
-The couplings are the sums of the extracted netlist's capacitors between the two nets. σ(Vos) comes from `signoff sim signoff/opamp_ifc.toml offset --corner tt --samples 300 --at vcm=0.4,0.7` on each layout. It does not move, because Monte Carlo draws each device's mismatch at random and can't see a placement that favours one side. Three repairs that a review of the layout asked for are not made: the metal-3 trunks still run over some of the mirror's gates and not others, Cc, m6 and cm do not yet sit in one band above the ring, and the `inn` and `inp` trunks still have different neighbours.
+The couplings are the sums of the extracted netlist's capacitors between the two nets. σ(Vos) comes from `signoff sim signoff/opamp_ifc.toml offset --corner tt --samples 300 --at vcm=0.4,0.7` on each layout. It does not move, because Monte Carlo draws each device's mismatch at random and can't see a placement that favours one side. Three repairs that a review of the layout asked for are not made: the metal-3 trunks of the nets with tracks between the ring's sides (`inj`, `n1`, `d1`, `x1`, `tail`, `vss`, `inp` and `inn`) still run over some of the matched gates and not others, Cc, m6 and cm do not yet sit in one band above the ring, and the `inn` and `inp` trunks still have different neighbours.
 
 ## Sizing
 
@@ -137,16 +137,16 @@ Each row holds at tt, ss_cold and ff_hot and at the ten crossings that are corne
 | Reference current change from 0.4 V to 0.7 V (project row) | at most 1% | 0.0004% | ff_hot | | 0.0004% | 0.0003% | 0.0003% |
 | Area (stretch) | under 20,000 µm² | 7,405 µm² | | | | 6,921 µm² | 5,941 µm² |
 
-The sign-off run on the repaired layout (2026-12-25, SIGNOFF PASS with seven faults caught) moves the worst cases over the thirteen corners as follows. The rows not listed are unchanged to the digits above.
+The sign-off run on the repaired layout (2026-12-25, SIGNOFF PASS with seven faults caught, the `vdd` trunk outside the ring) moves the worst cases over the thirteen corners as follows. The rows not listed are unchanged to the digits above.
 
 | Row | Before the repairs | After | Where, after |
 |---|---|---|---|
-| Unity-gain frequency | 10.76 MHz | 10.61 MHz | ss_cold, 0.7 V |
+| Unity-gain frequency | 10.76 MHz | 10.62 MHz | ss_cold, 0.7 V |
 | Least phase margin | 60.9° | 60.7° | ss_cold_rclow, 0.4 V |
-| Gain margin | 6.81 dB | 7.04 dB | ff_hot_lowvdd, 0.7 V |
+| Gain margin | 6.81 dB | 7.03 dB | ff_hot_lowvdd, 0.7 V |
 | σ(Vos), 40 samples | 1.75 mV | 1.41 mV | tt, 0.4 V |
 | Cc | 0.859 pF | 0.862 pF | ss_cold |
-| Reference loop phase margin | 54.4° | 54.3° | ss_cold_rclow |
+| Reference loop phase margin | 54.4° | 54.4° | ss_cold_rclow |
 | Area | 7,405 µm² | 8,416 µm² | |
 
 The 40-sample σ(Vos) falls from 1.75 mV to 1.41 mV while the 300-sample figure stays within 1% (see Layout), because each layout draws its 40 samples for different devices and 40 samples leave about 11% of spread in a standard deviation.
@@ -199,7 +199,7 @@ At tt, σ(Vos) is 1.98 mV from the sizer's 40 followers against 1.75 mV from the
 
 ### Predictions against ngspice
 
-`fujis::verify` recomputes the sizer's predictions from the schematic's operating point and compares them with ngspice runs of the schematic and of the extracted block (`make verify`, run on 2026-12-25 on the netlist of the sign-off run). At tt, as predicted / simulated (ratio), with the inputs at 0.4 V:
+`fujis::verify` recomputes the sizer's predictions from the schematic's operating point and compares them with ngspice runs of the schematic and of the extracted block (`make verify`, run on 2026-12-25 on the netlist of the sign-off run before the layout repairs). At tt, as predicted / simulated (ratio), with the inputs at 0.4 V:
 
 | Figure | Schematic | Extracted |
 |---|---|---|
@@ -228,21 +228,21 @@ The stretch rows of 0.1% settling in 200 ns and 40 dB of PSRR at 1 MHz are measu
 
 | Corner | Settling, falling / rising | Slew, falling / rising | Rising overshoot | PSRR |
 |---|---|---|---|---|
-| tt | 489.6 / 496.5 ns | 7.98 / 8.18 V/µs | 163 mV | 34.37 dB |
-| ss_cold | 448.9 / 462.9 ns | 6.71 / 5.88 V/µs | 197 mV | 33.52 dB |
-| ff_hot | 505.2 / 508.3 ns | 9.98 / 11.81 V/µs | 105 mV | 35.34 dB |
-| ss_hot | 502.9 / 506.9 ns | 8.75 / 10.48 V/µs | 111 mV | 34.66 dB |
-| ff_cold | 480.1 / 491.0 ns | 7.24 / 6.41 V/µs | 197 mV | 33.58 dB |
-| tt_cold | 448.6 / 459.6 ns | 7.90 / 6.77 V/µs | 209 mV | 34.20 dB |
-| tt_hot | 524.7 / 528.9 ns | 8.12 / 9.86 V/µs | 101 mV | 34.27 dB |
-| sf_cold | 414.1 / 426.3 ns | 8.12 / 6.77 V/µs | 211 mV | 34.76 dB |
-| sf_hot | 496.8 / 501.4 ns | 8.43 / 9.90 V/µs | 112 mV | 34.59 dB |
-| fs_cold | 492.6 / 502.2 ns | 7.54 / 6.77 V/µs | 196 mV | 33.66 dB |
-| ss_cold_rclow | 386.0 / 393.7 ns | 11.46 / 9.16 V/µs | 239 mV | 37.17 dB |
-| ff_hot_lowvdd | 507.2 / 510.4 ns | 9.96 / 11.79 V/µs | 105 mV | 35.43 dB |
-| tt_highvdd | 488.8 / 495.7 ns | 7.99 / 8.18 V/µs | 163 mV | 34.22 dB |
+| tt | 489.4 / 496.3 ns | 7.98 / 8.18 V/µs | 162 mV | 34.61 dB |
+| ss_cold | 448.6 / 462.6 ns | 6.70 / 5.88 V/µs | 197 mV | 33.75 dB |
+| ff_hot | 505.1 / 508.1 ns | 9.97 / 11.81 V/µs | 105 mV | 35.61 dB |
+| ss_hot | 502.7 / 506.6 ns | 8.75 / 10.48 V/µs | 111 mV | 34.90 dB |
+| ff_cold | 480.0 / 490.8 ns | 7.24 / 6.41 V/µs | 197 mV | 33.82 dB |
+| tt_cold | 448.4 / 459.3 ns | 7.89 / 6.77 V/µs | 209 mV | 34.45 dB |
+| tt_hot | 524.5 / 528.7 ns | 8.11 / 9.86 V/µs | 101 mV | 34.50 dB |
+| sf_cold | 413.8 / 426.1 ns | 8.12 / 6.77 V/µs | 211 mV | 35.01 dB |
+| sf_hot | 496.6 / 501.1 ns | 8.42 / 9.90 V/µs | 112 mV | 34.83 dB |
+| fs_cold | 492.4 / 502.0 ns | 7.53 / 6.78 V/µs | 196 mV | 33.90 dB |
+| ss_cold_rclow | 385.8 / 393.5 ns | 11.45 / 9.17 V/µs | 239 mV | 37.43 dB |
+| ff_hot_lowvdd | 507.1 / 510.2 ns | 9.96 / 11.80 V/µs | 105 mV | 35.69 dB |
+| tt_highvdd | 488.6 / 495.4 ns | 7.99 / 8.19 V/µs | 162 mV | 34.46 dB |
 
-The `tran` bench runs the block at a gain of −1 around 0.55 V through 1 pF and 1 pF, because a follower's inputs would have to move by 0.5 V, beyond the 0.4 V to 0.7 V over which the specification holds the amplifier. On the schematic at tt the same bench settles in 159.9 ns and 241.6 ns, and a hand estimate from the slew and the closed-loop time constant gives 223 ns (see the compensation comparison). The extracted block settles in about twice that, because of a slow tail. The output step kicks the bias line `vbp` by 3 mV through the extracted coupling of `out` to `vbp` (13.8 fF), and `vbp` returns through the reference's regulation loop over about 1 µs. The output follows it with an error of up to 0.8 mV, which holds it outside the 0.5 mV band until 1.5 µs.
+The `tran` bench runs the block at a gain of −1 around 0.55 V through 1 pF and 1 pF, because a follower's inputs would have to move by 0.5 V, beyond the 0.4 V to 0.7 V over which the specification holds the amplifier. On the schematic at tt the same bench settles in 159.9 ns and 241.6 ns, and a hand estimate from the slew and the closed-loop time constant gives 223 ns (see the compensation comparison). The extracted block settles in about twice that, because of a slow tail. The output step kicks the bias line `vbp` by 3 mV through the extracted coupling of `out` to `vbp` (13.9 fF), and `vbp` returns through the reference's regulation loop over about 1 µs. The output follows it with an error of up to 0.8 mV, which holds it outside the 0.5 mV band until 1.5 µs.
 
 The PSRR of the follower at 1 MHz equals the open loop's A_dm/A_supply at tt on the schematic (35.48 dB against 35.47 dB, test `bench-psrr-open-loop`). It is set by the supply ripple that reaches the output through the PMOS sources m7 and mtail, whose gate line `vbp` does not follow `vdd` at 1 MHz.
 
@@ -250,10 +250,10 @@ One change helps both rows: a capacitor from `vbp` to `vdd`, which holds the PMO
 
 | Capacitor from `vbp` to `vdd` | Settling | PSRR at 1 MHz |
 |---|---|---|
-| none | 496.5 ns | 34.37 dB |
-| 1 pF | 534.5 ns | 34.85 dB |
-| 5 pF | 201.7 ns | 39.43 dB |
-| 20 pF | 198.3 ns | 48.79 dB |
+| none | 496.3 ns | 34.61 dB |
+| 1 pF | 534.2 ns | 35.07 dB |
+| 5 pF | 201.6 ns | 39.53 dB |
+| 20 pF | 198.2 ns | 48.50 dB |
 
 About 20 pF meets both rows at tt. As a MIM capacitor that is about 10,000 µm², more than the block's area, and the reference's loop margin (row ref_pm) with it has not been run, so the change is not made. A gate capacitor of a PMOS device would take about a quarter of that area.
 

@@ -32,20 +32,20 @@ Least, typical (tt, the first input level) and greatest value over every corner 
 | Row | Limit | Min | Typ | Max | Unit | Kind |
 |---|---|---|---|---|---|---|
 | dc_gain | >= 65 | 68.57 | 73.98 | 76.31 | dB | binding |
-| ugf | >= 10 | 10.61 | 11.43 | 16.33 | MHz | binding |
-| pm | >= 55 | 60.73 | 66.64 | 72.05 | deg | binding |
+| ugf | >= 10 | 10.62 | 11.44 | 16.34 | MHz | binding |
+| pm | >= 55 | 60.69 | 66.61 | 72.02 | deg | binding |
 | sigma_vos | <= 2 | 1.412 | 1.412 | 1.412 | mV | binding |
 | idd | <= 200 | 59.92 | 81.84 | 119.9 | uA | binding |
 | cc | <= 1 | 0.6826 | 0.7698 | 0.8622 | pF | binding |
 | startup | >= 0.95 <= 1.05 | 1 | 1 | 1 |  | binding |
-| settling | <= 200 | 393.7 | 496.5 | 528.9 | ns | stretch |
-| psrr | >= 40 | 33.52 | 34.37 | 37.17 | dB | stretch |
+| settling | <= 200 | 393.5 | 496.3 | 528.7 | ns | stretch |
+| psrr | >= 40 | 33.75 | 34.61 | 37.43 | dB | stretch |
 | area | <= 20000 | 8416 |  | 8416 | um2 | stretch |
-| pm_min | >= 55 | 60.73 | 66.64 | 72.05 | deg | binding |
-| gain_margin | >= 6 | 7.04 | 7.545 | 8.457 | dB | binding |
+| pm_min | >= 55 | 60.69 | 66.61 | 72.02 | deg | binding |
+| gain_margin | >= 6 | 7.029 | 7.532 | 8.44 | dB | binding |
 | sys_offset | >= -0.5 <= 0.5 | -0.4846 | 0.03844 | 0.2953 | mV | binding |
-| ref_pm | >= 45 | 54.34 | 59.05 | 60.37 | deg | binding |
-| ref_input | <= 1 | 8.599e-06 | 5.918e-5 | 0.0003683 | % | binding |
+| ref_pm | >= 45 | 54.43 | 59.14 | 60.45 | deg | binding |
+| ref_input | <= 1 | 8.598e-06 | 5.918e-5 | 0.0003683 | % | binding |
 
 ## Model and extracted block
 
@@ -54,11 +54,11 @@ The sizer's predictions from the schematic's operating point against the extract
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | dc_gain, predicted / extracted | 5011 / 4999 | 5941 / 5928 | 2735 / 2727 |
-| fun_hz, predicted / extracted | 1.23e+07 / 1.142e+07 | 1.145e+07 / 1.065e+07 | 1.395e+07 / 1.29e+07 |
-| pm_deg, predicted / extracted | 65.79 / 66.64 | 71.47 / 71.58 | 59.69 / 61.31 |
-| gm_db, predicted / extracted | 7.915 / 7.545 | 8.741 / 8.442 | 7.484 / 7.052 |
+| fun_hz, predicted / extracted | 1.23e+07 / 1.143e+07 | 1.145e+07 / 1.066e+07 | 1.395e+07 / 1.291e+07 |
+| pm_deg, predicted / extracted | 65.79 / 66.61 | 71.47 / 71.56 | 59.69 / 61.28 |
+| gm_db, predicted / extracted | 7.915 / 7.532 | 8.741 / 8.426 | 7.484 / 7.041 |
 | f1_hz, predicted / extracted | 2593 / 2428 | 1994 / 1879 | 5454 / 5065 |
-| fn_hz, predicted / extracted | 4.263e+07 / 4.273e+07 | 3.504e+07 / 3.56e+07 | 5.228e+07 / 5.198e+07 |
+| fn_hz, predicted / extracted | 4.263e+07 / 4.272e+07 | 3.504e+07 / 3.56e+07 | 5.228e+07 / 5.196e+07 |
 | cc_f, predicted / extracted | 7.334e-13 / 7.698e-13 | 8.259e-13 / 8.622e-13 | 6.463e-13 / 6.826e-13 |
 | fz_hz, predicted / extracted | 5.095e+07 / 4.896e+07 | 4.006e+07 / 3.869e+07 | 6.557e+07 / 6.265e+07 |
 
@@ -82,4 +82,4 @@ Area 8416 µm² (bounding box).
 
 ## Sign-off
 
-SIGNOFF PASS opamp_ifc, `signoff run signoff/opamp_ifc.toml` with signoff 1.6c on the GDS of SHA-256 `82d0023673122d4a…`.
+SIGNOFF PASS opamp_ifc, `signoff run signoff/opamp_ifc.toml` with signoff 1.6c on the GDS of SHA-256 `edc4e0e300844e08…`.
