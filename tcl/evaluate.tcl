@@ -52,6 +52,28 @@ proc fujis::evaluate::probe {instance name model quantity} {
     return "@m.$instance.x${name}_1.msky130_fd_pr__$model\[$quantity\]"
 }
 
+# One copy of the block in open loop, its output held at 0.9 V through a DC-only loop as in the ac bench;
+# the prefix names its own nets and sources, and the supplies are the deck's
+proc fujis::evaluate::open_loop {instance cell prefix vcm ac cload} {
+    return [list "$instance ${prefix}inp ${prefix}inn ${prefix}out vdd vss $cell" \
+        "v${prefix}inp ${prefix}inp 0 dc $vcm ac $ac" "c${prefix}l ${prefix}out 0 $cload" \
+        "v${prefix}shift ${prefix}out ${prefix}fb [expr {0.9 - $vcm}]" "l${prefix}fb ${prefix}fb ${prefix}inn 1e9" \
+        "c${prefix}fb ${prefix}inn 0 1"]
+}
+
+# The tran bench of a block around a netlist, writing the output's waveform to wave.data
+proc fujis::evaluate::step_deck {block header netlist vdd} {
+    set channel [open designs/$block/benches/settle.sp]
+    set bench [split [read $channel] \n]
+    close $channel
+    set at [lsearch -exact $bench "let vo = v(out)"]
+    if {$at < 0} {
+        error "designs/$block/benches/settle.sp has no line \"let vo = v(out)\" to write the waveform after"
+    }
+    set bench [linsert $bench [expr {$at + 1}] "wrdata wave.data v(out)"]
+    return [join [concat $header [list ".param vdd=$vdd cload=5p" $netlist] [lrange $bench 1 end]] \n]
+}
+
 # Write the evaluation deck
 proc fujis::evaluate::deck {kit topology sizing netlist corner vcm cload} {
     set drives [dict get [block [dict get $topology name]] drives]
@@ -60,10 +82,7 @@ proc fujis::evaluate::deck {kit topology sizing netlist corner vcm cload} {
     lappend lines $netlist
 
     # Open loop with the output held at 0.9 V, as in the ac bench
-    lappend lines \
-        "xdut inp inn out vdd vss [dict get $topology name]" \
-        "vvdd vdd 0 $vdd" "vvss vss 0 0" "vinp inp 0 dc $vcm ac 0" "cl out 0 $cload" \
-        "vshift out fb [expr {0.9 - $vcm}]" "lfb fb inn 1e9" "cfb inn 0 1"
+    lappend lines "vvdd vdd 0 $vdd" "vvss vss 0 0" {*}[open_loop xdut [dict get $topology name] "" $vcm 0 $cload]
     foreach node $drives {
         set net [expr {$node eq "out" ? "out" : "xdut.$node"}]
         lappend lines "cdrive_$node $net s$node 1" "v$node s$node 0 dc 0 ac 0"

@@ -314,28 +314,36 @@ proc fujis::model::response {numerator denominator} {
     variable grid
     lassign $grid low high density
     set points {}
-    set previous ""
-    set unwrapped 0.0
     for {set index 0} {$index <= ($high - $low) * $density} {incr index} {
         set frequency [expr {10.0 ** ($low + double($index) / $density)}]
         set s [list 0.0 [expr {2 * $pi * $frequency}]]
-        set value [cdiv [peval $numerator $s] [peval $denominator $s]]
-        set magnitude [cabs $value]
+        lappend points [list $frequency {*}[cdiv [peval $numerator $s] [peval $denominator $s]]]
+    }
+    return [bode $points "the model's response"]
+}
+
+# Points of frequency, gain in dB and unwrapped phase from points of frequency, real and imaginary part
+proc fujis::model::bode {points {what "the response"}} {
+    variable pi
+    set result {}
+    set previous ""
+    foreach point $points {
+        lassign $point frequency real imag
+        set magnitude [expr {hypot($real, $imag)}]
         if {$magnitude == 0} {
-            error "the model's response is zero at [format %.3g $frequency] Hz"
+            error "$what is zero at [format %.3g $frequency] Hz"
         }
-        set angle [expr {atan2([lindex $value 1], [lindex $value 0]) * 180 / $pi}]
+        set angle [expr {atan2($imag, $real) * 180 / $pi}]
         if {$previous eq ""} {
             set unwrapped $angle
         } else {
             set change [expr {$angle - $previous}]
-            set change [expr {$change - 360.0 * round($change / 360.0)}]
-            set unwrapped [expr {$unwrapped + $change}]
+            set unwrapped [expr {$unwrapped + $change - 360.0 * round($change / 360.0)}]
         }
         set previous $angle
-        lappend points [list $frequency [expr {20 * log10($magnitude)}] $unwrapped]
+        lappend result [list $frequency [expr {20 * log10($magnitude)}] $unwrapped]
     }
-    return $points
+    return $result
 }
 
 # Find where a column crosses a level

@@ -153,23 +153,6 @@ proc fujis::sheet::write {path text} {
     close $channel
 }
 
-# Read a waveform of two or three columns
-proc fujis::sheet::wave {path} {
-    if {![file readable $path]} {
-        error "fujis::sheet: there is no waveform at $path"
-    }
-    set channel [open $path]
-    set result {}
-    foreach line [split [read $channel] \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields]} {
-            lappend result $fields
-        }
-    }
-    close $channel
-    return $result
-}
-
 # Write the datasheet of a block from its last signoff run
 proc fujis::sheet {block args} {
     variable sheet::root
@@ -205,25 +188,21 @@ proc fujis::sheet {block args} {
     set runs {}
     foreach name $corners {
         set corner [lsearch -inline -index 1 $fujis::size::corners $name]
-        lappend runs [list ac_$name [join [concat [fujis::evaluate::header $kit $corner] [list $netlist \
-            "xdut inp inn out vdd vss $block" "vvdd vdd 0 [dict get $corner vdd]" "vvss vss 0 0" "vinp inp 0 dc 0.4 ac 1" "cl out 0 5p" \
-            "vshift out fb 0.5" "lfb fb inn 1e9" "cfb inn 0 1" ".control" "ac dec 20 1 10g" "wrdata response.data v(out)" ".endc" ".end"]] \n] $name {}]
+        lappend runs [list ac_$name [join [concat [fujis::evaluate::header $kit $corner] \
+            [list $netlist "vvdd vdd 0 [dict get $corner vdd]" "vvss vss 0 0"] [fujis::evaluate::open_loop xdut $block "" 0.4 1 5p] \
+            [list ".control" "ac dec 20 1 10g" "wrdata response.data v(out)" ".endc" ".end"]] \n] $name {}]
     }
-    set channel [open designs/$block/benches/settle.sp]
-    set bench [split [read $channel] \n]
-    close $channel
-    lappend runs [list step [join [concat [fujis::evaluate::header $kit [lindex $fujis::size::corners 0]] \
-        [list ".param vdd=1.8 cload=5p" $netlist] \
-        [lmap line [lrange $bench 1 end] {expr {$line eq "let vo = v(out)" ? "let vo = v(out)\nwrdata wave.data v(out)" : $line}}]] \n] tt settle_ns]
+    lappend runs [list step [fujis::evaluate::step_deck $block [fujis::evaluate::header $kit [lindex $fujis::size::corners 0]] $netlist 1.8] \
+        tt settle_ns]
     set results [fujis::spice::batch $runs -jobs 4 -kit [dict get $kit name] -root [dict get $options -root]]
     set responses {}
     foreach name $corners {
         set points [fujis::fit::read [file join [dict get $results ac_$name folder] response.data]]
-        dict set responses $name [fujis::verify::bode $points]
+        dict set responses $name [fujis::model::bode $points]
     }
     sheet::bode $responses $figures_folder/bode.svg
     # Keep one point in five of the transient
-    set wave [sheet::wave [file join [dict get $results step folder] wave.data]]
+    set wave [fujis::spice::wave [file join [dict get $results step folder] wave.data]]
     set kept {}
     for {set index 0} {$index < [llength $wave]} {incr index 5} {
         lappend kept [lrange [lindex $wave $index] 0 1]
@@ -231,7 +210,7 @@ proc fujis::sheet {block args} {
     sheet::step $kept $figures_folder/step.svg
 
     # Predictions against the extracted block
-    set verified [fujis::verify $block -extracted 1 -netlist $netlist_path -corners $corners -root [file join [dict get $options -root] verify]]
+    set compared [fujis::verify $block -extracted 1 -netlist $netlist_path -corners $corners -root [file join [dict get $options -root] verify]]
 
     # Layout picture and symbol
     set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
@@ -278,7 +257,7 @@ plots and the model table simulated on that run's extracted netlist. Do not edit
     foreach figure {dc_gain fun_hz pm_deg gm_db f1_hz fn_hz cc_f fz_hz} {
         set cells {}
         foreach name $corners {
-            set row [lindex [lmap row [dict get $verified rows] {expr {[dict get $row where] eq "$name vcm=0.4" && [dict get $row name] eq $figure ? $row : [continue]}}] 0]
+            set row [lindex [lmap row [dict get $compared rows] {expr {[dict get $row where] eq "$name vcm=0.4" && [dict get $row name] eq $figure ? $row : [continue]}}] 0]
             lappend cells [format "%.4g / %.4g" [dict get $row predicted] [dict get $row simulated]]
         }
         lappend lines "| $figure, predicted / extracted | [join $cells { | }] |"

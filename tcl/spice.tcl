@@ -120,6 +120,36 @@ proc fujis::spice::finish {folder corner expect output failed seconds} {
     return [dict create folder $folder values $values seconds $seconds]
 }
 
+# Read the columns of numbers that wrdata writes, of a given count if one is named
+proc fujis::spice::wave {path {columns ""}} {
+    if {![file readable $path]} {
+        error "there is no waveform at $path"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set result {}
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} {
+            continue
+        }
+        if {$columns ne "" && [llength $fields] != $columns} {
+            error "$path has a line that is not $columns numbers: $line"
+        }
+        foreach field $fields {
+            if {![fujis::finite $field]} {
+                error "$path has a line that is not numbers: $line"
+            }
+        }
+        lappend result $fields
+    }
+    if {[llength $result] < 2} {
+        error "$path holds fewer than two points"
+    }
+    return $result
+}
+
 # Run several decks at once, each in its own folder
 proc fujis::spice::batch {runs args} {
     variable root

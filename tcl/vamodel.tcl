@@ -26,7 +26,7 @@ proc fujis::vamodel::figures {a0 f1 fz fn q} {
             [list 0.0 [expr {2 * $pi * $frequency}]]]
         lappend points [list $frequency {*}$value]
     }
-    return [fujis::model::margins [fujis::verify::bode $points] "the model"]
+    return [fujis::model::margins [fujis::model::bode $points] "the model"]
 }
 
 # Move the dominant pole and the pair's Q until the model's unity-gain frequency and phase margin are the block's
@@ -56,26 +56,7 @@ proc fujis::vamodel::match {a0 f1 fz fn q ugf pm} {
 
 # Steepest rise and fall of a waveform after two times
 proc fujis::vamodel::steepest {path fall_start rise_start} {
-    if {![file readable $path]} {
-        error "fujis::vamodel: there is no waveform at $path"
-    }
-    set channel [open $path]
-    set points {}
-    foreach line [split [read $channel] \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {![llength $fields]} {
-            continue
-        }
-        if {[llength $fields] != 2 || ![fujis::finite [lindex $fields 0]] || ![fujis::finite [lindex $fields 1]]} {
-            close $channel
-            error "fujis::vamodel: $path has a line that is not a time and a voltage: $line"
-        }
-        lappend points $fields
-    }
-    close $channel
-    if {[llength $points] < 2} {
-        error "fujis::vamodel: $path holds fewer than two points"
-    }
+    set points [fujis::spice::wave $path 2]
     set rise 0.0
     set fall 0.0
     foreach first [lrange $points 0 end-1] second [lrange $points 1 end] {
@@ -121,27 +102,22 @@ proc fujis::vamodel {block args} {
     set header [fujis::evaluate::header $kit $corner]
 
     # Open loop at tt, and the output's reach with 50 mV of input either way
-    set open [join [concat $header [list $netlist \
-        "xdut inp inn out vdd vss $block" "vvdd vdd 0 1.8" "vvss vss 0 0" "vinp inp 0 dc $vcm ac 1" "cl out 0 5p" \
-        "vshift out fb [expr {0.9 - $vcm}]" "lfb fb inn 1e9" "cfb inn 0 1" \
-        ".control" "ac dec 40 1 10g" "wrdata response.data v(out)" ".endc" ".end"]] \n]
+    set open [join [concat $header [list $netlist "vvdd vdd 0 1.8" "vvss vss 0 0"] \
+        [fujis::evaluate::open_loop xdut $block "" $vcm 1 5p] \
+        [list ".control" "ac dec 40 1 10g" "wrdata response.data v(out)" ".endc" ".end"]] \n]
     set swing [join [concat $header [list $netlist \
         "xdut inp inn out vdd vss $block" "vvdd vdd 0 1.8" "vvss vss 0 0" "vinn inn 0 0.55" "vinp inp 0 0.6" "cl out 0 5p" \
         ".control" "op" "let high = v(out)" "alter vinp dc = 0.5" "op" "let low = v(out)" \
         {echo "out_high = $&op1.high"} {echo "out_low = $&low"} ".endc" ".end"]] \n]
     # The tran bench, for the output's steepest slope on each edge
-    set channel [open designs/$block/benches/settle.sp]
-    set bench [split [read $channel] \n]
-    close $channel
-    set step_deck [join [concat $header [list ".param vdd=1.8 cload=5p" $netlist] \
-        [lmap line [lrange $bench 1 end] {expr {$line eq "let vo = v(out)" ? "let vo = v(out)\nwrdata wave.data v(out)" : $line}}]] \n]
+    set step_deck [fujis::evaluate::step_deck $block $header $netlist 1.8]
     set results [fujis::spice::batch [list [list open $open tt {}] [list swing $swing tt {out_high out_low}] \
         [list step $step_deck tt settle_ns]] -jobs 3 -kit [dict get $kit name] -root [dict get $options -root]]
     lassign [vamodel::steepest [file join [dict get $results step folder] wave.data] 1.0e-6 3.0e-6] rising falling
 
     # Fit the open loop in the band that verify uses
     set points [fujis::fit::read [file join [dict get $results open folder] response.data]]
-    set response [fujis::model::margins [fujis::verify::bode $points] "the extracted gain"]
+    set response [fujis::model::margins [fujis::model::bode $points] "the extracted gain"]
     set fit [fujis::fit::response $points -high [expr {$fujis::verify::band * [dict get $response ugf_hz]}]]
     if {[dict get $fit a0] <= 0} {
         error "fujis::vamodel: the fitted gain from inp is not positive"
@@ -149,9 +125,8 @@ proc fujis::vamodel {block args} {
 
     # Offset, supply current and slew from the signoff run at tt
     set runs [dict get $options -runs]
-    set level [string map {. .} $vcm]
-    set offset [dict get [vamodel::logged $runs offset tt_vcm_$level] vos_mv]
-    set supply [dict get [vamodel::logged $runs dc tt_vcm_$level] idd_ua]
+    set offset [dict get [vamodel::logged $runs offset tt_vcm_$vcm] vos_mv]
+    set supply [dict get [vamodel::logged $runs dc tt_vcm_$vcm] idd_ua]
     set swing_values [dict get $results swing values]
 
     # Keep the fitted gain, zero and pair frequency, and move the dominant pole and Q onto the block's ugf and margin

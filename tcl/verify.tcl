@@ -136,17 +136,11 @@ proc fujis::verify::deck {kit corner netlist block vcm cload probes nodes inject
     lappend lines $netlist
 
     # Open loop with the output held at 0.9 V, as in the ac bench
-    lappend lines \
-        "xdut inp inn out vdd vss $block" \
-        "vvdd vdd 0 $vdd" "vvss vss 0 0" "vinp inp 0 dc $vcm ac 1" "cl out 0 $cload" \
-        "vshift out fb [expr {0.9 - $vcm}]" "lfb fb inn 1e9" "cfb inn 0 1"
+    lappend lines "vvdd vdd 0 $vdd" "vvss vss 0 0" {*}[fujis::evaluate::open_loop xdut $block "" $vcm 1 $cload]
 
     # A second copy, driven at the injection node with its neighbours held
     if {$inject} {
-        lappend lines \
-            "xprobe pinp pinn pout vdd vss $block" \
-            "vpinp pinp 0 dc $vcm" "cpl pout 0 $cload" \
-            "vpshift pout pfb [expr {0.9 - $vcm}]" "lpfb pfb pinn 1e9" "cpfb pinn 0 1" \
+        lappend lines {*}[fujis::evaluate::open_loop xprobe $block p $vcm 0 $cload] \
             "cdrive_inj xprobe.inj sinj 1" "vsinj sinj 0 dc 0 ac 1"
         foreach net $held {
             lappend lines "cdrive_$net xprobe.$net s$net 1" "vs$net s$net 0 dc 0 ac 0"
@@ -187,30 +181,6 @@ proc fujis::verify::cc_deck {kit corner netlist bench} {
     set deck [fujis::evaluate::header $kit $corner]
     lappend deck ".param vdd=[dict get $corner vdd]" $netlist {*}[lrange $lines 1 end]
     return [join $deck \n]
-}
-
-# Points of frequency, gain in dB and unwrapped phase
-proc fujis::verify::bode {points} {
-    set pi [expr {acos(-1)}]
-    set result {}
-    set previous ""
-    foreach point $points {
-        lassign $point frequency real imag
-        set magnitude [expr {hypot($real, $imag)}]
-        if {$magnitude == 0} {
-            error "the response is zero at $frequency Hz"
-        }
-        set angle [expr {atan2($imag, $real) * 180 / $pi}]
-        if {$previous eq ""} {
-            set unwrapped $angle
-        } else {
-            set change [expr {$angle - $previous}]
-            set unwrapped [expr {$unwrapped + $change - 360.0 * round($change / 360.0)}]
-        }
-        set previous $angle
-        lappend result [list $frequency [expr {20 * log10($magnitude)}] $unwrapped]
-    }
-    return $result
 }
 
 # Ratio of a simulated value to its prediction, judged against the factor
@@ -469,7 +439,7 @@ proc fujis::verify::simulated {run prediction} {
     set values [dict get $run values]
     set folder [dict get $run folder]
     set points [fujis::fit::read [file join $folder response.data]]
-    set response [fujis::model::margins [bode $points] "the simulated gain"]
+    set response [fujis::model::margins [fujis::model::bode $points] "the simulated gain"]
     set model [dict get $prediction model]
     set high [expr {$band * [dict get $model figures ugf_hz]}]
     if {[catch {fujis::fit::response $points -high $high} fit]} {

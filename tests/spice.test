@@ -50,3 +50,23 @@ tcltest::test run-nokit {the made-up kit nokit is refused} -body {
 tcltest::test first-error-joins {an error header is joined to its cause} -body {
     fujis::spice::first_error "Circuit: x\nError on line 3 :\n  r1 a 0\n\nmore"
 } -result {Error on line 3 : r1 a 0}
+
+tcltest::test wave-columns {a waveform reads as rows of numbers} -body {
+    llength [fujis::spice::wave tests/cases/fujis/wave_edges.data 2]
+} -result 7
+
+tcltest::test wave-missing {a waveform that is not there fails} -body {
+    fujis::spice::wave tests/cases/fujis/no_such.data
+} -returnCodes error -result {there is no waveform at tests/cases/fujis/no_such.data}
+
+tcltest::test wave-three-columns {a row of three numbers fails where two are asked for} -body {
+    fujis::spice::wave tests/cases/fujis/wave_three.data 2
+} -returnCodes error -match glob -result {*has a line that is not 2 numbers: *}
+
+tcltest::test wave-nan {a row with nan fails} -body {
+    fujis::spice::wave tests/cases/fujis/wave_nan.data
+} -returnCodes error -match glob -result {*has a line that is not numbers: *nan}
+
+tcltest::test wave-short {a waveform of one point fails} -body {
+    fujis::spice::wave tests/cases/fujis/wave_short.data
+} -returnCodes error -match glob -result {*holds fewer than two points}

@@ -121,4 +121,16 @@ tcltest::test va-card-no-runs {the model card can't be written without a signoff
         -root [tcltest::makeDirectory card_runs_empty]
 } -returnCodes error -match glob -result {fujis::vamodel: there is no run log at *}
 
+tcltest::test va-steepest-edges {the steepest fall between the two times and the steepest rise after the second, by hand 4 and 5 V/us} -body {
+    lmap slope [fujis::vamodel::steepest tests/cases/fujis/wave_edges.data 1.0e-6 3.0e-6] {format %.3g [expr {$slope / 1e6}]}
+} -result {4 5}
+
+tcltest::test va-steepest-swapped {the same edges with each pair of slopes in the other order} -body {
+    lmap slope [fujis::vamodel::steepest tests/cases/fujis/wave_edges_swapped.data 1.0e-6 3.0e-6] {format %.3g [expr {$slope / 1e6}]}
+} -result {4 5}
+
+tcltest::test va-steepest-garbled {a waveform with a row of three numbers fails} -body {
+    fujis::vamodel::steepest tests/cases/fujis/wave_three.data 1.0e-6 3.0e-6
+} -returnCodes error -match glob -result {*has a line that is not 2 numbers: *}
+
 tcltest::cleanupTests

@@ -111,7 +111,7 @@ It prints the table and one line for each device at its transistor of least marg
 | `designs/opamp_ifc/xschem/opamp_ifc.sch` | the block with the kit's xschem symbols, one symbol for each device of the sizing with its units as `mult`, in groups (input pair and tail, split mirror with `inj`, compensation, second stage, reference, start-up), and a net label on every pin |
 | `designs/opamp_ifc/xschem/opamp_ifc.sym` | the block's symbol, pins in the order `inp inn out vdd vss` |
 | `designs/opamp_ifc/xschem/tb_ac.sch`, `tb_dc.sch`, `tb_tran.sch` | testbenches around the symbol, with the kit's models from `$::SKYWATER_MODELS` and an ngspice control block, to open and run in xschem |
-| `designs/opamp_ifc/xschem/xschemrc` | the kit's xschem set-up with this folder on the library path (written by hand) |
+| `designs/opamp_ifc/xschem/xschemrc` | the kit's xschem set-up with this folder on the library path (not generated) |
 | `designs/opamp_ifc/cace/opamp_ifc.yaml` | the CACE datasheet (CACE 2.13.0, format 5.2): pins, conditions (1.8 V, 5 pF, vcm 0.4 V and 0.7 V), the corners tt, ss_cold and ff_hot, and every row of the specification with its limit, the stretch rows with `fail: false` |
 | `designs/opamp_ifc/cace/templates/*.sch` | CACE's testbench for each row: the corner, the block and the project's own bench deck from `designs/opamp_ifc/benches/` |
 | `designs/opamp_ifc/benches/sigma.sp` | 40 followers in one mismatch run at tt, whose spread is σ(Vos) |
@@ -175,7 +175,7 @@ The bare load itself varies from 2 s to 4 s between runs on this machine, which 
 
 ## Behavioural model and datasheet
 
-`models/opamp_ifc.va` is a Verilog-A model of the block (written by hand): DC gain, a dominant pole, one real zero and a pair, the input offset, slew limits on each edge, the output swing and the supply current. OpenVAF compiles it (`openvaf models/opamp_ifc.va -o build/osdi/opamp_ifc.osdi`), and ngspice loads it with `pre_osdi` in a `.control` block before the netlist. `models/opamp_ifc_tt.spice` holds its parameters at tt, written by `tclsh tcl/make.tcl vamodel opamp_ifc` from the last signoff run: the gain, zero and pair frequency from a fit of the extracted block's open loop, the dominant pole and Q moved onto its unity-gain frequency and phase margin, the offset and supply current from the signoff run, the swing from a DC run and the slew limits from the steepest slope of each edge of the `tran` bench.
+`models/opamp_ifc.va` is a Verilog-A model of the block (not generated): DC gain, a dominant pole, one real zero and a pair, the input offset, slew limits on each edge, the output swing and the supply current. OpenVAF compiles it (`openvaf models/opamp_ifc.va -o build/osdi/opamp_ifc.osdi`), and ngspice loads it with `pre_osdi` in a `.control` block before the netlist. `models/opamp_ifc_tt.spice` holds its parameters at tt, written by `tclsh tcl/make.tcl vamodel opamp_ifc` from the last signoff run: the gain, zero and pair frequency from a fit of the extracted block's open loop, the dominant pole and Q moved onto its unity-gain frequency and phase margin, the offset and supply current from the signoff run, the swing from a DC run and the slew limits from the steepest slope of each edge of the `tran` bench.
 
 | Figure at tt, inputs 0.4 V | Model | Extracted block |
 |---|---|---|
