@@ -8,7 +8,7 @@ BLOCKS = opamp_ifc opamp_miller
 DRAWN = opamp_ifc
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all size netlist xschem layout layout-check tables mismatch signoff verify datasheet test check clean
+.PHONY: all size netlist xschem layout layout-check tables mismatch signoff verify cace datasheet test check clean
 
 all: size signoff
 
@@ -78,7 +78,13 @@ verify:
 	tclsh tcl/make.tcl verify opamp_ifc -extracted
 
 # Run the CACE datasheet of each drawn block at tt on its schematic, or the same benches in ngspice without CACE
-datasheet: xschem
+cace: xschem
+	status=0; \
+	for block in $(DRAWN); do tclsh tcl/make.tcl cace $$block || status=1; done; \
+	exit $$status
+
+# Write the datasheet of each drawn block from its last signoff run
+datasheet:
 	status=0; \
 	for block in $(DRAWN); do tclsh tcl/make.tcl datasheet $$block || status=1; done; \
 	exit $$status
@@ -94,7 +100,7 @@ check: layout
 	$(MAKE) mismatch || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(MAKE) verify || status=1; \
-	$(MAKE) datasheet || status=1; \
+	$(MAKE) cace || status=1; \
 	tclsh tests/all.tcl || status=1; \
 	exit $$status
 

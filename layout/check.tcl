@@ -55,6 +55,68 @@ proc touched {layer x1 y1 x2 y2} {
     return [expr {[llength [lindex [what -list] 0]] > 0}]
 }
 
+# Split the transistors gated by inp or inn into the pair, on the tail that most of them share, and strays
+proc pair_of {devices} {
+    set gated [lmap device $devices {expr {[dict get $device gate] in {inp inn} ? $device : [continue]}}]
+    if {![llength $gated]} {
+        return [dict create tail "" pair {} faults [list "no transistor has its gate on inp or inn"]]
+    }
+
+    # Count the gated transistors on each node, and the inputs that gate them
+    set counts {}
+    set inputs {}
+    foreach device $gated {
+        foreach node [lsort -unique [dict get $device terminals]] {
+            dict incr counts $node
+            dict set inputs $node [dict get $device gate] 1
+        }
+    }
+
+    # Take the node that most of them share with both inputs on it.
+    # Pair drains shorted together tie with the tail, and fail as undecided.
+    set tail ""
+    set most 0
+    set tied {}
+    dict for {node count} $counts {
+        if {[dict size [dict get $inputs $node]] < 2} {
+            continue
+        }
+        if {$count > $most} {
+            set tail $node
+            set most $count
+            set tied {}
+        } elseif {$count == $most} {
+            lappend tied $node
+        }
+    }
+    if {$tail eq ""} {
+        return [dict create tail "" pair {} faults [list "no node is shared by transistors gated by inp and by inn"]]
+    }
+    if {[llength $tied]} {
+        return [dict create tail "" pair {} faults [list [format "the pair's tail is undecided: %s each hold %d transistors gated by inp or inn" \
+            [join [lsort [linsert $tied 0 $tail]] " and "] $most]]]
+    }
+
+    # Name every gated transistor off the tail, and any with both terminals on it
+    set pair {}
+    set faults {}
+    foreach device $gated {
+        set terminals [dict get $device terminals]
+        set where "([um [dict get $device x]], [um [dict get $device y]]) um"
+        if {$tail ni $terminals} {
+            set body [lsearch -all -inline -exact $terminals [dict get $device body]]
+            set on [expr {[llength $body] == 1 ? "its source on [lindex $body 0]" : "its terminals on [join $terminals { and }]"}]
+            lappend faults "a transistor gated by [dict get $device gate] at $where is not on the pair's tail $tail, with $on"
+            continue
+        }
+        if {[lsort -unique $terminals] eq [list $tail]} {
+            lappend faults "a transistor gated by [dict get $device gate] at $where has both terminals on the pair's tail $tail"
+        }
+        lappend pair $device
+    }
+    return [dict create tail $tail pair $pair faults $faults]
+}
+
 # Run every step, so that an error stops the check as a failure
 proc check {gds cell folder} {
     global unit
@@ -82,6 +144,7 @@ proc check {gds cell folder} {
     extract no all
     extract all
     set channel [open ${cell}_check.ext]
+    fconfigure $channel -encoding utf-8
     set devices {}
     foreach line [split [read $channel] \n] {
         if {![string match "device msubckt *" $line]} {
@@ -92,30 +155,26 @@ proc check {gds cell folder} {
             fail "the extraction has a transistor line that can't be read: $line"
             continue
         }
-        lappend devices [dict create model $model x $x y $y l $length w $width gate $gate terminals [list $first $second]]
+        lappend devices [dict create model $model x $x y $y l $length w $width body $body gate $gate terminals [list $first $second]]
     }
     close $channel
     puts "check: [llength $devices] transistors extracted"
 
-    # Find the pair by its gates, its tail as the terminal all of its devices share, and d1 as the drain under inn
-    set pair [lmap device $devices {expr {[dict get $device gate] in {inp inn} ? $device : [continue]}}]
-    if {![llength $pair]} {
-        fail "no transistor has its gate on inp or inn"
+    # Find the pair and its tail, and d1 as the drain under inn
+    set found [pair_of $devices]
+    foreach fault [dict get $found faults] {
+        fail $fault
+    }
+    set tail [dict get $found tail]
+    if {$tail eq ""} {
         finish
     }
-    set tail [dict get [lindex $pair 0] terminals]
-    foreach device $pair {
-        set tail [lmap node $tail {expr {$node in [dict get $device terminals] ? $node : [continue]}}]
-    }
-    if {[llength $tail] != 1} {
-        fail "the pair's transistors share [llength $tail] source nodes, not one"
-        finish
-    }
-    set tail [lindex $tail 0]
+    set pair [dict get $found pair]
     set d1 ""
     foreach device $pair {
-        if {[dict get $device gate] eq "inn"} {
-            set d1 [lsearch -inline -not -exact [dict get $device terminals] $tail]
+        set drain [lsearch -inline -not -exact [dict get $device terminals] $tail]
+        if {[dict get $device gate] eq "inn" && $drain ne ""} {
+            set d1 $drain
         }
     }
     set mirror [lmap device $devices {expr {[dict get $device gate] eq $d1 ? $device : [continue]}}]

@@ -1,354 +1,317 @@
-# CACE datasheet run, with plain ngspice in its place when CACE can't run
+# Datasheet of a signed-off block
 
 namespace eval fujis::datasheet {
-    variable root build/cace
+    variable root build/datasheet
+    variable corners {tt ss_cold ff_hot}
 
-    # What each bench prints for each datasheet result, and the scale from that to the datasheet's unit
-    variable printed {
-        gain_db {gain_db 1} ugf {ugf_mhz 1} pm_deg {pm_deg 1} idd {idd_ua 1} cc {cc_pf 1}
-        ref_ratio {ref_ratio 1} settle {settle_ns 1} sigma_vos {sigma_vos_mv 1} psrr_db {psrr_db 1}
-    }
+    # Units that take an SI prefix, and the prefixes by power of ten
+    variable scaled {Hz F V A s W H Ω}
+    variable prefixes {-18 a -15 f -12 p -9 n -6 µ -3 m 0 {} 3 k 6 M 9 G 12 T}
 }
 
-# Corner files and the ngspice start-up file that the templates include
-proc fujis::datasheet::setup {kit folder} {
-    file mkdir $folder/corners
-    foreach corner $fujis::size::corners {
-        set channel [open $folder/corners/[dict get $corner name].spice w]
-        puts $channel [join [fujis::evaluate::header $kit $corner] \n]
-        close $channel
+# A number to four significant digits, in decimals without an exponent
+proc fujis::datasheet::decimal {value} {
+    set rounded [format %.3e $value]
+    if {$rounded == 0} {
+        return 0
     }
+    regexp {e([-+]\d+)$} $rounded -> power
+    set places [expr {3 - [scan $power %d]}]
+    if {$places <= 0} {
+        return [format %.0f $rounded]
+    }
+    return [string trimright [string trimright [format %.${places}f $rounded] 0] .]
+}
 
-    # The typical corner with the kit's mismatch switched on, at a fixed seed
-    set channel [open $folder/corners/tt_mm.spice w]
-    puts $channel [join [lreplace [fujis::evaluate::header $kit [lindex $fujis::size::corners 0]] 1 1 ".param MC_MM_SWITCH=1"] \n]
-    puts $channel ".option seed=1"
-    close $channel
-    set lines {}
-    set channel [open [file join [dict get $kit models] spinit]]
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^\s*set\s} $line]} {
-            lappend lines [string trim $line]
+# A figure with its unit, and an SI prefix when the unit takes one
+# The prefix keeps the mantissa from 1 to below 1000 unless one is asked for.
+proc fujis::datasheet::engineering {value {unit ""} {prefix auto}} {
+    variable scaled
+    variable prefixes
+    if {![fujis::finite $value]} {
+        error "fujis::datasheet: \"$value\" is not a number"
+    }
+    set power 0
+    if {$unit in $scaled} {
+        if {$prefix ne "auto"} {
+            set found [lsearch -exact [dict values $prefixes] $prefix]
+            if {$found < 0} {
+                error "fujis::datasheet: \"$prefix\" is not an SI prefix"
+            }
+            set power [lindex [dict keys $prefixes] $found]
+        } elseif {[format %.3e $value] != 0} {
+            # Take the power after rounding, so that 999.96 Hz reads 1 kHz
+            regexp {e([-+]\d+)$} [format %.3e $value] -> exponent
+            set power [expr {max(-18, min(12, 3 * int(floor([scan $exponent %d] / 3.0))))}]
         }
+    } elseif {$prefix ne "auto"} {
+        error "fujis::datasheet: the unit \"$unit\" takes no SI prefix"
     }
-    close $channel
-    # Let the benches' own includes, relative to the project, resolve in CACE's run folders
-    lappend lines "set num_threads=1" "setcs sourcepath = ( \$sourcepath [pwd] )"
-    set channel [open $folder/spiceinit w]
-    puts $channel [join $lines \n]
-    close $channel
+    set text [decimal [expr {$value / 10.0 ** $power}]]
+    if {$unit eq ""} {
+        return $text
+    }
+    return "$text [dict get $prefixes $power]$unit"
 }
 
-# Parse the table of a CACE summary into rows of parameter, result, limits, values and status
-proc fujis::datasheet::summary {path} {
-    if {![file readable $path]} {
-        error "there is no CACE summary at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line {^\*\*netlist source\*\*:\s*(\S+)} $text -> source]} {
-        error "the CACE summary $path names no netlist source"
+# Rows of the specification from the configuration and its included limits
+proc fujis::datasheet::rows {config} {
+    set files [list $config]
+    set text [fujis::read_text $config]
+    if {[regexp -line {^include\s*=\s*"([^"]+)"} $text -> included]} {
+        set files [list $included $config]
     }
     set rows {}
-    set header 0
-    foreach line [split $text \n] {
-        if {![string match |* [string trim $line]]} {
-            continue
-        }
-        # Drop the zero-width spaces that CACE writes in empty cells
-        set cells [lmap cell [lrange [split [string trim $line] |] 1 end-1] {string trim [string map [list \u200b ""] $cell]}]
-        if {[lindex $cells 0] eq "Parameter"} {
-            set header 1
-            continue
-        }
-        if {[string match :-* [lindex $cells 0]]} {
-            continue
-        }
-        if {!$header || [llength $cells] != 10} {
-            error "the CACE summary $path has a row that is not of ten cells: [string trim $line]"
-        }
-        lassign $cells display tool result min_limit min_value typ_target typ_value max_limit max_value status
-        if {![regexp {^(Pass|Fail|Skip)} $status -> verdict]} {
-            error "the CACE summary $path gives $result the status \"$status\""
-        }
-        lappend rows [dict create display $display tool $tool result $result min_limit $min_limit min_value $min_value \
-            max_limit $max_limit max_value $max_value status $verdict]
-    }
-    if {![llength $rows]} {
-        error "the CACE summary $path holds no result"
-    }
-    return [dict create source $source rows $rows text $text]
-}
-
-# Number and unit of a summary cell
-proc fujis::datasheet::cell {text} {
-    if {![regexp {^([-+0-9.eE]+)\s*(\S*)$} $text -> number unit] || ![fujis::finite $number]} {
-        error "the CACE summary cell \"$text\" is not a number with a unit"
-    }
-    return [list $number $unit]
-}
-
-# One judged row of the summary; a stretch row is judged and marked, and never fails the run
-proc fujis::datasheet::row {entry result least most cace} {
-    set verdict [expr {[judge $least $entry] eq "Pass" && [judge $most $entry] eq "Pass" ? "Pass" : "Fail"}]
-    set stretch [dict exists $entry stretch]
-    return [dict create display [dict get $entry display] result $result unit [dict get $entry unit] \
-        minimum [expr {[dict exists $entry minimum] ? [dict get $entry minimum] : ""}] least $least \
-        maximum [expr {[dict exists $entry maximum] ? [dict get $entry maximum] : ""}] most $most cace $cace \
-        verdict $verdict status [expr {$stretch ? "$verdict (stretch)" : $verdict}]]
-}
-
-# The project's judgement of CACE's rows, against the limits of the datasheet's writer
-proc fujis::datasheet::rejudge {rows} {
-    set entries {}
-    dict for {name parameter} $fujis::emit::parameters {
-        dict for {result entry} [dict get $parameter results] {
-            dict set entries $result $entry
-        }
-    }
-    set judged {}
-    set seen {}
-    foreach cace $rows {
-        set result [dict get $cace result]
-        if {$result eq "area" && [dict get $cace tool] eq "magic_area" && [dict get $cace status] eq "Skip"} {
-            continue
-        }
-        if {![dict exists $entries $result]} {
-            error "CACE reports $result, which the datasheet's writer does not hold"
-        }
-        if {[dict get $cace status] eq "Skip"} {
-            error "CACE skipped $result"
-        }
-        set entry [dict get $entries $result]
-
-        # Read the value that CACE compared with each limit, in the datasheet's unit
-        set values {}
-        foreach side {min max} {
-            set text [dict get $cace ${side}_value]
-            if {$text eq ""} {
+    foreach path $files {
+        set lines [split [fujis::read_text $path] \n]
+        set current ""
+        foreach line [concat $lines {{[[end]]}}] {
+            set line [string trim $line]
+            if {[string match {\[\[*\]\]} $line] || [string match {\[*\]} $line]} {
+                if {$current ne "" && [dict exists $current name]} {
+                    lappend rows $current
+                }
+                set current [expr {$line eq {[[spec]]} ? [dict create stretch false] : ""}]
                 continue
             }
-            lassign [cell $text] number unit
-            if {$unit ne [dict get $entry unit]} {
-                error "CACE gives $result in \"$unit\", where the datasheet asks for \"[dict get $entry unit]\""
+            if {$current eq "" || ![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
+                continue
             }
-            lappend values $number
-        }
-        if {![llength $values]} {
-            error "CACE gives no value of $result"
-        }
-        lappend judged [row $entry $result [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values] [dict get $cace status]]
-        lappend seen $result
-    }
-    foreach result [dict keys $entries] {
-        if {$result ni $seen} {
-            error "CACE's summary holds no $result"
-        }
-    }
-    return $judged
-}
-
-# Summary table of judged rows
-proc fujis::datasheet::table {rows} {
-    set lines [list "| Parameter | Result | Min limit | Least | Max limit | Greatest | CACE | Status |" "|---|---|---|---|---|---|---|---|"]
-    foreach row $rows {
-        dict with row {}
-        lappend lines [format "| %s | %s | %s | %.5g %s | %s | %.5g %s | %s | %s |" $display $result \
-            [expr {$minimum eq "" ? "" : "$minimum $unit"}] $least $unit [expr {$maximum eq "" ? "" : "$maximum $unit"}] \
-            $most $unit [expr {$cace eq "" ? "not run" : $cace}] $status]
-    }
-    return [join $lines \n]
-}
-
-# Judge one value against the datasheet's limits
-proc fujis::datasheet::judge {value limits} {
-    if {![fujis::finite $value]} {
-        error "the value \"$value\" is not a number"
-    }
-    if {[dict exists $limits minimum] && $value < [dict get $limits minimum]} {
-        return Fail
-    }
-    if {[dict exists $limits maximum] && $value > [dict get $limits maximum]} {
-        return Fail
-    }
-    return Pass
-}
-
-# Replace each include of a project file with the file itself
-proc fujis::datasheet::inline {text} {
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp {^\.include\s+(designs/\S+)$} [string trim $line] -> path]} {
-            set channel [open $path]
-            lappend lines {*}[lrange [split [read $channel] \n] 1 end]
-            close $channel
-        } else {
-            lappend lines $line
-        }
-    }
-    return [join $lines \n]
-}
-
-# The same benches as plain ngspice control scripts, on xschem's netlist of the schematic
-proc fujis::datasheet::fallback {block kit corners netlist folder jobs} {
-    variable printed
-    set channel [open $netlist]
-    set cell [read $channel]
-    close $channel
-    set runs {}
-    set cases {}
-    dict for {name parameter} $fujis::emit::parameters {
-        set channel [open designs/$block/benches/[dict get $parameter bench].sp]
-        set bench [inline [read $channel]]
-        close $channel
-        set levels [expr {"vcm" in [dict get $parameter conditions] ? {0.4 0.7} : {""}}]
-        set own $corners
-        if {[dict exists $parameter corner]} {
-            set mismatch [lreplace [fujis::evaluate::header $kit [lindex $fujis::size::corners 0]] 1 1 ".param MC_MM_SWITCH=1"]
-            set own [list [dict merge [lindex $fujis::size::corners 0] {name tt_mm}]]
-        }
-        foreach corner $own {
-            foreach vcm $levels {
-                set run [string map {. p} "${name}_[dict get $corner name][expr {$vcm eq "" ? "" : "_$vcm"}]"]
-                if {[dict get $corner name] eq "tt_mm"} {
-                    set deck [concat $mismatch [list ".option seed=1"]]
-                } else {
-                    set deck [fujis::evaluate::header $kit $corner]
-                }
-                lappend deck ".param vdd=[dict get $corner vdd] cload=5p" $cell
-                if {$vcm ne ""} {
-                    lappend deck ".param vcm=$vcm"
-                }
-                lappend deck {*}[lrange [split $bench \n] 1 end]
-                set expect [lmap result [dict keys [dict get $parameter results]] {lindex [dict get $printed $result] 0}]
-                lappend runs [list $run [join $deck \n] [dict get $corner name] $expect]
-                lappend cases [list $name $run [dict get $corner name] $vcm]
+            if {[regexp {^"(.*)"$} $value -> inner]} {
+                set value $inner
             }
-        }
-    }
-    set results [fujis::spice::batch $runs -jobs $jobs -kit [dict get $kit name] -root $folder/fallback]
-
-    # Worst case of each result over the corners and levels
-    set rows {}
-    dict for {name parameter} $fujis::emit::parameters {
-        dict for {result entry} [dict get $parameter results] {
-            lassign [dict get $printed $result] figure scale
-            set values {}
-            foreach case $cases {
-                lassign $case case_name run
-                if {$case_name eq $name} {
-                    lappend values [expr {$scale * [dict get $results $run values $figure]}]
-                }
-            }
-            set least [tcl::mathfunc::min {*}$values]
-            set most [tcl::mathfunc::max {*}$values]
-            lappend rows [row $entry $result $least $most ""]
+            dict set current $key $value
         }
     }
     return $rows
 }
 
-# Run the datasheet of a block with CACE, or the same benches with ngspice when CACE can't run
-proc fujis::datasheet {block args} {
-    variable datasheet::root
-    set options [fujis::options $args [list -cace "" -corners {tt} -jobs 4 -root $root -netlist build/xschem/$block.spice] fujis::datasheet]
-    set folder [dict get $options -root]
-    set kit [fujis::kit]
-    set sheet designs/$block/cace/$block.yaml
-    foreach path [list $sheet [dict get $options -netlist]] {
-        if {![file readable $path]} {
-            error "fujis::datasheet: there is no $path"
+# Fields of one CSV line, some of them quoted
+proc fujis::datasheet::csv {line} {
+    set fields {}
+    set rest $line
+    while {1} {
+        if {[regexp {^"([^"]*)"(,|$)(.*)$} $rest -> field separator rest] || [regexp {^([^,"]*)(,|$)(.*)$} $rest -> field separator rest]} {
+            lappend fields $field
+            if {$separator eq ""} {
+                return $fields
+            }
+        } else {
+            error "fujis::datasheet: a CSV line can't be read: $line"
         }
     }
-    set corners {}
-    foreach name [dict get $options -corners] {
-        set found [lsearch -inline -index 1 $fujis::size::corners $name]
-        if {$found eq ""} {
-            error "fujis::datasheet: $name is not a corner of the datasheet"
+}
+
+# Values of every row at every case from signoff's values.csv
+proc fujis::datasheet::values {path} {
+    if {![file readable $path]} {
+        error "fujis::datasheet: there is no $path: run signoff run first"
+    }
+    set lines [split [string trim [fujis::read_text $path]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "fujis::datasheet: $path does not start with the header of signoff's values"
+    }
+    set result {}
+    foreach line [lrange $lines 1 end] {
+        set fields [csv $line]
+        if {[llength $fields] != 5} {
+            error "fujis::datasheet: $path has a line that is not five fields: $line"
         }
-        lappend corners $found
-    }
-    file mkdir $folder
-    datasheet::setup $kit $folder
-
-    # The datasheet at the chosen corners, rooted at the block
-    set channel [open $sheet]
-    set text [read $channel]
-    close $channel
-    set names [lmap corner $corners {dict get $corner name}]
-    set text [string map [list "enumerate: \[tt, ss_cold, ff_hot\]" "enumerate: \[[join $names {, }]\]" \
-        "  root: .." "  root: [file normalize designs/$block]"] $text]
-    set run_sheet [file normalize $folder/$block.yaml]
-    set channel [open $run_sheet w]
-    puts -nonewline $channel $text
-    close $channel
-
-    # Find CACE
-    set cace [dict get $options -cace]
-    if {$cace eq ""} {
-        set cace [expr {[file executable build/venv/bin/cace] ? "build/venv/bin/cace" : [lindex [auto_execok cace] 0]}]
-    }
-    set reason ""
-    if {$cace eq "" || ![file executable $cace]} {
-        set reason "CACE is absent[expr {$cace eq "" ? "" : " ($cace)"}]"
-    }
-
-    # Run CACE, and read its summary
-    set cace_exit ""
-    if {$reason eq ""} {
-        puts "datasheet: running $cace on $run_sheet at [join $names {, }]"
-        set before [glob -nocomplain -directory $folder/runs RUN_*]
-        set ::env(PDK_ROOT) [file dirname [file dirname [file dirname [dict get $kit models]]]]
-        set ::env(PDK) sky130A
-        set cace_exit [catch {exec $cace $run_sheet -s schematic -j [dict get $options -jobs] --no-progress-bar 2>@1} output]
-        if {$cace_exit} {
-            set cace_exit [lindex $::errorCode 2]
+        lassign $fields row where value unit netlist
+        if {![fujis::finite $value]} {
+            error "fujis::datasheet: $path gives $row at $where the value \"$value\""
         }
-        set after [lsort [glob -nocomplain -directory $folder/runs RUN_*]]
-        set fresh [lmap run $after {expr {$run in $before ? [continue] : $run}}]
-        if {[llength $fresh] != 1} {
-            set reason "CACE made [llength $fresh] run folders, not one (exit $cace_exit): [lindex [split [string trim $output] \n] end]"
-        } elseif {[catch {datasheet::summary [lindex $fresh 0]/summary.md} parsed]} {
-            set reason "CACE wrote no summary that can be read (exit $cace_exit): $parsed"
-        } elseif {$cace_exit ni {0 2}} {
-            set reason "CACE failed with exit $cace_exit"
-        }
-    }
-
-    # Judge CACE's figures again, and refuse a result missing or skipped where it should have run
-    if {$reason eq ""} {
-        if {[catch {datasheet::rejudge [dict get $parsed rows]} rows]} {
-            set reason "CACE's summary can't be judged: $rows"
-        }
-    }
-
-    # Take the ngspice path when CACE can't run or fails, and say so
-    if {$reason eq ""} {
-        set path "CACE ([file tail $cace], exit $cace_exit, netlist source [dict get $parsed source])"
-        set table [datasheet::table $rows]
-        set failed [llength [lmap row $rows {expr {[dict get $row status] eq "Fail" ? 1 : [continue]}}]]
-        set passed [expr {$cace_exit == 0 && $failed == 0 && [dict get $parsed source] eq "schematic"}]
-    } else {
-        puts "datasheet: $reason, so the benches run as plain ngspice control scripts"
-        set path "ngspice fallback: $reason"
-        set rows [datasheet::fallback $block $kit $corners [dict get $options -netlist] $folder [dict get $options -jobs]]
-        set table [datasheet::table $rows]
-        set failed [llength [lmap row $rows {expr {[dict get $row status] eq "Fail" ? 1 : [continue]}}]]
-        # A CACE that ran and failed is never a pass, whatever the ngspice path gives
-        set passed [expr {$failed == 0 && [string match "CACE is absent*" $reason]}]
-    }
-
-    # Write the summary of the path taken
-    set summary [join [list "# $block datasheet run at [join $names {, }]" "" "Path: $path" "" $table ""] \n]
-    set channel [open $folder/summary.md w]
-    puts -nonewline $channel $summary
-    close $channel
-    puts $summary
-    puts "datasheet: wrote $folder/summary.md"
-    set result [dict create path $path passed $passed rows $rows summary $folder/summary.md]
-    if {!$passed} {
-        error "fujis::datasheet: $block does not pass its datasheet at [join $names {, }] on the path $path"
+        dict lappend result $row [list $where $value $unit]
     }
     return $result
+}
+
+# One line of an SVG plot through points scaled onto a box
+proc fujis::datasheet::polyline {points xmin xmax ymin ymax left top width height colour {logx 1}} {
+    set coordinates {}
+    foreach point $points {
+        lassign $point x y
+        set fx [expr {$logx ? (log10($x) - log10($xmin)) / (log10($xmax) - log10($xmin)) : ($x - $xmin) / ($xmax - $xmin)}]
+        set fy [expr {($y - $ymin) / ($ymax - $ymin)}]
+        if {$fx < 0 || $fx > 1} {
+            continue
+        }
+        set fy [expr {max(0.0, min(1.0, $fy))}]
+        lappend coordinates [format "%.1f,%.1f" [expr {$left + $fx * $width}] [expr {$top + (1 - $fy) * $height}]]
+    }
+    return "<polyline fill=\"none\" stroke=\"$colour\" stroke-width=\"1.5\" points=\"[join $coordinates]\"/>"
+}
+
+# A framed panel with labelled ticks
+proc fujis::datasheet::panel {left top width height xticks yticks xmin xmax ymin ymax title {logx 1}} {
+    set lines [list "<rect x=\"$left\" y=\"$top\" width=\"$width\" height=\"$height\" fill=\"none\" stroke=\"#888\"/>" \
+        "<text x=\"[expr {$left + 4}]\" y=\"[expr {$top + 14}]\" font-size=\"12\" font-family=\"sans-serif\">$title</text>"]
+    foreach {value label} $xticks {
+        set fx [expr {$logx ? (log10($value) - log10($xmin)) / (log10($xmax) - log10($xmin)) : ($value - $xmin) / ($xmax - $xmin)}]
+        set x [expr {$left + $fx * $width}]
+        lappend lines "<line x1=\"$x\" y1=\"$top\" x2=\"$x\" y2=\"[expr {$top + $height}]\" stroke=\"#ddd\"/>" \
+            "<text x=\"$x\" y=\"[expr {$top + $height + 14}]\" font-size=\"10\" text-anchor=\"middle\" font-family=\"sans-serif\">$label</text>"
+    }
+    foreach value $yticks {
+        set y [expr {$top + (1 - ($value - $ymin) / double($ymax - $ymin)) * $height}]
+        lappend lines "<line x1=\"$left\" y1=\"$y\" x2=\"[expr {$left + $width}]\" y2=\"$y\" stroke=\"#ddd\"/>" \
+            "<text x=\"[expr {$left - 4}]\" y=\"[expr {$y + 4}]\" font-size=\"10\" text-anchor=\"end\" font-family=\"sans-serif\">$value</text>"
+    }
+    return $lines
+}
+
+# Bode plot of the open loop at the corners
+proc fujis::datasheet::bode {responses path} {
+    set colours {tt #1f77b4 ss_cold #2ca02c ff_hot #d62728}
+    set lines [list {<svg xmlns="http://www.w3.org/2000/svg" width="640" height="520">} {<rect width="640" height="520" fill="white"/>}]
+    set ticks {1 1Hz 100 100Hz 1e4 10kHz 1e6 1MHz 1e8 100MHz 1e10 10GHz}
+    lappend lines {*}[panel 60 20 560 200 $ticks {-40 0 40 80} 1 1e10 -60 90 "Gain (dB)"]
+    lappend lines {*}[panel 60 280 560 200 $ticks {-270 -180 -90 0} 1 1e10 -300 10 "Phase (deg)"]
+    set y 500
+    set x 60
+    dict for {corner points} $responses {
+        set colour [dict get $colours $corner]
+        lappend lines [polyline [lmap point $points {list [lindex $point 0] [lindex $point 1]}] 1 1e10 -60 90 60 20 560 200 $colour]
+        lappend lines [polyline [lmap point $points {list [lindex $point 0] [lindex $point 2]}] 1 1e10 -300 10 60 280 560 200 $colour]
+        lappend lines "<text x=\"$x\" y=\"515\" font-size=\"11\" fill=\"$colour\" font-family=\"sans-serif\">$corner</text>"
+        incr x 90
+    }
+    lappend lines {</svg>}
+    write $path [join $lines \n]
+}
+
+# Step response of the tran bench
+proc fujis::datasheet::step {points path} {
+    set lines [list {<svg xmlns="http://www.w3.org/2000/svg" width="640" height="280">} {<rect width="640" height="280" fill="white"/>}]
+    lappend lines {*}[panel 60 20 560 220 {0 0us 1e-6 1us 2e-6 2us 3e-6 3us 4e-6 4us 5e-6 5us} {0.2 0.4 0.6 0.8 1.0} 0 5e-6 0.1 1.1 "Output (V), tt" 0]
+    lappend lines [polyline $points 0 5e-6 0.1 1.1 60 20 560 220 #1f77b4 0] {</svg>}
+    write $path [join $lines \n]
+}
+
+# Write a file
+proc fujis::datasheet::write {path text} {
+    file mkdir [file dirname $path]
+    fujis::write_text $path $text\n
+}
+
+# Write the datasheet of a block from its last signoff run
+proc fujis::datasheet {block args} {
+    variable datasheet::root
+    variable datasheet::corners
+    set options [fujis::options $args [list -config signoff/$block.toml -out doc/${block}_datasheet.md -root $root] fujis::datasheet]
+    set report_path build/signoff/$block/report.json
+    set values_path build/signoff/$block/spec/values.csv
+    set netlist_path build/signoff/$block/netlists/$block.spice
+    foreach path [list $report_path $netlist_path] {
+        if {![file readable $path]} {
+            error "fujis::datasheet: there is no $path: run signoff run first"
+        }
+    }
+    set values [datasheet::values $values_path]
+    set rows [datasheet::rows [dict get $options -config]]
+    set report [fujis::read_text $report_path]
+    if {![regexp {"verdict":\s*"(\w+)"} $report -> verdict] || ![regexp {"version":\s*"([^"]+)"} $report -> version]} {
+        error "fujis::datasheet: $report_path names no verdict or version"
+    }
+    if {![regexp "\"build/gds/$block.gds\":\\s*\"(\[0-9a-f\]+)\"" $report -> gds_hash]} {
+        error "fujis::datasheet: $report_path names no GDS of $block"
+    }
+    set figures_folder [file rootname [dict get $options -out]]
+    set media [file tail $figures_folder]
+
+    # Open loop at the three corners and the tran bench at tt, on the extracted netlist
+    set kit [fujis::kit]
+    set netlist [fujis::read_text $netlist_path]
+    set runs {}
+    foreach name $corners {
+        set corner [lsearch -inline -index 1 $fujis::size::corners $name]
+        lappend runs [list ac_$name [join [concat [fujis::evaluate::header $kit $corner] \
+            [list $netlist "vvdd vdd 0 [dict get $corner vdd]" "vvss vss 0 0"] [fujis::evaluate::open_loop xdut $block "" 0.4 1 5p] \
+            [list ".control" "ac dec 20 1 10g" "wrdata response.data v(out)" ".endc" ".end"]] \n] $name {}]
+    }
+    lappend runs [list step [fujis::evaluate::step_deck $block [fujis::evaluate::header $kit [lindex $fujis::size::corners 0]] $netlist 1.8] \
+        tt settle_ns]
+    set results [fujis::spice::batch $runs -jobs 4 -kit [dict get $kit name] -root [dict get $options -root]]
+    set responses {}
+    foreach name $corners {
+        set points [fujis::fit::read [file join [dict get $results ac_$name folder] response.data]]
+        dict set responses $name [fujis::model::bode $points]
+    }
+    datasheet::bode $responses $figures_folder/bode.svg
+    # Keep one point in five of the transient
+    set wave [fujis::spice::wave [file join [dict get $results step folder] wave.data]]
+    set kept {}
+    for {set index 0} {$index < [llength $wave]} {incr index 5} {
+        lappend kept [lrange [lindex $wave $index] 0 1]
+    }
+    datasheet::step $kept $figures_folder/step.svg
+
+    # Predictions against the extracted block
+    set compared [fujis::verify $block -extracted 1 -netlist $netlist_path -corners $corners -root [file join [dict get $options -root] verify]]
+
+    # Layout picture and symbol
+    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    exec $python layout/picture.py build/gds/$block.gds $figures_folder/layout.png 2>@1
+    file mkdir $::env(HOME)/.xschem
+    exec sh -c "cd designs/$block/xschem && xschem -q -x --rcfile ./xschemrc --svg --plotfile [file normalize $figures_folder/symbol.svg] $block.sym" 2>@1
+    if {![file exists $figures_folder/symbol.svg]} {
+        error "fujis::datasheet: xschem wrote no symbol picture"
+    }
+    set lines {}
+    lappend lines "# $block datasheet" "" \
+        "Generated by fujis::datasheet from build/signoff/$block/report.json and spec/values.csv of the signoff run below, with the\
+plots and the model table simulated on that run's extracted netlist. Do not edit." "" \
+        "`$block` is a two-stage amplifier with indirect feedback compensation and its own bias reference, for the PTAT core of a temperature monitor." "" \
+        "!\[symbol\]($media/symbol.svg)" "" "## Pins" "" "| Pin | Direction | Description |" "|---|---|---|" \
+        "| `inp` | input | non-inverting input |" "| `inn` | input | inverting input |" "| `out` | output | amplifier output, up to 5 pF |" \
+        "| `vdd` | supply | 1.8 V |" "| `vss` | supply | ground and substrate |" "" \
+        "## Conditions" "" "| Condition | Value |" "|---|---|" "| Supply | 1.8 V |" "| Load | 5 pF |" "| Input level | 0.4 V and 0.7 V |" \
+        "| Corners | tt 27 °C; ss −40 °C with res and cap high; ff 125 °C with res and cap low; and the ten crossings of `signoff/$block.toml` |" ""
+
+    # Every row over the corners
+    lappend lines "## Specification" "" "Least, typical (tt, the first input level) and greatest value over every corner and input level, on the extracted block." "" \
+        "| Row | Limit | Min | Typ | Max | Unit | Kind |" "|---|---|---|---|---|---|---|"
+    foreach row $rows {
+        if {[dict exists $row cell] && [dict get $row cell] ne $block} {
+            continue
+        }
+        set name [dict get $row name]
+        if {![dict exists $values $name]} {
+            continue
+        }
+        set cases [dict get $values $name]
+        set numbers [lmap case $cases {lindex $case 1}]
+        set limit [string trim "[expr {[dict exists $row min] ? ">= [dict get $row min]" : ""}] [expr {[dict exists $row max] ? "<= [dict get $row max]" : ""}]"]
+
+        # Format the typical value outside expr, which would turn it back into a number with an exponent
+        set typical [lindex [lsearch -inline -glob -index 0 $cases "tt*"] 1]
+        if {$typical ne ""} {
+            set typical [datasheet::engineering $typical]
+        }
+        lappend lines [format "| %s | %s | %s | %s | %s | %s | %s |" $name $limit [datasheet::engineering [tcl::mathfunc::min {*}$numbers]] \
+            $typical [datasheet::engineering [tcl::mathfunc::max {*}$numbers]] \
+            [lindex $cases 0 2] [expr {[dict get $row stretch] eq "true" ? "stretch" : "binding"}]]
+    }
+
+    # Model against the block
+    lappend lines "" "## Model and extracted block" "" "The sizer's predictions from the schematic's operating point against the extracted block, inputs at 0.4 V (`fujis::verify -extracted`)." "" \
+        "| Figure | [join $corners { | }] |" "|---[string repeat |--- [llength $corners]]|"
+    # Capacitance in pF, as the specification gives cc
+    foreach {figure unit prefix} {dc_gain "" auto fun_hz Hz auto pm_deg deg auto gm_db dB auto f1_hz Hz auto fn_hz Hz auto cc_f F p fz_hz Hz auto} {
+        set cells {}
+        foreach name $corners {
+            set row [lindex [lmap row [dict get $compared rows] {expr {[dict get $row where] eq "$name vcm=0.4" && [dict get $row name] eq $figure ? $row : [continue]}}] 0]
+            lappend cells "[datasheet::engineering [dict get $row predicted] $unit $prefix] / [datasheet::engineering [dict get $row simulated] $unit $prefix]"
+        }
+        lappend lines "| $figure, predicted / extracted | [join $cells { | }] |"
+    }
+
+    lappend lines "" "## Frequency response" "" "Open-loop gain and phase with 5 pF, inputs at 0.4 V, at tt, ss_cold and ff_hot." "" "!\[Bode plot\]($media/bode.svg)" "" \
+        "## Step response" "" "The tran bench at tt: a gain of −1 around 0.55 V, the output stepping from 0.8 V to 0.3 V at 1 µs and back at 3 µs." "" "!\[Step response\]($media/step.svg)" "" \
+        "## Layout" "" "!\[Layout\]($media/layout.png)" "" \
+        "Area [datasheet::engineering [lindex [dict get $values area] 0 1]] µm² (bounding box)." "" \
+        "## Sign-off" "" "SIGNOFF $verdict $block, `signoff run signoff/$block.toml` with signoff $version on the GDS of SHA-256 `[string range $gds_hash 0 15]…`."
+    datasheet::write [dict get $options -out] [join $lines \n]
+    puts "datasheet: wrote [dict get $options -out] and $figures_folder"
+    return [dict get $options -out]
 }

@@ -434,9 +434,7 @@ proc fujis::emit::template {name origin} {
 proc fujis::emit::write_all {files} {
     dict for {path text} $files {
         file mkdir [file dirname $path]
-        set channel [open $path.part w]
-        puts -nonewline $channel $text
-        close $channel
+        fujis::write_text $path.part $text
     }
     dict for {path text} $files {
         file rename -force $path.part $path

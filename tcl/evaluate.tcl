@@ -63,9 +63,7 @@ proc fujis::evaluate::open_loop {instance cell prefix vcm ac cload} {
 
 # The tran bench of a block around a netlist, writing the output's waveform to wave.data
 proc fujis::evaluate::step_deck {block header netlist vdd} {
-    set channel [open designs/$block/benches/settle.sp]
-    set bench [split [read $channel] \n]
-    close $channel
+    set bench [split [fujis::read_text designs/$block/benches/settle.sp] \n]
     set at [lsearch -exact $bench "let vo = v(out)"]
     if {$at < 0} {
         error "designs/$block/benches/settle.sp has no line \"let vo = v(out)\" to write the waveform after"

@@ -105,9 +105,7 @@ proc fujis::fit::read {path} {
     if {![file isfile $path] || ![file readable $path]} {
         error "fujis::fit::read: there is no readable file $path"
     }
-    set channel [open $path]
-    set lines [split [::read $channel] \n]
-    close $channel
+    set lines [split [fujis::read_text $path] \n]
 
     set points {}
     set previous ""

@@ -7,6 +7,28 @@ namespace eval fujis {
     variable corners {tt ss ff sf fs}
 }
 
+# Read a text file as UTF-8
+proc fujis::read_text {path} {
+    set channel [open $path]
+    try {
+        fconfigure $channel -encoding utf-8
+        return [read $channel]
+    } finally {
+        close $channel
+    }
+}
+
+# Write a text file as UTF-8, exactly as given
+proc fujis::write_text {path text} {
+    set channel [open $path w]
+    try {
+        fconfigure $channel -encoding utf-8
+        puts -nonewline $channel $text
+    } finally {
+        close $channel
+    }
+}
+
 # Parse options against their defaults
 proc fujis::options {arguments defaults {command fujis}} {
     if {[llength $arguments] % 2} {
@@ -91,9 +113,7 @@ proc fujis::device {name {kit ""}} {
     }
     set models [dict get [kit $kit] models]
     if {![info exists devices($models)]} {
-        set channel [open [file join $models continuous models_fet.spice]]
-        set text [read $channel]
-        close $channel
+        set text [read_text [file join $models continuous models_fet.spice]]
         set devices($models) {}
         foreach {line found} [regexp -all -inline -line {^\.subckt\s+sky130_fd_pr__(\S+)} $text] {
             lappend devices($models) $found
@@ -105,8 +125,8 @@ proc fujis::device {name {kit ""}} {
     return $polarity
 }
 
-foreach part {spice tables mismatch model fit netlist evaluate size verify emit datasheet vamodel sheet} {
-    source [file join $fujis::home $part.tcl]
+foreach part {spice tables mismatch model fit netlist evaluate size verify emit cace vamodel datasheet} {
+    source -encoding utf-8 [file join $fujis::home $part.tcl]
 }
 unset part
 

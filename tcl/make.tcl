@@ -17,9 +17,7 @@ proc build_tables {} {
 proc check_sizing {block} {
     set path designs/$block/sizing.tcl
     set command [fujis::size::command $path]
-    set channel [open $path]
-    set committed [read $channel]
-    close $channel
+    set committed [fujis::read_text $path]
     # Same options, written under build/ instead of designs/
     set options {}
     foreach {option value} $command {
@@ -30,9 +28,7 @@ proc check_sizing {block} {
     set result [fujis::size opamp {*}$options]
     set fresh build/size/$block/sizing.tcl
     fujis::size::write $fresh [dict get $result sizing] "fujis::size opamp $command"
-    set channel [open $fresh]
-    set written [read $channel]
-    close $channel
+    set written [fujis::read_text $fresh]
     if {$written ne $committed} {
         error "$path is not what its command writes now (see $fresh)"
     }
@@ -51,13 +47,7 @@ proc check_emitted {block args} {
                 error "$file is missing: run fujis::emit -xschem $block $args"
             }
         }
-        set channel [open $path]
-        set new [read $channel]
-        close $channel
-        set channel [open $committed]
-        set old [read $channel]
-        close $channel
-        if {$new ne $old} {
+        if {[fujis::read_text $path] ne [fujis::read_text $committed]} {
             error "$committed is not what fujis::emit writes now (see $path)"
         }
     }
@@ -65,9 +55,9 @@ proc check_emitted {block args} {
 }
 
 set target [lindex $argv 0]
-if {$target ni {tables mismatch size verify emit datasheet vamodel sheet} || ($target in {tables mismatch} && [llength $argv] != 1) \
-        || ($target eq "size" && [llength $argv] != 2) || ($target in {verify emit datasheet vamodel sheet} && [llength $argv] < 2)} {
-    puts stderr "usage: tclsh tcl/make.tcl tables|mismatch, tclsh tcl/make.tcl size BLOCK, or tclsh tcl/make.tcl verify|emit|datasheet|vamodel|sheet BLOCK ?OPTIONS?"
+if {$target ni {tables mismatch size verify emit cace vamodel datasheet} || ($target in {tables mismatch} && [llength $argv] != 1) \
+        || ($target eq "size" && [llength $argv] != 2) || ($target in {verify emit cace vamodel datasheet} && [llength $argv] < 2)} {
+    puts stderr "usage: tclsh tcl/make.tcl tables|mismatch, tclsh tcl/make.tcl size BLOCK, or tclsh tcl/make.tcl verify|emit|cace|vamodel|datasheet BLOCK ?OPTIONS?"
     exit 2
 }
 if {[catch {
@@ -77,9 +67,9 @@ if {[catch {
         size {check_sizing [lindex $argv 1]}
         verify {fujis::verify {*}[lrange $argv 1 end]}
         emit {check_emitted {*}[lrange $argv 1 end]}
-        datasheet {fujis::datasheet {*}[lrange $argv 1 end]}
+        cace {fujis::cace {*}[lrange $argv 1 end]}
         vamodel {fujis::vamodel {*}[lrange $argv 1 end]}
-        sheet {fujis::sheet {*}[lrange $argv 1 end]}
+        datasheet {fujis::datasheet {*}[lrange $argv 1 end]}
     }
 } message]} {
     puts stderr "fujis: $message"

@@ -67,9 +67,7 @@ proc fujis::mismatch::constant {kit device} {
     if {![file readable $file]} {
         error "kit [dict get $kit name] has no models_global.spice at $file"
     }
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
+    set text [fujis::read_text $file]
     if {![regexp -line "^\\+\\s*sw_mm_vth0_sky130_fd_pr__${device}\\s*=\\s*(\\S+)" $text -> value] || ![fujis::finite $value]} {
         error "kit [dict get $kit name] has no matching constant sw_mm_vth0_sky130_fd_pr__$device in $file"
     }
@@ -286,6 +284,7 @@ proc fujis::mismatch {args} {
     file mkdir $folder
     set file [file join $folder pelgrom.tsv]
     set channel [open $file w]
+    fconfigure $channel -encoding utf-8
     puts $channel "# fujis mismatch at ${corner}_mm, seed $seed, $samples samples, $current"
     puts $channel [join {device size area_um2 sigma_mv a_mv_um pair_sigma_mv} \t]
     foreach row $rows {
@@ -311,9 +310,7 @@ proc fujis::mismatch {args} {
 
 # Read the coefficients that the mismatch step wrote, in V um
 proc fujis::mismatch::coefficients {file} {
-    set channel [open $file]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [fujis::read_text $file] \n]
     set header [join {device a_mv_um kit_mv_um ratio sensitivity largest_a_mv_um kit_times_sensitivity pair_a_mv_um verdict} \t]
     set start [lsearch -exact $lines $header]
     if {$start < 0} {

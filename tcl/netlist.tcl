@@ -10,6 +10,7 @@ proc netlist::read_data {path variable what} {
     set interp [interp create -safe]
     try {
         set channel [open $path]
+        fconfigure $channel -encoding utf-8
         set source [read $channel]
         close $channel
         $interp eval $source
@@ -143,6 +144,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 1
     }
     set channel [open $output w]
+    fconfigure $channel -encoding utf-8
     puts -nonewline $channel $text
     close $channel
     puts "netlist.tcl: wrote $output"

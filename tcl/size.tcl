@@ -282,17 +282,13 @@ proc fujis::size::write {path sizing command} {
     }
     lappend lines "\}"
     file mkdir [file dirname $path]
-    set channel [open $path.part w]
-    puts $channel [join $lines \n]
-    close $channel
+    fujis::write_text $path.part "[join $lines \n]\n"
     file rename -force $path.part $path
 }
 
 # Options of the fujis::size command that wrote a sizing file
 proc fujis::size::command {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [fujis::read_text $path]
     if {![regexp -line {^#   fujis::size opamp (.*)$} $text -> options]} {
         error "$path does not name the fujis::size command that wrote it"
     }
@@ -905,9 +901,7 @@ proc fujis::size::mim {kit cap} {
     if {![file readable $file]} {
         error "kit [dict get $kit name] has no $file"
     }
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
+    set text [fujis::read_text $file]
     foreach key {camimc cpmimc} {
         if {![regexp "\\m$key\\s*=\\s*(\\S+)" $text -> value] || ![fujis::finite $value]} {
             error "$file gives no $key"

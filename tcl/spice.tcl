@@ -52,17 +52,13 @@ proc fujis::spice::init {folder kit} {
     if {![file readable $spinit]} {
         error "kit [dict get $kit name] has no spinit at $spinit"
     }
-    set channel [open $spinit]
-    foreach line [split [read $channel] \n] {
+    foreach line [split [fujis::read_text $spinit] \n] {
         if {[regexp {^\s*set\s} $line]} {
             lappend lines [string trim $line]
         }
     }
-    close $channel
     lappend lines "set num_threads=1"
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel [join $lines \n]
-    close $channel
+    fujis::write_text [file join $folder .spiceinit] [join $lines \n]\n
 }
 
 # Run one deck in its own folder
@@ -98,9 +94,7 @@ proc fujis::spice::bare_load {args} {
 
 # Check one finished run and read its values
 proc fujis::spice::finish {folder corner expect output failed seconds} {
-    set log [open [file join $folder ngspice.log] w]
-    puts $log $output
-    close $log
+    fujis::write_text [file join $folder ngspice.log] $output\n
     set where "[file join $folder deck.sp] at corner $corner"
 
     # Refuse a failed run
@@ -125,9 +119,7 @@ proc fujis::spice::wave {path {columns ""}} {
     if {![file readable $path]} {
         error "there is no waveform at $path"
     }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [fujis::read_text $path] \n]
     set result {}
     foreach line $lines {
         set fields [regexp -all -inline {\S+} $line]
@@ -171,9 +163,7 @@ proc fujis::spice::batch {runs args} {
         file delete -force $folder
         file mkdir $folder
         init $folder $kit
-        set channel [open [file join $folder deck.sp] w]
-        puts $channel $deck
-        close $channel
+        fujis::write_text [file join $folder deck.sp] $deck\n
         lappend pending [list $name $folder $corner $expect]
     }
 
@@ -188,6 +178,7 @@ proc fujis::spice::batch {runs args} {
                 set pending [lassign $pending next]
                 set folder [lindex $next 1]
                 set channel [open "|[list sh -c "cd [list $folder] && exec ngspice -b deck.sp 2>&1"]" r]
+                fconfigure $channel -encoding utf-8
                 lappend running [list $channel $next [clock milliseconds]]
             }
             set running [lassign $running first]

@@ -66,9 +66,7 @@ proc fujis::table::sweep {file count points} {
     if {![file readable $file]} {
         error "ngspice wrote no sweep file $file"
     }
-    set channel [open $file]
-    set lines [split [string trim [::read $channel]] \n]
-    close $channel
+    set lines [split [string trim [fujis::read_text $file]] \n]
     if {[llength $lines] != $points + 1} {
         error "$file holds [expr {[llength $lines] - 1}] rows, expected $points"
     }
@@ -108,6 +106,7 @@ proc fujis::table::write {file header rows} {
     variable columns
     file mkdir [file dirname $file]
     set channel [open $file.part w]
+    fconfigure $channel -encoding utf-8
     puts $channel "# gm/ID table written by fujis::tables"
     foreach {key value} $header {
         puts $channel "$key $value"
@@ -212,9 +211,7 @@ proc fujis::table::read {file} {
         return [lindex $loaded($file) 1]
     }
 
-    set channel [open $file]
-    set lines [split [::read $channel] \n]
-    close $channel
+    set lines [split [fujis::read_text $file] \n]
     set header [dict create]
     set groups [dict create]
     set number 0

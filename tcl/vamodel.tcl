@@ -10,9 +10,7 @@ proc fujis::vamodel::logged {folder bench case} {
     if {![file readable $path]} {
         error "fujis::vamodel: there is no run log at $path: run signoff run first"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [fujis::read_text $path]
     return [fujis::spice::values $text $path]
 }
 
@@ -79,9 +77,7 @@ proc fujis::vamodel::card {path block comments parameters} {
         lappend lines [format "+ %s=%.6g" $name $value]
     }
     file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    fujis::write_text $path [join $lines \n]\n
 }
 
 # Fill the model's parameters and write its model card
@@ -93,9 +89,7 @@ proc fujis::vamodel {block args} {
     if {![file readable $netlist_path]} {
         error "fujis::vamodel: there is no extracted netlist at $netlist_path: run signoff run first"
     }
-    set channel [open $netlist_path]
-    set netlist [read $channel]
-    close $channel
+    set netlist [fujis::read_text $netlist_path]
     set kit [fujis::kit]
     set corner [lindex $fujis::size::corners 0]
     set vcm [dict get $options -vcm]

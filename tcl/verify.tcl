@@ -175,9 +175,7 @@ proc fujis::verify::deck {kit corner netlist block vcm cload probes nodes inject
 
 # Write the cc bench's deck at one corner
 proc fujis::verify::cc_deck {kit corner netlist bench} {
-    set channel [open $bench]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [fujis::read_text $bench] \n]
     set deck [fujis::evaluate::header $kit $corner]
     lappend deck ".param vdd=[dict get $corner vdd]" $netlist {*}[lrange $lines 1 end]
     return [join $deck \n]
@@ -519,9 +517,7 @@ proc fujis::verify {block args} {
     if {![file readable $path]} {
         error "fujis::verify: there is no netlist at $path[expr {$extracted ? {: run signoff run first} : {}}]"
     }
-    set channel [open $path]
-    set netlist [read $channel]
-    close $channel
+    set netlist [fujis::read_text $path]
     if {!$extracted && $netlist ne $written} {
         error "fujis::verify: $path is not what tcl/netlist.tcl writes from $sizing_path"
     }

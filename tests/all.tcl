@@ -13,6 +13,7 @@ cd $root
 set misses {}
 if {[file readable signoff/pending]} {
     set channel [open signoff/pending]
+    fconfigure $channel -encoding utf-8
     foreach line [split [read $channel] \n] {
         if {[regexp {^tests:(\S+)\s} $line -> name] && $name ne "*"} {
             lappend misses $name

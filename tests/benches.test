@@ -1,6 +1,6 @@
 # Bench deck tests on stand-in circuits
 
-source tests/loops.tcl
+source -encoding utf-8 tests/loops.tcl
 lappend auto_path tcl
 package require fujis
 
@@ -12,12 +12,14 @@ proc run_bench {bench standin parameters} {
         set bench designs/opamp_ifc/benches/$bench
     }
     set channel [open $bench]
+    fconfigure $channel -encoding utf-8
     set deck [read $channel]
     close $channel
     if {[file pathtype $standin] ne "absolute"} {
         set standin tests/cases/opamp_ifc/$standin
     }
     set channel [open $standin]
+    fconfigure $channel -encoding utf-8
     set cell [read $channel]
     close $channel
 
@@ -25,6 +27,7 @@ proc run_bench {bench standin parameters} {
     set title [lindex [split $deck \n] 0]
     set body [join [lrange [split $deck \n] 1 end] \n]
     set channel [open $deckfile w]
+    fconfigure $channel -encoding utf-8
     puts $channel $title
     foreach {name value} $parameters {
         puts $channel ".param $name = $value"
@@ -52,6 +55,7 @@ proc bench_voided {} {
 # Copy a case with one text replaced, failing when the text is not there
 proc altered {source from to name} {
     set channel [open $source]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     if {[string first $from $text] < 0} {
@@ -63,10 +67,12 @@ proc altered {source from to name} {
 # Copy a bench deck with its included bench files written in and one text replaced
 proc altered_deck {bench from to name} {
     set channel [open designs/opamp_ifc/benches/$bench]
+    fconfigure $channel -encoding utf-8
     set lines {}
     foreach line [split [read $channel] \n] {
         if {[regexp {^\.include\s+(designs/\S+)$} $line -> path]} {
             set included [open $path]
+            fconfigure $included -encoding utf-8
             lappend lines [string trimright [read $included] \n]
             close $included
         } else {
@@ -93,6 +99,7 @@ proc schematic_cell {name {drop {}} {corner tt} {temp ""}} {
         set pdk $::env(PDK_ROOT)
     }
     set channel [open designs/opamp_ifc/opamp_ifc.spice]
+    fconfigure $channel -encoding utf-8
     set lines [split [read $channel] \n]
     close $channel
     foreach device $drop {
@@ -121,6 +128,7 @@ tcltest::test bench-ac-hand {the hand calculation of the stand-in lies where exp
 
 tcltest::test bench-ac-swapped {swapped inputs give no phase margin} -body {
     set channel [open tests/cases/opamp_ifc/standin_twopole.spice]
+    fconfigure $channel -encoding utf-8
     set cell [string map {"g1 0 n1 inp inn" "g1 0 n1 inn inp"} [read $channel]]
     close $channel
     set swapped [tcltest::makeFile $cell standin_swapped.spice]
@@ -217,7 +225,7 @@ tcltest::test bench-cc-floor {1.1 fF from out to inj is printed and 0.9 fF gives
 } -result {1 0 0 1}
 
 tcltest::test bench-cc-nets {the cc deck holds every inner net of the cell at AC ground} -body {
-    source tcl/netlist.tcl
+    source -encoding utf-8 tcl/netlist.tcl
     set topology [netlist::topology opamp_ifc]
     set nets {}
     foreach table [list [dict get $topology mosfets] [dict get $topology capacitors] [dict get $topology resistors]] {
@@ -230,6 +238,7 @@ tcltest::test bench-cc-nets {the cc deck holds every inner net of the cell at AC
         }
     }
     set channel [open designs/opamp_ifc/benches/cc.sp]
+    fconfigure $channel -encoding utf-8
     set forced [lsort [regexp -all -inline -line {xdut\.\w+} [read $channel]]]
     close $channel
     expr {[lsort [lmap net $nets {string cat xdut. $net}]] eq $forced}
@@ -420,6 +429,7 @@ tcltest::test bench-miller-copies {each Miller bench but cc is the opamp_ifc ben
         set texts {}
         foreach block {opamp_ifc opamp_miller} {
             set channel [open designs/$block/benches/$bench.sp]
+            fconfigure $channel -encoding utf-8
             lappend texts [read $channel]
             close $channel
         }
@@ -432,12 +442,14 @@ tcltest::test bench-psrr-open-loop {the follower's PSRR at 1 MHz agrees with A_d
     set kit [fujis::kit]
     set corner [lindex $fujis::size::corners 0]
     set channel [open designs/opamp_ifc/opamp_ifc.spice]
+    fconfigure $channel -encoding utf-8
     set cell [read $channel]
     close $channel
     set header [join [fujis::evaluate::header $kit $corner] \n]
 
     # Follower, as the psrr bench
     set channel [open designs/opamp_ifc/benches/psrr.sp]
+    fconfigure $channel -encoding utf-8
     set bench [read $channel]
     close $channel
     set follower [join [list $header ".param vdd=1.8 cload=5p" $cell {*}[lrange [split $bench \n] 1 end]] \n]

@@ -5,14 +5,17 @@ proc run_bias {standin parameters} {
     set folder [tcltest::makeDirectory bias[incr ::run]]
     set deckfile [file join $folder run.sp]
     set channel [open designs/opamp_ifc/benches/bias.sp]
+    fconfigure $channel -encoding utf-8
     set deck [read $channel]
     close $channel
     set channel [open tests/cases/opamp_ifc/$standin]
+    fconfigure $channel -encoding utf-8
     set cell [read $channel]
     close $channel
 
     # Keep the deck's title line first
     set channel [open $deckfile w]
+    fconfigure $channel -encoding utf-8
     puts $channel [lindex [split $deck \n] 0]
     puts $channel ".param vdd = 1.8"
     foreach {name value} $parameters {
@@ -40,6 +43,7 @@ proc figures {output} {
 # Read the limit of one row of the block's configuration
 proc row_max {row} {
     set channel [open signoff/opamp_ifc.toml]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     foreach block [lrange [split [string map {{[[spec]]} \x01} $text] \x01] 1 end] {

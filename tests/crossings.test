@@ -1,11 +1,12 @@
 # ac deck tests on loops that cross 0 dB more than once
 
-source tests/loops.tcl
+source -encoding utf-8 tests/loops.tcl
 
 # Run the ac deck on a stand-in, keeping its figures and error lines
 proc run_ac {parameters {standin tests/cases/opamp_ifc/standin_crossings.spice}} {
     set deckfile [file join [file normalize [tcltest::makeDirectory ac[incr ::run]]] ac.sp]
     set channel [open $deckfile w]
+    fconfigure $channel -encoding utf-8
     puts $channel "* ac deck on [file tail $standin]"
     foreach {name value} [concat {vdd 1.8 vcm 0.4 cload 5p} $parameters] {
         puts $channel ".param $name = $value"
@@ -97,6 +98,7 @@ tcltest::test crossings-ac-never {a gain that stays below 0 dB gives no margin a
 
 tcltest::test crossings-ac-inverting {swapped inputs give neither margin} -body {
     set channel [open tests/cases/opamp_ifc/standin_crossings.spice]
+    fconfigure $channel -encoding utf-8
     set cell [string map {"eamp diff 0 inp inn" "eamp diff 0 inn inp"} [read $channel]]
     close $channel
     set swapped [tcltest::makeFile $cell standin_swapped.spice]
@@ -110,11 +112,13 @@ tcltest::test crossings-ac-inverting {swapped inputs give neither margin} -body 
 
 tcltest::test crossings-shared-header {ac.sp and mirror.sp take the amplifier, supplies, load and DC loop from one file} -body {
     set channel [open designs/opamp_ifc/benches/open_loop.sp]
+    fconfigure $channel -encoding utf-8
     set devices [regexp -all -inline -line {^[a-z]\w*} [read $channel]]
     close $channel
     set result [list $devices]
     foreach deck {ac.sp mirror.sp} {
         set channel [open designs/opamp_ifc/benches/$deck]
+        fconfigure $channel -encoding utf-8
         set text [read $channel]
         close $channel
         set copies 0
@@ -129,6 +133,7 @@ tcltest::test crossings-shared-header {ac.sp and mirror.sp take the amplifier, s
 # Read the [[spec]] rows of a configuration that judge a figure, as dicts of raw values
 proc spec_rows {path figure} {
     set channel [open $path]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     set rows {}

@@ -1,133 +1,100 @@
-# CACE datasheet run and its ngspice path
+# Datasheet generator
 
-source tests/loops.tcl
 lappend auto_path tcl
 package require fujis
 
-if {![info exists env(PDK_ROOT)]} {
-    set env(PDK_ROOT) /opt/pdk
+# Write a values file with some lines
+proc values_file {name lines} {
+    set path [file join [tcltest::temporaryDirectory] $name.csv]
+    fujis::write_text $path [join $lines \n]\n
+    return $path
 }
 
-# Run a bench deck on a stand-in cell, as benches.test does
-proc standin_run {bench standin parameters} {
-    set folder [tcltest::makeDirectory standin[incr ::run]]
-    set channel [open designs/opamp_ifc/benches/$bench]
-    set lines [split [read $channel] \n]
-    close $channel
-    set channel [open tests/cases/opamp_ifc/$standin]
-    set cell [read $channel]
-    close $channel
-    set deck [list [lindex $lines 0]]
-    foreach {name value} $parameters {
-        lappend deck ".param $name = $value"
+tcltest::test datasheet-csv-quoted {a quoted field with a comma is one field} -body {
+    fujis::datasheet::csv {sigma_vos,"tt vcm=0.4, sigma of 40 samples",1.41,mV,layout}
+} -result {sigma_vos {tt vcm=0.4, sigma of 40 samples} 1.41 mV layout}
+
+tcltest::test datasheet-values {signoff's values are gathered by row} -body {
+    set path [values_file good {row,where,value,unit,netlist {ugf,tt cload=5p vcm=0.4,11.4,MHz,layout} {ugf,ss_cold cload=5p vcm=0.4,10.6,MHz,layout}}]
+    dict get [fujis::datasheet::values $path] ugf
+} -cleanup {
+    file delete $path
+} -result {{{tt cload=5p vcm=0.4} 11.4 MHz} {{ss_cold cload=5p vcm=0.4} 10.6 MHz}}
+
+tcltest::test datasheet-values-header {a values file without signoff's header is refused} -body {
+    set path [values_file header {row,value {ugf,11.4}}]
+    fujis::datasheet::values $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {fujis::datasheet: * does not start with the header of signoff's values}
+
+tcltest::test datasheet-values-garbled {a value that is not a number is refused} -body {
+    set path [values_file garbled {row,where,value,unit,netlist {ugf,tt,fast,MHz,layout}}]
+    fujis::datasheet::values $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {fujis::datasheet: * gives ugf at tt the value "fast"}
+
+tcltest::test datasheet-values-missing {a missing values file is refused} -body {
+    fujis::datasheet::values build/nothing/values.csv
+} -returnCodes error -result {fujis::datasheet: there is no build/nothing/values.csv: run signoff run first}
+
+tcltest::test datasheet-rows {the rows come from the locked limits and the project's configuration} -body {
+    set rows [fujis::datasheet::rows signoff/opamp_ifc.toml]
+    set names [lmap row $rows {dict get $row name}]
+    set settling [lindex [lmap row $rows {expr {[dict get $row name] eq "settling" ? $row : [continue]}}] 0]
+    list [expr {"dc_gain" in $names}] [expr {"gain_margin" in $names}] [dict get $settling stretch]
+} -result {1 1 true}
+
+tcltest::test datasheet-engineering-prefixes {a value just under and just over each prefix boundary takes the lower and the higher prefix} -body {
+    lmap power {-15 -12 -9 -6 -3 0 3 6 9 12} {
+        list [fujis::datasheet::engineering [expr {0.9999 * 10.0 ** $power}] Hz] [fujis::datasheet::engineering [expr {1.001 * 10.0 ** $power}] Hz]
     }
-    lappend deck ".option seed=3" $cell {*}[lrange $lines 1 end]
-    set run [fujis::spice::run [join $deck \n] -name standin$::run -root $folder -corner none]
-    return [dict get $run values]
-}
+} -result {{{999.9 aHz} {1.001 fHz}} {{999.9 fHz} {1.001 pHz}} {{999.9 pHz} {1.001 nHz}} {{999.9 nHz} {1.001 µHz}} {{999.9 µHz} {1.001 mHz}} {{999.9 mHz} {1.001 Hz}} {{999.9 Hz} {1.001 kHz}} {{999.9 kHz} {1.001 MHz}} {{999.9 MHz} {1.001 GHz}} {{999.9 GHz} {1.001 THz}}}
 
-# Judged rows of a summary, as result and status
-proc judged {path} {
-    lmap row [fujis::datasheet::rejudge [dict get [fujis::datasheet::summary $path] rows]] {
-        list [dict get $row result] [dict get $row status]
-    }
-}
+tcltest::test datasheet-engineering-rounding {a value that rounds up to 1000 takes the higher prefix} -body {
+    list [fujis::datasheet::engineering 999.94 Hz] [fujis::datasheet::engineering 999.96 Hz]
+} -result {{999.9 Hz} {1 kHz}}
 
-tcltest::test datasheet-summary-read {a CACE summary is read row by row, with its netlist source} -body {
-    set parsed [fujis::datasheet::summary tests/fixtures/cace/summary_tt.md]
-    list [dict get $parsed source] [llength [dict get $parsed rows]] [lmap row [dict get $parsed rows] {dict get $row status}]
-} -result {schematic 10 {Pass Pass Pass Pass Pass Pass Pass Pass Pass Skip}}
+tcltest::test datasheet-engineering-figures {the model table's figures read with a prefix, capacitance in pF} -body {
+    list [fujis::datasheet::engineering 1.23e+07 Hz] [fujis::datasheet::engineering 7.334e-13 F p] [fujis::datasheet::engineering 2593 Hz] \
+        [fujis::datasheet::engineering 5011]
+} -result {{12.3 MHz} {0.7334 pF} {2.593 kHz} 5011}
 
-tcltest::test datasheet-rejudge {the stretch rows that CACE passes with fail false are judged against their limits} -body {
-    judged tests/fixtures/cace/summary_tt.md
-} -result {{gain_db Pass} {ugf Pass} {pm_deg Pass} {idd Pass} {cc Pass} {ref_ratio Pass} {sigma_vos Pass} {settle {Fail (stretch)}} {psrr_db {Fail (stretch)}}}
+tcltest::test datasheet-engineering-zero {zero reads 0 with and without a unit} -body {
+    list [fujis::datasheet::engineering 0 Hz] [fujis::datasheet::engineering 0.0] [fujis::datasheet::engineering -0.0 F p]
+} -result {{0 Hz} 0 {0 pF}}
 
-tcltest::test datasheet-gain-past {a gain of 64.999 dB that CACE passes fails the 65 dB limit} -body {
-    lindex [judged tests/cases/opamp_ifc/cace_summary_gain_past.md] 0
-} -result {gain_db Fail}
+tcltest::test datasheet-engineering-negative {a negative value keeps its sign and takes its prefix by magnitude} -body {
+    list [fujis::datasheet::engineering -484.6e-6 V] [fujis::datasheet::engineering -0.4846]
+} -result {{-484.6 µV} -0.4846}
 
-tcltest::test datasheet-gain-inside {a gain of 65.001 dB passes} -body {
-    lindex [judged tests/cases/opamp_ifc/cace_summary_gain_inside.md] 0
-} -result {gain_db Pass}
+tcltest::test datasheet-engineering-plain {a unit without a prefix, such as %, gets decimals and never an exponent} -body {
+    list [fujis::datasheet::engineering 8.598e-06 %] [fujis::datasheet::engineering 0.0003683] [fujis::datasheet::engineering 123456 dB]
+} -result {{0.000008598 %} 0.0003683 {123500 dB}}
 
-foreach {name file pattern} {
-    short-row cace_summary_short_row.md {the CACE summary * has a row that is not of ten cells: *Phase margin*}
-    status cace_summary_status.md {the CACE summary * gives cc the status "Maybe"}
-    no-source cace_summary_no_source.md {the CACE summary * names no netlist source}
-    no-gain cace_summary_no_gain.md {CACE's summary holds no gain_db}
-    unit cace_summary_unit.md {CACE gives gain_db in "V", where the datasheet asks for "dB"}
-    skipped cace_summary_skipped.md {CACE skipped idd}
-    missing nothing.md {there is no CACE summary at *}
+foreach {name arguments pattern} {
+    word {fast Hz} {fujis::datasheet: "fast" is not a number}
+    empty {{} Hz} {fujis::datasheet: "" is not a number}
+    infinite {Inf Hz} {fujis::datasheet: "Inf" is not a number}
+    prefix {1 Hz x} {fujis::datasheet: "x" is not an SI prefix}
+    unit {1 % p} {fujis::datasheet: the unit "%" takes no SI prefix}
 } {
-    tcltest::test datasheet-refuse-$name "a CACE summary with $name is refused" -body {
-        judged tests/cases/opamp_ifc/$file
-    } -returnCodes error -match glob -result $pattern
+    tcltest::test datasheet-engineering-refuse-$name "a figure with a bad $name is refused" -body {
+        fujis::datasheet::engineering {*}$arguments
+    } -returnCodes error -result $pattern
 }
 
-tcltest::test datasheet-judge-edges {values just inside and just past a minimum and a maximum} -body {
-    set limits {minimum 0.95 maximum 1.05}
-    lmap value {0.9501 0.9499 1.0499 1.0501} {fujis::datasheet::judge $value $limits}
-} -result {Pass Fail Pass Fail}
-
-tcltest::test datasheet-psrr-standin {the psrr deck gives 40 dB on a follower that passes 1% of the supply} -body {
-    set values [standin_run psrr.sp standin_psrr.spice {vdd 1.8 vcm 0.55 cload 5p}]
-    format %.3f [dict get $values psrr_db]
-} -result 40.000
-
-tcltest::test datasheet-sigma-standin {the sigma deck gives the spread of 40 followers with 1 mV of offset each} -body {
-    set values [standin_run sigma.sp standin_sigma.spice {vdd 1.8 vcm 0.55}]
-    puts [format "datasheet.test: 40 stand-in followers of 1 mV sigma give %.3f mV, mean %.3f mV" \
-        [dict get $values sigma_vos_mv] [dict get $values mean_vos_mv]]
-    expr {abs([dict get $values sigma_vos_mv] - 1.0) < 0.25}
+tcltest::test datasheet-current {the committed datasheet is what fujis::datasheet writes from the present signoff run, but for the GDS's hash} -body {
+    puts "datasheet.test: writing the datasheet again"
+    set out [file join [tcltest::makeDirectory datasheet] opamp_ifc_datasheet.md]
+    fujis::datasheet opamp_ifc -out $out -root [tcltest::makeDirectory datasheet_runs]
+    set texts {}
+    # Leave out the verdict line, which names the GDS by its hash, and that changes with every build
+    foreach path [list $out doc/opamp_ifc_datasheet.md] {
+        lappend texts [lsearch -all -inline -not -glob [split [fujis::read_text $path] \n] {SIGNOFF *}]
+    }
+    expr {[lindex $texts 0] eq [lindex $texts 1]}
 } -result 1
-
-tcltest::test datasheet-fallback {without CACE the same benches run in ngspice, and the summary says so} -body {
-    puts "datasheet.test: running the datasheet's benches without CACE"
-    set root [tcltest::makeDirectory fallback]
-    set result [fujis::datasheet opamp_ifc -cace /nonexistent/cace -root $root]
-    set channel [open [dict get $result summary]]
-    set text [read $channel]
-    close $channel
-    list [dict get $result path] [dict get $result passed] [llength [dict get $result rows]] \
-        [regexp -line {^Path: ngspice fallback: CACE is absent \(/nonexistent/cace\)$} $text]
-} -result {{ngspice fallback: CACE is absent (/nonexistent/cace)} 1 9 1}
-
-tcltest::test datasheet-agrees {CACE's run of make check gives signoff's gain, ugf and phase margin of the schematic at tt} -body {
-    set parsed [fujis::datasheet::summary [lindex [lsort [glob -directory build/cace/runs RUN_*]] end]/summary.md]
-    set channel [open build/cace/summary.md]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line {^Path: CACE } $text]} {
-        error "the datasheet run of make check did not take the CACE path: [lindex [split $text \n] 2]"
-    }
-    set cace {}
-    foreach row [dict get $parsed rows] {
-        if {[dict get $row result] in {gain_db ugf pm_deg}} {
-            dict set cace [dict get $row result] [lindex [fujis::datasheet::cell [dict get $row min_value]] 0]
-        }
-    }
-
-    # The same figures from signoff at both input levels, the least of each
-    set out [tcltest::makeDirectory signoff_sim]
-    exec signoff sim signoff/opamp_ifc.toml ac --corner tt --schematic --at vcm=0.4,0.7 --at cload=5p --out $out 2>@1
-    set least {}
-    foreach log [glob [file join $out spec ac * run.log]] {
-        set channel [open $log]
-        foreach line [split [read $channel] \n] {
-            if {[regexp {^(gain_db|ugf_mhz|pm_deg) = (\S+)$} [string trim $line] -> name value]} {
-                if {![dict exists $least $name] || $value < [dict get $least $name]} {
-                    dict set least $name $value
-                }
-            }
-        }
-        close $channel
-    }
-    puts [format "datasheet.test: CACE %.3f dB, %.4f MHz, %.2f deg; signoff %.3f dB, %.4f MHz, %.2f deg" \
-        [dict get $cace gain_db] [dict get $cace ugf] [dict get $cace pm_deg] \
-        [dict get $least gain_db] [dict get $least ugf_mhz] [dict get $least pm_deg]]
-    list [expr {abs([dict get $cace gain_db] - [dict get $least gain_db]) < 0.5}] \
-        [expr {abs([dict get $cace ugf] / [dict get $least ugf_mhz] - 1) < 0.05}] \
-        [expr {abs([dict get $cace pm_deg] - [dict get $least pm_deg]) < 2}]
-} -result {1 1 1}
 
 tcltest::cleanupTests

@@ -6,6 +6,7 @@ package require fujis
 # Attributes of every kit instance in a schematic, by name
 proc instances {path} {
     set channel [open $path]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     set result {}
@@ -26,6 +27,7 @@ proc instances {path} {
 # Write a copy of the committed sizing with one text replaced
 proc sizing_copy {name from to} {
     set channel [open designs/opamp_ifc/sizing.tcl]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     if {[string first $from $text] < 0} {
@@ -33,6 +35,7 @@ proc sizing_copy {name from to} {
     }
     set path [file join [tcltest::temporaryDirectory] $name.tcl]
     set channel [open $path w]
+    fconfigure $channel -encoding utf-8
     puts -nonewline $channel [string map [list $from $to] $text]
     close $channel
     return $path
@@ -47,6 +50,7 @@ proc netgen_match {first second} {
         error "netgen wrote no report: [lindex [split [string trim $output] \n] end]"
     }
     set channel [open $out]
+    fconfigure $channel -encoding utf-8
     set report [read $channel]
     close $channel
     if {![regexp -line {^Final result: (.*)$} $report -> result]} {
@@ -110,6 +114,7 @@ tcltest::test emit-missing-key {a device without its units is refused, and nothi
 
 tcltest::test emit-symbol-pins {the symbol's pins come in the subcircuit's order} -body {
     set channel [open designs/opamp_ifc/xschem/opamp_ifc.sym]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     lmap {line name} [regexp -all -inline -line {^B 5 .* \{name=(\w+) dir=\w+\}$} $text] {set name}
@@ -124,10 +129,12 @@ tcltest::test emit-netgen {netgen matches the netlist writer's view with xschem'
 
 tcltest::test emit-netgen-moved-gate {netgen finds a gate moved in a copy of xschem's netlist} -setup {
     set channel [open build/xschem/opamp_ifc.spice]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     set moved [file join [tcltest::temporaryDirectory] moved_gate.spice]
     set channel [open $moved w]
+    fconfigure $channel -encoding utf-8
     puts -nonewline $channel [string map {"Xmro vbp nm vss vss" "Xmro vbp na vss vss"} $text]
     close $channel
 } -body {
@@ -138,6 +145,7 @@ tcltest::test emit-netgen-moved-gate {netgen finds a gate moved in a copy of xsc
 
 tcltest::test emit-testbench-ac {xschem's netlist of the ac testbench runs in ngspice and gives the ac bench's figures} -body {
     set channel [open build/xschem/tb/tb_ac.spice]
+    fconfigure $channel -encoding utf-8
     set deck [read $channel]
     close $channel
     set run [fujis::spice::run $deck -name tb_ac -root [tcltest::makeDirectory runs] -corner none -expect {gain_db ugf}]

@@ -1,6 +1,6 @@
 # Planted fault patches
 
-source tcl/netlist.tcl
+source -encoding utf-8 tcl/netlist.tcl
 
 set patchfile [file normalize tests/faults/mra_gate_inn.patch]
 
@@ -18,6 +18,7 @@ proc patched_copy {patch} {
 # Read a file
 proc slurp {path} {
     set channel [open $path]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     return $text

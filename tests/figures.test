@@ -1,6 +1,6 @@
 # Schematic figures against hand calculations
 
-source tcl/netlist.tcl
+source -encoding utf-8 tcl/netlist.tcl
 set sizing [netlist::read_sizing designs/opamp_ifc/sizing.tcl]
 
 # Run one bench on the schematic through signoff and read its figures
@@ -26,6 +26,7 @@ proc simulate {bench args} {
 proc kit_constant {name} {
     set path $::env(PDK_ROOT)/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice
     set channel [open $path]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     if {![regexp "$name\\s*=\\s*(\\S+)" $text -> value]} {
@@ -67,6 +68,7 @@ tcltest::test figures-op-balance {the operating point's branch currents add up t
 
 tcltest::test figures-op-devices {each probe of the op bench names a whole device of the sizing, with no multiplier} -body {
     set channel [open designs/opamp_ifc/benches/op.sp]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     set wrong {}

@@ -64,6 +64,7 @@ tcltest::test fit-series {the fit of the series model deck in ngspice agrees wit
 
     # Run the deck and fit up to 50 MHz, which holds the pair
     set channel [open tests/cases/fit/model_series.sp]
+    fconfigure $channel -encoding utf-8
     set deck [read $channel]
     close $channel
     set run [fujis::spice::run $deck -name fit_series -root [tcltest::makeDirectory runs] -corner none]

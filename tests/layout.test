@@ -1,7 +1,7 @@
 # Layout generator tests
 
-source tcl/netlist.tcl
-source tcl/layout.tcl
+source -encoding utf-8 tcl/netlist.tcl
+source -encoding utf-8 tcl/layout.tcl
 set topology [netlist::topology opamp_ifc]
 set sizing [netlist::read_sizing designs/opamp_ifc/sizing.tcl]
 set load_units [dict get $sizing devices m7 units]
@@ -15,6 +15,7 @@ proc read_slots {path} {
         error "no slot list at $path"
     }
     set channel [open $path]
+    fconfigure $channel -encoding utf-8
     set text [string trim [read $channel]]
     close $channel
     if {$text eq {}} {
@@ -196,6 +197,7 @@ proc gds_instances {path structure} {
 # Read the SIZE line of a LEF file
 proc lef_size {path} {
     set channel [open $path]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     if {![regexp -line {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $text -> width height]} {
@@ -217,7 +219,7 @@ proc slot_counts {slots} {
 proc write_case {name text {translation auto}} {
     set path [file join $::folder $name]
     set channel [open $path w]
-    fconfigure $channel -translation $translation
+    fconfigure $channel -encoding utf-8 -translation $translation
     puts -nonewline $channel $text
     close $channel
     return $path
@@ -232,6 +234,7 @@ foreach name {gds/opamp_ifc.gds lef/opamp_ifc.lef slots.txt magic.log} {
 set script [write_case draw.tcl [string map [list @SLOTS@ [list $folder/slots.txt]] {# Draw opamp_ifc and list its slots
     trace add execution quit enter [list apply {{path args} {
         set channel [open $path w]
+        fconfigure $channel -encoding utf-8
         foreach item $stack::items {
             foreach slot [dict get $item slots] {
                 set kind [dict get $stack::cells [dict get $slot cell] kind]
@@ -240,7 +243,7 @@ set script [write_case draw.tcl [string map [list @SLOTS@ [list $folder/slots.tx
         }
         close $channel
     }} @SLOTS@]
-    if {[catch {source designs/opamp_ifc/layout.tcl} message]} {
+    if {[catch {source -encoding utf-8 designs/opamp_ifc/layout.tcl} message]} {
         trace remove execution quit enter [lindex [trace info execution quit] 0 1]
         puts "layout: generator failed: $message"
         quit -noprompt

@@ -110,6 +110,7 @@ tcltest::test model-real-by-hand {a denominator of three real poles gives the tw
 
 tcltest::test model-against-ngspice-paper {the Fig. 4 deck in ngspice agrees with the exact roots within 2%} -body {
     set channel [open tests/cases/fujis/model_paper.sp]
+    fconfigure $channel -encoding utf-8
     set deck [read $channel]
     close $channel
     set run [fujis::spice::run $deck -name model_paper -root [tcltest::makeDirectory runs] -corner none \
@@ -128,6 +129,7 @@ tcltest::test model-against-ngspice-paper {the Fig. 4 deck in ngspice agrees wit
 
 tcltest::test model-against-ngspice-series {the series model deck agrees with the exact roots within 2%, gain margin included} -body {
     set channel [open tests/cases/fujis/model_series.sp]
+    fconfigure $channel -encoding utf-8
     set deck [read $channel]
     close $channel
     set run [fujis::spice::run $deck -name model_series -root [tcltest::makeDirectory runs] -corner none \

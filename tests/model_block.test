@@ -6,6 +6,7 @@ package require fujis
 # Read name = value lines of a figures file
 proc read_figures {path} {
     set channel [open $path]
+    fconfigure $channel -encoding utf-8
     set figures {}
     foreach line [split [read $channel] \n] {
         if {[regexp {^\s*\*} $line] || [string trim $line] eq ""} {
@@ -33,6 +34,7 @@ proc simulate {args} {
     foreach bench $args {
         foreach log [glob -nocomplain [file join $out spec $bench * run.log]] {
             set channel [open $log]
+            fconfigure $channel -encoding utf-8
             foreach line [split [read $channel] \n] {
                 if {[regexp {^(\w+)\s+=\s+(\S+)$} [string trim $line] -> name value] && [fujis::finite $value]} {
                     dict set result $bench $name $value

@@ -1,6 +1,6 @@
 # Netlist writer tests
 
-source tcl/netlist.tcl
+source -encoding utf-8 tcl/netlist.tcl
 
 # Read the project sizing
 set topology [netlist::topology opamp_ifc]
@@ -49,6 +49,7 @@ tcltest::test netlist-no-m {no instance carries m=} -body {
 
 tcltest::test netlist-committed {the committed netlist is the one the sizing gives} -body {
     set channel [open designs/opamp_ifc/opamp_ifc.spice]
+    fconfigure $channel -encoding utf-8
     set committed [read $channel]
     close $channel
     expr {$committed eq $text}

@@ -1,11 +1,12 @@
 # Reference loop bench tests
 
-source designs/opamp_ifc/benches/refloop.tcl
-source tests/loops.tcl
+source -encoding utf-8 designs/opamp_ifc/benches/refloop.tcl
+source -encoding utf-8 tests/loops.tcl
 
 # Read a case file
 proc case {name} {
     set channel [open tests/cases/opamp_ifc/$name]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     return $text
@@ -23,6 +24,7 @@ proc run_loop {netlist {header tests/cases/opamp_ifc/empty_header.spice}} {
     set deckfile [file join $folder refloop.sp]
     set datafile [file join $folder refloop.data]
     set channel [open $deckfile w]
+    fconfigure $channel -encoding utf-8
     puts $channel [refloop::deck [file normalize $header] $netlist 1.8 $datafile]
     close $channel
     return [refloop::measure $deckfile $datafile]
@@ -32,6 +34,7 @@ proc run_loop {netlist {header tests/cases/opamp_ifc/empty_header.spice}} {
 proc run_chain {gain poles zeros} {
     set header [file join [file normalize [tcltest::makeDirectory chain[incr ::run]]] header.spice]
     set channel [open $header w]
+    fconfigure $channel -encoding utf-8
     foreach {name value} [chain_parameters $gain $poles $zeros] {
         puts $channel ".param $name = $value"
     }
@@ -250,6 +253,7 @@ tcltest::test refloop-stale-sweep {a run that writes no sweep fails, though an o
     set folder [file normalize [tcltest::makeDirectory stale]]
     file copy -force tests/cases/opamp_ifc/refloop_sweep.data [file join $folder refloop.data]
     set channel [open [file join $folder refloop.sp] w]
+    fconfigure $channel -encoding utf-8
     puts $channel "* deck that writes no sweep\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end"
     close $channel
     refloop::measure [file join $folder refloop.sp] [file join $folder refloop.data]

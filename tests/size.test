@@ -101,6 +101,7 @@ proc constructed_tables {dir {garble ""}} {
             lset lines 20 "0.3 0.12 1.0e-9 ten 100 1e8 0.1 5e-15 $cdg"
         }
         set channel [open [file join $folder pfet_01v8_lvt_l$length.tsv] w]
+        fconfigure $channel -encoding utf-8
         puts $channel [join $lines \n]
         close $channel
     }
@@ -144,11 +145,13 @@ tcltest::test size-length-outside {the sizer refuses a length that the tables do
 tcltest::test size-committed-written {the committed sizing is exactly what the sizer's writer gives for it} -body {
     set path designs/opamp_ifc/sizing.tcl
     set channel [open $path]
+    fconfigure $channel -encoding utf-8
     set committed [read $channel]
     close $channel
     set copy [file join [tcltest::makeDirectory written] opamp_ifc sizing.tcl]
     fujis::size::write $copy [netlist::read_sizing $path] "fujis::size opamp [fujis::size::command $path]"
     set channel [open $copy]
+    fconfigure $channel -encoding utf-8
     set written [read $channel]
     close $channel
     expr {$written eq $committed}

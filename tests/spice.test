@@ -34,6 +34,7 @@ tcltest::test run-not-finite {a printed nan fails} -body {
 
 tcltest::test run-one-thread {every run folder holds an init file with one thread and the kit's settings} -body {
     set channel [open [file join $root divider .spiceinit]]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     list [string match *num_threads=1* $text] [string match *ngbehavior=hsa* $text]

@@ -20,10 +20,12 @@ proc compile {source out} {
 proc run_model {osdi bench parameters name} {
     set folder [tcltest::makeDirectory $name]
     set channel [open $folder/.spiceinit w]
+    fconfigure $channel -encoding utf-8
     puts $channel "set num_threads=1"
     close $channel
     set channel [open designs/opamp_ifc/benches/$bench]
-    set body [fujis::datasheet::inline [read $channel]]
+    fconfigure $channel -encoding utf-8
+    set body [fujis::cace::inline [read $channel]]
     close $channel
     set lines [list [lindex [split $body \n] 0]]
     foreach {parameter value} $parameters {
@@ -34,6 +36,7 @@ proc run_model {osdi bench parameters name} {
         ".subckt opamp_ifc inp inn out vdd vss" "nva inp inn out vdd vss opamp_ifc_va" ".ends" \
         {*}[lrange [split $body \n] 1 end]
     set channel [open $folder/deck.sp w]
+    fconfigure $channel -encoding utf-8
     puts $channel [join $lines \n]
     close $channel
     catch {exec sh -c "cd $folder && ngspice -b deck.sp" 2>@1} output
@@ -59,10 +62,12 @@ tcltest::test va-compile {openvaf compiles the model} -body {
 
 tcltest::test va-compile-garbled {a model that does not parse is refused, and no OSDI file is left} -setup {
     set channel [open models/opamp_ifc.va]
+    fconfigure $channel -encoding utf-8
     set text [string map {"analog begin" "analog bgin"} [read $channel]]
     close $channel
     set garbled [file join [tcltest::temporaryDirectory] garbled.va]
     set channel [open $garbled w]
+    fconfigure $channel -encoding utf-8
     puts $channel $text
     close $channel
 } -body {
@@ -110,6 +115,7 @@ tcltest::test va-card-current {the committed model card is what fujis::vamodel w
     set texts {}
     foreach path [list $fresh models/opamp_ifc_tt.spice] {
         set channel [open $path]
+        fconfigure $channel -encoding utf-8
         lappend texts [lrange [split [read $channel] \n] 3 end]
         close $channel
     }

@@ -11,6 +11,7 @@ proc near {value expected tolerance} {
 # Run a controlled-source deck with its parameters replaced, and read its response
 proc deck_points {path name {replace {}}} {
     set channel [open $path]
+    fconfigure $channel -encoding utf-8
     set deck [string map $replace [read $channel]]
     close $channel
     set run [fujis::spice::run $deck -name $name -root [tcltest::makeDirectory runs] -corner none]
@@ -131,25 +132,77 @@ tcltest::test verify-verdict-worst-region {of two devices out of their regions t
 # Read the committed netlist of the block
 proc schematic {} {
     set channel [open designs/opamp_ifc/opamp_ifc.spice]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     return $text
 }
 
-tcltest::test verify-match-nets {devices are found by their nets with drain and source in either order, and dummies are skipped} -body {
-    set topology [netlist::topology opamp_ifc]
-    set sizing [netlist::read_sizing designs/opamp_ifc/sizing.tcl]
-    # Renumber, swap drain and source as Magic writes them, and add two dummies
-    set text [string map {"xm6_1 out n1 vss vss" "X17 vss n1 out vss" ".ends" "X90 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=3.5 l=4\nX91 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1\n.ends"} [schematic]]
-    set matched [fujis::verify::match $topology $sizing [fujis::verify::parse $text opamp_ifc]]
+# Find the lines of the transistors on a gate whose drain and source are two nets, in either order
+proc lines_on {lines gate ends} {
+    set found {}
+    for {set index 0} {$index < [llength $lines]} {incr index} {
+        set fields [regexp -all -inline {\S+} [lindex $lines $index]]
+        if {[string match -nocase x* [lindex $fields 0]] && [string match -nocase *fet* [lindex $fields 5]]
+                && [lindex $fields 2] eq $gate && [lsort [list [lindex $fields 1] [lindex $fields 3]]] eq [lsort $ends]} {
+            lappend found $index
+        }
+    }
+    if {![llength $found]} {
+        error "the netlist has no transistor on $gate between [join $ends { and }]"
+    }
+    return $found
+}
+
+# Rewrite the fields of the first such line
+proc rewrite_first {text gate ends command} {
+    set lines [split $text \n]
+    set index [lindex [lines_on $lines $gate $ends] 0]
+    lset lines $index [join [{*}$command [regexp -all -inline {\S+} [lindex $lines $index]]]]
+    return [join $lines \n]
+}
+
+# Swap drain and source of every such line
+proc swap_ends {text gate ends} {
+    set lines [split $text \n]
+    foreach index [lines_on $lines $gate $ends] {
+        set fields [regexp -all -inline {\S+} [lindex $lines $index]]
+        lset lines $index [join [lreplace $fields 1 3 [lindex $fields 3] [lindex $fields 2] [lindex $fields 1]]]
+    }
+    return [join $lines \n]
+}
+
+# Renumber the first m6 transistor, swap its drain and source as Magic writes them, add two dummies, and match
+proc match_renumbered {text} {
+    set text [rewrite_first $text n1 {out vss} {apply {fields {lreplace $fields 0 3 X17 [lindex $fields 3] [lindex $fields 2] [lindex $fields 1]}}}]
+    set text [string map {".ends" "X90 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=3.5 l=4\nX91 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1\n.ends"} $text]
+    set matched [fujis::verify::match [netlist::topology opamp_ifc] [netlist::read_sizing designs/opamp_ifc/sizing.tcl] \
+        [fujis::verify::parse $text opamp_ifc]]
     list [lindex [dict get $matched instances m6] 0] [llength [dict get $matched instances m6]] [dict get $matched dummies]
+}
+
+# Move the gate of the first m6 transistor onto inj, and match
+proc match_stranger {text} {
+    set text [rewrite_first $text n1 {out vss} {apply {fields {lreplace $fields 2 2 inj}}}]
+    fujis::verify::match [netlist::topology opamp_ifc] [netlist::read_sizing designs/opamp_ifc/sizing.tcl] \
+        [fujis::verify::parse $text opamp_ifc]
+}
+
+tcltest::test verify-match-nets {devices are found by their nets with drain and source in either order, and dummies are skipped} -body {
+    match_renumbered [schematic]
+} -result {x17 9 2}
+
+tcltest::test verify-match-nets-swapped {the same holds on a schematic whose m6 has drain and source swapped} -body {
+    match_renumbered [swap_ends [schematic] n1 {out vss}]
 } -result {x17 9 2}
 
 tcltest::test verify-match-stranger {a transistor on nets of no device fails naming it} -body {
-    set text [string map {"xm6_1 out n1 vss vss" "xm6_1 out inj vss vss"} [schematic]]
-    fujis::verify::match [netlist::topology opamp_ifc] [netlist::read_sizing designs/opamp_ifc/sizing.tcl] \
-        [fujis::verify::parse $text opamp_ifc]
-} -returnCodes error -result {the transistor xm6_1 (nfet_01v8_lvt on out inj vss vss) matches no device of opamp_ifc}
+    match_stranger [schematic]
+} -returnCodes error -match regexp -result {^the transistor xm6_1 \(nfet_01v8_lvt on (out inj vss|vss inj out) vss\) matches no device of opamp_ifc$}
+
+tcltest::test verify-match-stranger-swapped {the same stranger is refused on a schematic whose m6 has drain and source swapped} -body {
+    match_stranger [swap_ends [schematic] n1 {out vss}]
+} -returnCodes error -match regexp -result {^the transistor xm6_1 \(nfet_01v8_lvt on (out inj vss|vss inj out) vss\) matches no device of opamp_ifc$}
 
 tcltest::test verify-match-missing {a device without a transistor fails naming it} -body {
     regsub -all -line {^xmro_1 .*$} [schematic] "" text
@@ -160,6 +213,7 @@ tcltest::test verify-match-missing {a device without a transistor fails naming i
 tcltest::test verify-missing-node {a netlist without the injection node fails before any run} -setup {
     set path [file join [tcltest::temporaryDirectory] no_inj.spice]
     set channel [open $path w]
+    fconfigure $channel -encoding utf-8
     puts $channel [string map {" inj " " inx "} [schematic]]
     close $channel
 } -body {
@@ -171,6 +225,7 @@ tcltest::test verify-missing-node {a netlist without the injection node fails be
 tcltest::test verify-stale-schematic {a schematic netlist that is not the sizing's fails} -setup {
     set path [file join [tcltest::temporaryDirectory] stale.spice]
     set channel [open $path w]
+    fconfigure $channel -encoding utf-8
     puts -nonewline $channel [string map {"w=16.5" "w=16"} [schematic]]
     close $channel
 } -body {

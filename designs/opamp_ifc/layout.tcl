@@ -1,7 +1,7 @@
 # opamp_ifc layout generator
 
-source tcl/layout.tcl
-source tcl/netlist.tcl
+source -encoding utf-8 tcl/layout.tcl
+source -encoding utf-8 tcl/netlist.tcl
 set topology [netlist::topology opamp_ifc]
 set stack::prefix opamp_ifc_
 

@@ -112,6 +112,7 @@ proc refloop::sweep {datafile} {
         error "ngspice wrote no sweep to $datafile"
     }
     set channel [open $datafile]
+    fconfigure $channel -encoding utf-8
     set lines [split [string trim [read $channel]] \n]
     close $channel
     if {[regexp -all -inline {\S+} [lindex $lines 0]] ne {frequency mag ph}} {
@@ -189,6 +190,7 @@ proc refloop::measure {deckfile datafile} {
     set folder [file dirname $deckfile]
     set failed [catch {exec ngspice -b $deckfile 2>@1} output]
     set channel [open [file join $folder refloop.log] w]
+    fconfigure $channel -encoding utf-8
     puts $channel $output
     close $channel
     if {$failed} {
@@ -208,6 +210,7 @@ proc refloop::main {} {
         }
     }
     set channel [open $::env(SIGNOFF_NETLIST)]
+    fconfigure $channel -encoding utf-8
     set netlist [read $channel]
     close $channel
 
@@ -215,6 +218,7 @@ proc refloop::main {} {
     set deckfile [file join $::env(SIGNOFF_DIR) refloop.sp]
     set datafile [file join $::env(SIGNOFF_DIR) refloop.data]
     set channel [open $deckfile w]
+    fconfigure $channel -encoding utf-8
     puts $channel [deck $::env(SIGNOFF_HEADER) [break_line $netlist] $::env(SIGNOFF_VDD) $datafile]
     close $channel
 

@@ -21,10 +21,26 @@ switch -- $env(EDIT_KIND) {
         select cell $found
         delete
     }
+    inp {
+        # Label the gate at the point inp, which puts its transistor on the input by name
+        box values $x $y [expr {$x + 1}] [expr {$y + 1}]
+        select clear
+        select area
+        if {[lindex [what -list] 2 0 0] eq ""} {
+            puts stderr "no cell at ($env(EDIT_X), $env(EDIT_Y)) um"
+            exit 1
+        }
+        select clear
+        label inp center poly
+    }
     gap {
         # Cut every layer of the top cell for 0.6 um across the point
         box values [expr {$x - 120}] [expr {$y - 60}] [expr {$x + 120}] [expr {$y + 60}]
         erase
+    }
+    default {
+        puts stderr "no edit named $env(EDIT_KIND)"
+        exit 1
     }
 }
 gds write $env(EDIT_OUT)

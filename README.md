@@ -1,8 +1,6 @@
 # Fujis
 
-Fujis sizes two-stage SKY130 op-amps with indirect feedback compensation, after "Indirect Feedback Compensation of CMOS Op-Amps" (Saxena and Baker), and proves each answer on a real block that is drawn, extracted and signed off. Its first block, `opamp_ifc`, is the amplifier that forces equal voltages on the PTAT core of an on-die temperature monitor. It holds a `pfet_01v8_lvt` input pair, a split-length NMOS mirror load with the compensation capacitor fed into the node between the split devices, an NMOS common-source second stage, and its own regulated-drain beta-multiplier reference.
-
-Its sizing is written by the sizer `fujis::size`, which judges every design rule at every corner from ngspice runs of the schematic, and `fujis::verify` compares the sizer's predictions with ngspice on the schematic and the extracted block. The `opamp_ifc` user guide in `doc/opamp_ifc.md` gives the sizing, how it was reached and the sign-off figures. A rival design, `opamp_miller`, is sized to the same specification with Miller compensation and a zero-nulling resistor and judged on its schematic, and `doc/compensation.md` compares the two. Its data, the gm/ID tables and the Pelgrom coefficients of the kit, are measured by the `fujis` Tcl package in `tcl/`.
+Fujis sizes two-stage SKY130 op-amps with indirect feedback compensation, after "Indirect Feedback Compensation of CMOS Op-Amps" (Saxena and Baker), and proves each answer on a real block that is drawn, extracted and signed off. Its first block, `opamp_ifc`, is the amplifier that forces equal voltages on the PTAT core of an on-die temperature monitor. The sizer, the verification against ngspice and the kit's gm/ID tables and Pelgrom coefficients come from the `fujis` Tcl package in `tcl/`. A rival design, `opamp_miller`, is sized to the same specification with Miller compensation and judged on its schematic.
 
 ## Set-up
 
@@ -26,195 +24,34 @@ Two commands cover the project.
 | Command | What it does |
 |---|---|
 | `make` | the main job: runs the command that wrote each committed sizing and checks that `fujis::size` still writes the same file, checks each netlist against its `sizing.tcl`, draws each layout into `build/gds` and `build/lef`, and runs `signoff run` on every configuration in `signoff/` |
-| `make check` | the layout check, the tables, the mismatch step, every `signoff run`, `make verify`, `make datasheet` and the tests in `tests/`, failing when any of them fails |
+| `make check` | the layout check, the tables, the mismatch step, every `signoff run`, `make verify`, `make cace` and the tests in `tests/`, failing when any of them fails |
 
-`.ci/run` installs what it uses and runs `make check`, then prints `signoff/pending`.
+`.ci/run` installs what it uses and runs `make check`, then prints `signoff/pending`. Every built file goes under `build/`.
 
-Every built file goes under `build/`. After you change `designs/opamp_ifc/sizing.tcl`, run `tclsh tcl/netlist.tcl opamp_ifc` to write the schematic netlist again and `fujis::emit -xschem opamp_ifc -cace opamp_ifc.yaml` to write the xschem views and the datasheet again, and copy `build/lef/opamp_ifc.lef` to `lef/` when the layout has changed, because `signoff` holds the committed LEF equal to the built one.
-
-## The fujis package
-
-You load the package from the repository root in `tclsh`.
+Once `make tables` has built the tables, you can look up a device from the repository root.
 
 ```tcl
-lappend auto_path tcl
-package require fujis
-fujis::tables -devices {nfet_01v8 pfet_01v8} -L {0.5 1 2} -corners {tt ss ff}
-fujis::lookup nfet_01v8 -L 1 -gmid 15 -corner tt -vds 0.9
-fujis::mismatch -devices {nfet_01v8 pfet_01v8 pfet_01v8_lvt} -corner tt
+$ tclsh
+% lappend auto_path tcl
+% package require fujis
+% fujis::lookup nfet_01v8 -L 1 -gmid 15 -corner tt -vds 0.9
 ```
-
-| Command | What it gives |
-|---|---|
-| `fujis::tables` | one table per device and length under `build/tables/CORNER_TEMP/`, holding ID/W, gm/ID, gm/gds, fT = gm/(2π·Cgg) and VDSAT against VGS at each VDS. Options `-devices`, `-L`, `-corners`, `-temp`, `-vds`, `-vgs {start stop step}` and `-w` (µm) |
-| `fujis::lookup` | every quantity of a table at one of `-gmid`, `-idw` (A/µm) or `-vgs`, at `-L`, `-corner` and `-vds` (default 0.9 V) |
-| `fujis::model opamp -comp indirect_series PARAMS` | the closed forms of Section III of the paper, the exact poles and zeros of the nodal model (dominant pole, non-dominant pair as fn and Q), and the predicted DC gain, unity-gain frequency, phase margins, gain margin and follower peaking. `-comp miller_rz` gives the same for Miller compensation with a zero-nulling resistor |
-| `fujis::size opamp -comp indirect_series -cl 5p -gbw 10Meg -pm 55 -itotal 200u -sigma_vos 2m` | a sizing of `opamp_ifc` from the tables, judged at the specification's three corners, twelve crossings and both input levels. Options `-vdd`, `-vcm`, `-gain`, `-gm` (gain margin target, default 10 dB, never under 6 dB), `-margin` (default 0.2), `-yield`, `-passes` (search passes, 0 to judge only), `-start` (a sizing file; without it the sizer starts from the tables), `-study` (corners judged but not aimed at), `-jobs` and `-name` (writes `designs/NAME/sizing.tcl`) |
-| `fujis::mismatch` | the Pelgrom coefficient of each device from σ(VGS) at `-sizes` (default 2/2, 4/4 and 8/8), with `-samples` per size (default 1000), `-seed` (default 1) and `-current` (default 2 µA), written to `build/mismatch/CORNER/pelgrom.tsv` |
-
-Each corner runs at the specification's temperature (tt at 27 °C, ss at −40 °C, ff at 125 °C) unless you give `-temp`. PMOS tables are given in magnitudes. A lookup outside a table is an error, never an extrapolation: a length without a table, a VDS or target beyond the sweep, a corner that has not been built, an unknown device or a kit other than sky130A.
-
-Every ngspice run of the package gets its own folder under `build/run/`, one thread and the kit's `spinit` settings. A run that prints an error, misses a value or prints a non-finite one raises an error that names the deck, the corner and the first error line.
-
-`make tables` builds the project's set (`nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8` and `pfet_01v8_lvt` at L = 0.5, 1, 2, 4 and 8 µm, W = 5 µm) at tt, ss and ff. `make mismatch` runs the mismatch step at tt for the same four devices and fails when a coefficient is more than 25% from the kit's matching constant, or when the coefficient at the largest size is more than 12% from the constant times the threshold sensitivity that the step measures.
-
-### Sizer
-
-`fujis::size` holds these design rules, each with its limit and the target that `-margin` sets: DC gain, unity-gain frequency, the least phase margin over all crossings, a single 0 dB crossing, the gain margin, Cc at the high cap corner, σ(Vos), the follower's systematic offset, `n1` within 10 mV of `d1` at tt, the supply current, and every device in its region with 50 mV above VDSAT. For each sizing it writes one deck per corner and input level, runs them in parallel, fills `fujis::model` from the measured node admittances, and runs 40 followers in one mismatch netlist at tt for σ(Vos).
-
-Without `-start` it sizes from the tables alone:
-
-| Step | Rule |
-|---|---|
-| Cc | the largest square `cap_mim_m3_1` whose capacitance at the high cap corner, with 3% for wiring, stays under the Cc target |
-| gm1 | 2π · fun target · Cc |
-| Tail | the side current at which a mirror top device at gm/ID 24 gives three times gm1, in units of the reference's PMOS unit |
-| Pair | the least area that keeps its half of the σ(Vos) variance at the limit, at the length whose gm1/cdg zero is highest |
-| Mirror and second stage | mirror top 20/0.5 at gm/ID 24, a `nfet_01v8_lvt` second stage at the level of `d1`, and 4.5 load units per tail unit |
-
-The search then moves one knob at a time (pair, mirror, second stage, load, Cc) at the corners that bind, and keeps a move that lowers the cost of the rules it misses. It aims at the specification's three corners and the crossings, except the study corners of `-study` (default fs 125 °C and ff 125 °C with the high resistor and capacitor corner), which it judges and reports but does not chase. It prints each rule's worst case, the rules that bind, the limits that each study corner misses, and the input capacitance and output resistance at tt. It refuses a specification whose limit of DC gain, unity-gain frequency, phase margin, Cc, σ(Vos) or supply current is missed at the specification's own corners, and writes nothing then.
-
-Its result is a dict: `sizing` (every device, capacitor and resistor), `judged` and `binding`, `study`, `cases` (every figure at every corner and level) and `predictions` (at every corner and level: fz, f1, f2 full and approximate, f3, the dominant pole, fn and Q or the real poles, the share, fun, phase and gain margins, DC gain, offset, supply current, the tail, side, second-stage and reference currents, the input capacitance and the output resistance).
-
-`make size` runs the command named in the header of `designs/opamp_ifc/sizing.tcl` and of `designs/opamp_miller/sizing.tcl` again and fails when an output differs from the committed file. In a clean clone on 2026-12-25 the first took about 25 minutes with seven jobs and wrote the committed file again. The second command took about 20 minutes on this machine when it wrote the committed file.
-
-With `-comp miller_rz` the sizer sizes `opamp_miller` (topology in `designs/opamp_miller/topology.tcl`): Cc from `out` to node 1 through Rz, a `res_high_po_0p35`, and an unsplit mirror. The first cut takes Cc, gm1, the tail and the pair as above, starts the mirror at gm/ID 12 and the shortest length whose area keeps half of the σ(Vos) variance at the limit (referred to the input by gm_mirror/gm1), sets the second stage at the mirror's gate level, and starts Rz at (1 + CL/Cc)/gm2 with a length from R0 + ρL of the resistor, which one ngspice run at tt measures. The search moves the mirror's length, width and units, and Rz's length, in place of the split mirror's knobs. `fujis::model::fill_miller` maps the node admittances onto `-comp miller_rz`, whose parameters add `c_z`, the capacitance of the node between Rz and Cc.
-
-### Verification against ngspice
-
-`fujis::verify opamp_ifc ?-extracted? ?-corners {tt ss_cold ff_hot}?` recomputes every prediction of `fujis::size` from the schematic's operating point and compares it with ngspice, at each corner and input level. `make verify` runs it on the schematic and on the netlist that `signoff run` extracted (`build/signoff/opamp_ifc/netlists/opamp_ifc.spice`, or `-netlist PATH`), and `make check` runs `make verify` after the sign-off.
-
-| Figure | Predicted by | Simulated as |
-|---|---|---|
-| `dc_gain`, `fun_hz`, `pm_deg`, `gm_db` | the exact model | the open-loop AC response of the ac bench's circuit, the least phase margin over every crossing |
-| `fun_closed_hz`, `f1_closed_hz` | gm1/(2π Cc) and 1/(2π gm2 R1 R2 Cc) | the last 0 dB crossing and the −3 dB point |
-| `f1_hz`, `fit_f1_hz` | the dominant root of the exact model | the −3 dB point, and the dominant pole of the fit |
-| `fn_hz`, `q` | the fit of the model's response | the fit of the simulated response, both up to four times the predicted fun |
-| `f2f3_hz` (indirect) | √(f2·f3) of the closed forms | fn of the fit |
-| `f2_hz` (Miller) | the full closed form of f2 | the lower real pole of the fit, or fn |
-| `gmc_s` (indirect) | gm_top + gmb_top + g_triode | the current that an AC source drives into `inj` at 1 kHz, with `n1` and `d1` held |
-| `cc_f` | Cc from the node admittances | the `cc` bench of the block |
-| `fz_hz` (indirect) | gmc/(2π Cc) | the measured gmc over 2π times the measured Cc |
-
-The fit is one real pole, one real zero and a complex pair. On this circuit the exact model has two real poles near 11 MHz and 25 MHz and a zero pair near 20 MHz besides its complex pair, which the fitted form can't hold, so the fitted pair is compared with the same fit of the model's own response in the same band, and not with the exact pair. The paper's f2 alone is not a pole of `opamp_ifc`, where f2 and f3 form the pair, so √(f2·f3) is compared with fn. Every ratio must lie within 1.5 either way. A change of sign counts as the worst possible ratio.
-
-It also finds each transistor of the netlist by its nets (drain and source in either order, gate, body and model), since `signoff` renumbers devices in the extracted netlist, skips dummies (drain, gate and source on one net), and fails on a transistor that matches no device or a device without one. On the schematic it reads VDS and VDSAT of every transistor. On the extracted netlist it reads VDS from the node voltages and VDSAT from the schematic's operating point. A triode device needs VDS under VDSAT, and every other device VDS at least 50 mV over VDSAT, as in the sizer.
-
-It prints the table and one line for each device at its transistor of least margin, returns a dict (`rows`, `regions`, `worst`, `failed`, `failed_regions`), and fails naming the worst ratio and the worst region. A fit that does not converge, a missing net, a failed run or a garbled AC file fails too.
-
-### Schematic, symbol, testbenches and datasheet
-
-`fujis::emit -xschem opamp_ifc -cace opamp_ifc.yaml` writes the designer's views of the committed sizing, each marked as generated with its command and sizing. It refuses a sizing that names a device the topology does not hold, or lacks one of a device's sizes, and then writes nothing.
-
-| File | Contents |
-|---|---|
-| `designs/opamp_ifc/xschem/opamp_ifc.sch` | the block with the kit's xschem symbols, one symbol for each device of the sizing with its units as `mult`, in groups (input pair and tail, split mirror with `inj`, compensation, second stage, reference, start-up), and a net label on every pin |
-| `designs/opamp_ifc/xschem/opamp_ifc.sym` | the block's symbol, pins in the order `inp inn out vdd vss` |
-| `designs/opamp_ifc/xschem/tb_ac.sch`, `tb_dc.sch`, `tb_tran.sch` | testbenches around the symbol, with the kit's models from `$::SKYWATER_MODELS` and an ngspice control block, to open and run in xschem |
-| `designs/opamp_ifc/xschem/xschemrc` | the kit's xschem set-up with this folder on the library path (not generated) |
-| `designs/opamp_ifc/cace/opamp_ifc.yaml` | the CACE datasheet (CACE 2.13.0, format 5.2): pins, conditions (1.8 V, 5 pF, vcm 0.4 V and 0.7 V), the corners tt, ss_cold and ff_hot, and every row of the specification with its limit, the stretch rows with `fail: false` |
-| `designs/opamp_ifc/cace/templates/*.sch` | CACE's testbench for each row: the corner, the block and the project's own bench deck from `designs/opamp_ifc/benches/` |
-| `designs/opamp_ifc/benches/sigma.sp` | 40 followers in one mismatch run at tt, whose spread is σ(Vos) |
-
-`make xschem` (part of `make layout`) writes the views again under `build/emit/` and fails when they differ from the committed ones, then netlists the schematic and the testbenches with xschem into `build/xschem/`. xschem's netlist of the schematic, `build/xschem/opamp_ifc.spice`, is the schematic that `signoff` compares the layout with in LVS. The test `emit-netgen` matches it with the netlist writer's `designs/opamp_ifc/opamp_ifc.spice` in netgen.
-
-`make datasheet` runs the datasheet at tt on the schematic with CACE (`build/venv/bin/cace`, which `.ci/run` installs, or `cace` on `PATH`). It writes the corner files and the ngspice start-up file that the templates include under `build/cace/`, judges CACE's figures again against the datasheet's limits, and writes `build/cace/summary.md`, whose first line after the title names the path taken. When CACE is absent, or fails, or writes a summary that can't be read, the same benches run as plain ngspice control scripts on xschem's netlist, and the summary says so. A CACE run that failed is reported as a failure even when the ngspice path passes. Area is measured by `signoff` on the layout, so CACE skips it on the schematic.
-
-### Small-signal model
-
-`fujis::model` takes a dict of small-signal values, and each value may carry a SPICE suffix (`5p`, `10Meg`).
-
-| Parameter | Meaning |
-|---|---|
-| `gm1`, `cgg`, `cgd` | transconductance of one input device, its gate-source capacitance, and the transcapacitance from its gate-source voltage into its drain |
-| `c_tail` | capacitance of the pair's common source to ground, the n-well included |
-| `r1`, `c1` | resistance and capacitance of the first-stage output `n1` |
-| `gm_top`, `gmb_top`, `cgd_top` | gate and body transconductance of the mirror's top output device, and its gate-drain transcapacitance into `n1` |
-| `g_triode`, `c_inj`, `c_mirror_inj` | conductance of the triode device, capacitance of the injection node, and the capacitance between it and the mirror node |
-| `gm_mirror`, `c_mirror` | conductance and capacitance of the mirror's diode node `d1` |
-| `gm2`, `cgd2`, `r2`, `cl`, `cc` | second stage and its gate-drain capacitance between `n1` and `out`, output resistance, load and compensation capacitor |
-| `rz`, `c_z` | zero-nulling resistor, and the capacitance of the node between it and Cc, for `-comp miller_rz` only |
-
-The nodal model holds `n1`, the injection node, `d1`, `out` and the tail. The paper's Fig. 4 leaves out the last three, and on `opamp_ifc` the tail and the two transcapacitances decide the gain margin: without them the model gave 21 dB, against 2.6 dB in the ac bench. Equation (1) of the paper is printed with the sign of positive feedback. The model uses the sign that makes the loop negative, and `-comp paper` with the printed sign comes out unstable in the tests.
-
-The `smallsignal` study bench measures every parameter on the extracted block by driving one node at a time through a large capacitor, and `fujis::model::fill` maps its figures onto the dict. For the first cut at tt with the inputs at 0.55 V (`signoff sim signoff/opamp_ifc.toml ac smallsignal --corner tt --at vcm=0.55 --at cload=5p`, kept as `tests/cases/opamp_ifc/smallsignal_tt.txt`), the model and the ac bench agree as follows. The test `model-block-tt` makes the same comparison on the present block in every run.
-
-| Figure | Model | ac bench | Ratio |
-|---|---|---|---|
-| DC gain | 80.73 dB | 80.71 dB | 1.00 |
-| Unity-gain frequency | 11.39 MHz | 11.51 MHz | 0.99 |
-| Phase margin | 69.3° | 68.2° | 1.02 |
-| Gain margin | 3.23 dB | 2.60 dB | 0.93 in gain |
-| Non-dominant pair | 31.4 MHz, Q 1.34 | | |
-
-### Pelgrom coefficients
-
-The mismatch step places 1000 diode-connected devices of each size in a `tt_mm` netlist of their own type, biased at 2 µA each, and fits σ(VGS) = A_VT/√(WL) of a single device. A second run at tt shifts each device's threshold parameter by 10 mV and measures how far |VGS| moves, at 8/8. The figures below come from `make mismatch` on 2026-12-25 (seed 1).
-
-| Device | Fitted A_VT | Kit constant | Ratio | Threshold sensitivity | A_VT at 8/8 | Kit × sensitivity |
-|---|---|---|---|---|---|---|
-| `nfet_01v8` | 3.56 mV·µm | 3.356 mV·µm | 1.06 | 1.000 | 3.30 mV·µm | 3.36 mV·µm |
-| `nfet_01v8_lvt` | 5.37 mV·µm | 5.456 mV·µm | 0.98 | 0.991 | 5.41 mV·µm | 5.41 mV·µm |
-| `pfet_01v8` | 6.07 mV·µm | 5.856 mV·µm | 1.04 | 1.022 | 5.91 mV·µm | 5.99 mV·µm |
-| `pfet_01v8_lvt` | 8.33 mV·µm | 10.89 mV·µm | 0.77 | 0.770 | 8.40 mV·µm | 8.39 mV·µm |
-
-The kit's constants are per device, so σ(ΔVT) of a pair is the constant times √(2/WL). `pfet_01v8_lvt` comes out 23% under its constant because its |VGS| moves by only 0.77 of a threshold shift, so you should size the pair from the fitted value and not from the constant. Because that ratio sits close to the 25% bound, the step runs 1000 samples of each size, which puts the spread of the fitted ratio near 0.01. `nfet_01v8` multiplies its mismatch term by the same geometry factor as its threshold (1.13 at 2/2), so its small devices scatter more than 1/√(WL) predicts.
-
-### Benchmark
-
-The table set is timed against one bare model load of the combined library at tt, on this machine (8 cores, one thread a run).
-
-| Run | Bare model load | Project table set, 3 corners | Ratio |
-|---|---|---|---|
-| `make tables`, 2026-12-25, three devices | 3.8 s | 11.6 s | 3.1 |
-| `make tables`, 2026-12-25, three devices, again | 4.1 s | 12.3 s | 3.0 |
-| `make tables`, 2026-12-25, four devices | 3.7 s | 8.1 s | 2.2 |
-| `make tables`, 2026-12-25, four devices, again | 2.0 s | 8.0 s | 3.9 |
-
-The bare load itself varies from 2 s to 4 s between runs on this machine, which moves the ratio more than the table set does. A ratio near three shows that each corner loads the models once, with every device, length and VDS sweep in the same process.
-
-## Behavioural model and datasheet
-
-`models/opamp_ifc.va` is a Verilog-A model of the block (not generated): DC gain, a dominant pole, one real zero and a pair, the input offset, slew limits on each edge, the output swing and the supply current. OpenVAF compiles it (`openvaf models/opamp_ifc.va -o build/osdi/opamp_ifc.osdi`), and ngspice loads it with `pre_osdi` in a `.control` block before the netlist. `models/opamp_ifc_tt.spice` holds its parameters at tt, written by `tclsh tcl/make.tcl vamodel opamp_ifc` from the last signoff run: the gain, zero and pair frequency from a fit of the extracted block's open loop, the dominant pole and Q moved onto its unity-gain frequency and phase margin, the offset and supply current from the signoff run, the swing from a DC run and the slew limits from the steepest slope of each edge of the `tran` bench.
-
-| Figure at tt, inputs 0.4 V | Model | Extracted block |
-|---|---|---|
-| DC gain | 4999.5 | 4999.4 |
-| Unity-gain frequency | 11.437 MHz | 11.437 MHz |
-| Phase margin | 66.58° | 66.61° |
-| Supply current | 81.84 µA | 81.84 µA |
-| Slew, rising / falling (20% to 80%) | 6.24 / 7.46 V/µs | 8.18 / 7.98 V/µs |
-| Settling (`tran` bench) | 287 ns | 496 ns |
-
-The model's step is linear once its slew limit lets go, so its rising edge is slower than the block's, which overshoots by 163 mV and keeps its full slope to the 80% point, and it has no bias line, whose recovery sets the block's settling (tests `va-step-slew` and `va-step-settling`, listed misses).
-
-`tclsh tcl/make.tcl sheet opamp_ifc` writes `doc/opamp_ifc_datasheet.md` and its pictures in `doc/opamp_ifc_datasheet/` from the last signoff run's `report.json` and `spec/values.csv`, with Bode plots, the step response and the model table simulated on that run's extracted netlist, the layout drawn by KLayout (`layout/picture.py`) and the symbol by xschem. The test `sheet-current` writes it again and compares it with the committed one.
-
-## Layout check
-
-`make layout-check` (part of `make check`) runs `layout/check.tcl` in Magic on `build/gds/opamp_ifc.gds`, because `signoff` drops shorted dummies in LVS and does not judge a guard ring. It flattens and extracts the cell, finds the input pair by its gates on `inp` and `inn`, its tail as the node that all of the pair's transistors share, and the mirror by its gates on the drain node of the `inn` side, and checks:
-
-| Item | Rule |
-|---|---|
-| Dummies | each row of the pair and of the mirror ends on both sides in a transistor of the row's cell whose gate, drain and source are all on `tail` (pair) or `vss` (mirror) |
-| Common centroid | the gate-area centroids of the `inp` and `inn` transistors lie within 0.1 µm of each other |
-| Guard ring | a P+ ring encloses the matched rows: the first P+ strip outside them on each side that runs along them is followed from corner to corner in 0.1 µm steps, and each side holds a contact |
-
-It prints what it found, fails with the row, side and coordinate of what is missing, and fails when the GDS or the cell is missing or a step stops. You give another GDS, cell or work folder with `CHECK_GDS`, `CHECK_CELL` and `CHECK_DIR`. The tests damage copies of the built GDS with `tests/cases/opamp_ifc/layout_edit.tcl`.
 
 ## Sign-off
 
-Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on items that `signoff/pending` lists, and each row there gives the reason and the figure reached. No release is cut while that list holds a row. The limits themselves are locked in `signoff/opamp_ifc.limits.toml` and `signoff/ptat_core.limits.toml` and never change. `signoff/opamp_ifc.toml` adds the cell, the benches and the project's own rows. `signoff/ptat_core.toml` holds the core without a layout, so that its rows are judged, and open, until it is designed.
+Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on items that `signoff/pending` lists, and each row there gives the reason and the figure reached. That list is the one record of what is still unmet, and no release is cut while it holds a row. The limits themselves are locked in `signoff/opamp_ifc.limits.toml` and `signoff/ptat_core.limits.toml` and never change. `signoff/opamp_ifc.toml` adds the cell, the benches and the project's own rows. `signoff/ptat_core.toml` holds the core without a layout, so that its rows are judged, and open, until it is designed.
 
 ## Repository
+
+The user guide of the package is `doc/fujis.md`. The `opamp_ifc` user guide in `doc/opamp_ifc.md` gives the sizing, how it was reached and the sign-off figures, `doc/compensation.md` compares indirect and Miller compensation, and `doc/opamp_ifc_datasheet.md` is the block's datasheet.
 
 | Path | Contents |
 |---|---|
 | `layout/` | the layout check in Magic Tcl and the layout picture in KLayout Python |
 | `models/` | the Verilog-A model and its parameters at tt |
-| `tcl/` | the `fujis` package (ngspice runner, tables, lookups and the mismatch step, with `make.tcl` for the make targets), the netlist writer `netlist.tcl` and the Magic Tcl layout library `layout.tcl` |
+| `tcl/` | the `fujis` package (ngspice runner, tables, lookups, the mismatch step, the sizer, verification, the CACE run and the datasheet writer, with `make.tcl` for the make targets), the netlist writer `netlist.tcl` and the Magic Tcl layout library `layout.tcl` |
 | `designs/NAME/` | one folder per block: `topology.tcl` (the terminals of every device), `sizing.tcl`, the netlist `NAME.spice` written from them, the layout generator `layout.tcl` and the block's `benches/` |
 | `signoff/` | configurations, locked limits and the pending list |
 | `lef/` | the committed LEF view |
-| `doc/` | the `opamp_ifc` user guide, the comparison of indirect and Miller compensation, and the design review table |
+| `doc/` | the user guides of the package and of `opamp_ifc`, the block's datasheet, the comparison of indirect and Miller compensation, and the design review table |
 | `tests/` | tcltest files, run by `tests/all.tcl`, with their inputs in `tests/cases/NAME/` for each block and `tests/cases/fujis/` for the package |
