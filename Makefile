@@ -4,11 +4,11 @@ PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # Blocks with a netlist, and those with a layout
-BLOCKS = opamp_ifc opamp_miller
+BLOCKS = opamp_ifc opamp_miller ptat_core
 DRAWN = opamp_ifc
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all size netlist xschem layout layout-check tables mismatch signoff verify cace datasheet test check clean
+.PHONY: all size netlist xschem layout layout-check tables mismatch signoff verify cace datasheet ptat-study test check clean
 
 all: size signoff
 
@@ -88,6 +88,10 @@ datasheet:
 	status=0; \
 	for block in $(DRAWN); do tclsh tcl/make.tcl datasheet $$block || status=1; done; \
 	exit $$status
+
+# Split the trim error of ptat_core between the amplifier and the core, after its signoff run
+ptat-study:
+	tclsh designs/ptat_core/benches/study.tcl
 
 test: layout
 	tclsh tests/all.tcl

@@ -6,8 +6,9 @@ had no part in it. Each row below gives the failing case that they showed, its
 severity, the fix, and the test or run that covers it. Rows 1 to 12 come from
 the first review, row 13 from a second review of the design, rows 14 to 22
 from a review of the benches and tests that landed with the first cut, and rows
-23 to 27 from the review of the first cut's lessons (its findings 13 to 17). A row whose test
-or run does not exist yet says so, and the pending row ``fujis:design_review``
+23 to 27 from the review of the first cut's lessons (its findings 13 to 17), and rows
+28 to 31 from the review of the signed-off block's lessons (its findings 18 to 21). A row
+whose test or run does not exist yet says so, and the pending row ``fujis:design_review``
 stands until every row has one.
 
 Figures named "signoff run" come from ``signoff run signoff/opamp_ifc.toml`` on
@@ -141,7 +142,12 @@ the worst unity-gain frequency to 10.62 MHz and the least phase margin to 60.7°
      - The PTAT core's own loop has no phase margin with 1 µA branches.
      - high
      - A stability bench and a binding row of 45° for ptat_core.
-     - Not built yet (``ptat_core:spec:loop_pm``).
+     - The ``stability`` bench breaks the loop at the amplifier output with
+       Tian's probe (checked against a loop of known margin in
+       ``tests/ptat_stability.test``). The row loop_pm holds on the
+       schematic at the three corners, 70.5° at worst (ff_hot), in
+       ``signoff run signoff/ptat_core.toml``. It stays pending until the
+       layout of ptat_core exists.
    * - 12
      - The fixes of rows 1, 5 and 10 do not close together.
      - high
@@ -287,6 +293,53 @@ the worst unity-gain frequency to 10.62 MHz and the least phase margin to 60.7°
      - The core is compensated on its own side, against the input capacitance
        and output resistance that the amplifier reports.
      - ``fujis::size opamp`` reports both at every corner (sizer test
-       ``size-predictions``). The core's compensation is to be built with
-       ``fujis::size ptat`` (``fujis:size_ptat``) and the rows loop_pm and
-       startup of ptat_core.
+       ``size-predictions``). ``fujis::size ptat`` runs the ``pfet_01v8``
+       mirror at a gm/ID near 7, which brings the feedback factor to 0.52 to
+       0.62, and predicts the loop from both values. The ``stability`` bench
+       of ``signoff run signoff/ptat_core.toml`` gives one crossing at 5.34
+       to 6.04 MHz with 70.5° to 77.2° on the schematic, and the row startup
+       holds at the three corners (core_ratio 1.000).
+   * - 28
+     - A 10 pF bypass on ``vbp`` slows the reference's start-up about
+       tenfold, because only the regulating amplifier's tail, gated by
+       ``vbp`` itself, pulls the line once the start-up branch lets go.
+     - high
+     - The start-up branch stays on until the reference is near its
+       operating current, or the regulating amplifier gets a start-up tail
+       current of its own, and the ``startup`` bench reports the time to its
+       5% band.
+     - Not built. The bypass belongs to the issue that meets the settling
+       and PSRR rows (``fujis:stretch:settling``, ``fujis:stretch:psrr``),
+       which adds the time to the 5% band to the startup row of every corner.
+   * - 29
+     - The ``ac`` bench holds the output at 0.9 V, while the strong-inversion
+       mirror of the PTAT core puts the amplifier's output near 0.5 V, where
+       the second stage has less gain.
+     - medium
+     - The amplifier is judged in the core at the core's own output level.
+     - The ``loop`` bench of ``signoff run signoff/ptat_core.toml`` reads
+       the mirror's gate from 0.442 V to 0.568 V over −40 °C to 125 °C at the
+       three corners, where the core's loop still has 63 dB to 69 dB of DC
+       gain at 1 Hz (``stability`` bench, F0 0.52 to 0.62 in the sizer), and
+       the row loop_error holds with 0.417 mV at worst (ff_hot). The
+       amplifier's own rows at that output level are not a bench of
+       ``signoff/opamp_ifc.toml`` yet.
+   * - 30
+     - A core of 4 × 40/2 diodes at 5.6 µA reaches 0.424 V at ff 125 °C,
+       under the 0.45 V floor, and level-shift resistors cost loop margin.
+     - medium
+     - ``fujis::size ptat`` holds the forced nodes at 0.45 V or more at every
+       corner and temperature, and raises the branch current with the
+       diodes unchanged (12 µA at tt) instead of adding level shifts.
+     - The row node_min of ``signoff run signoff/ptat_core.toml``: 0.467 V
+       at ff_hot, 125 °C on the schematic, against the sizer's 0.470 V and
+       the floor of 0.45 V (test ``ptat-size-node``).
+   * - 31
+     - At a fixed fun, Cc is set by gm1/(2π·fun) and not by CL, so a sweep
+       of the load at a fixed specification is refused at 20 pF and 30 pF and
+       flat in Cc where it sizes.
+     - medium
+     - The load study reports the largest load that meets every row for each
+       design, and tests the paper's claim at equal supply current.
+     - Not built. The load study belongs to the issue that sizes both
+       compensations from 2 pF to 30 pF.

@@ -16,7 +16,7 @@ proc build_tables {} {
 # Run the command named in a committed sizing again and compare its output
 proc check_sizing {block} {
     set path designs/$block/sizing.tcl
-    set command [fujis::size::command $path]
+    lassign [fujis::size::written_by $path] kind command
     set committed [fujis::read_text $path]
     # Same options, written under build/ instead of designs/
     set options {}
@@ -25,9 +25,10 @@ proc check_sizing {block} {
             lappend options $option $value
         }
     }
-    set result [fujis::size opamp {*}$options]
+    set result [fujis::size $kind {*}$options]
     set fresh build/size/$block/sizing.tcl
-    fujis::size::write $fresh [dict get $result sizing] "fujis::size opamp $command"
+    fujis::size::write $fresh [dict get $result sizing] "fujis::size $kind $command" \
+        [expr {$kind eq "ptat" ? [fujis::ptat::data_line] : ""}]
     set written [fujis::read_text $fresh]
     if {$written ne $committed} {
         error "$path is not what its command writes now (see $fresh)"

@@ -124,6 +124,18 @@ proc netlist::write {topology sizing origin} {
         }
     }
 
+    # Instances of other blocks, whose own sizing is their netlist's
+    if {[dict exists $topology instances]} {
+        dict for {name entry} [dict get $topology instances] {
+            foreach key {cell pins} {
+                if {![dict exists $entry $key]} {
+                    error "topology of $block gives instance $name no $key"
+                }
+            }
+            lappend lines "x$name [join [dict get $entry pins]] [dict get $entry cell]"
+        }
+    }
+
     lappend lines ".ends $block" ""
     return [join $lines \n]
 }

@@ -296,11 +296,11 @@ proc fujis::table::find {rows column target name unit} {
     variable columns
     set values [lmap row $rows {lindex $row $column}]
 
-    # Keep the monotonic branch
+    # Keep the monotonic branch; gm/ID may hold a flat run at its peak in deep weak inversion
     if {$name eq "gm/ID"} {
         set first [lsearch -exact -real $values [tcl::mathfunc::max {*}$values]]
         set last $first
-        while {$last + 1 < [llength $values] && [lindex $values $last+1] < [lindex $values $last]} {
+        while {$last + 1 < [llength $values] && [lindex $values $last+1] <= [lindex $values $last]} {
             incr last
         }
     } else {

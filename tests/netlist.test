@@ -97,3 +97,28 @@ tcltest::test netlist-script-fails {the script exits non-zero on a bad sizing} -
         [file join [tcltest::temporaryDirectory] garbled.spice]} message] \
         [string match {*netlist.tcl: sizing file tests/cases/opamp_ifc/sizing_garbled.tcl is garbled*} $message]
 } -result {1 1}
+
+# PTAT core with its amplifier instance
+set ptat_topology [netlist::topology ptat_core]
+set ptat_sizing [netlist::read_sizing designs/ptat_core/sizing.tcl]
+
+tcltest::test netlist-instance {the core holds one opamp_ifc instance with inp on b, inn on a and out on g} -body {
+    set text [netlist::write $ptat_topology $ptat_sizing designs/ptat_core/sizing.tcl]
+    regexp -all -line {^xamp b a g vdd vss opamp_ifc$} $text
+} -result 1
+
+tcltest::test netlist-instance-units {the core's units and resistor units appear one instance each, with no m=} -body {
+    set text [netlist::write $ptat_topology $ptat_sizing designs/ptat_core/sizing.tcl]
+    list [regexp -all -line {^xmd1_\d+ a a vss vss } $text] [regexp -all -line {^xmd8_\d+ c c vss vss } $text] \
+        [regexp -all -line {^xrptat_\d+ b c vss sky130_fd_pr__res_xhigh_po_0p35 } $text] [regexp -all {\mm=} $text]
+} -result {4 32 2 0}
+
+tcltest::test netlist-instance-no-cell {an instance without a cell is refused} -body {
+    set copy $ptat_topology
+    netlist::write [dict set copy instances amp {pins {b a g vdd vss}}] $ptat_sizing test
+} -returnCodes error -result {topology of ptat_core gives instance amp no cell}
+
+tcltest::test netlist-instance-no-pins {an instance without pins is refused} -body {
+    set copy $ptat_topology
+    netlist::write [dict set copy instances amp {cell opamp_ifc}] $ptat_sizing test
+} -returnCodes error -result {topology of ptat_core gives instance amp no pins}

@@ -180,3 +180,20 @@ tcltest::test tables-pfet-lvt-headroom {pfet_01v8_lvt 20/4 at 2.5 uA matches the
     puts "pfet_01v8_lvt 20/4 diode at 2.5 uA, ss -40 C: table |VGS| [format %.3f $vgs] V, kit notes 0.78 V for 40/4 at 5 uA"
     expr {abs($vgs - 0.78) < 0.03}
 } -result 1
+
+tcltest::test tables-find-flat-peak {gm/ID with a flat run at its peak, as pfet_01v8 gives in deep weak inversion, is still found below it} -body {
+    set rows {}
+    foreach vgs {0 0.1 0.2 0.3 0.4 0.5 0.6} gmid {31.69 31.69 31.69 20 10 5 3} {
+        lappend rows [list 1.2 $vgs 1e-9 $gmid 100 1e6 0.05 1e-15 1e-16]
+    }
+    set row [fujis::table::find $rows 3 7.5 gm/ID " 1/V"]
+    format %.3f [lindex $row 1]
+} -result 0.450
+
+tcltest::test tables-find-bump {a gm/ID that rises again past its peak keeps only the falling run before the rise} -body {
+    set rows {}
+    foreach vgs {0 0.1 0.2 0.3 0.4 0.5} gmid {31.69 20 17.5 17.6 10 5} {
+        lappend rows [list 1.2 $vgs 1e-9 $gmid 100 1e6 0.05 1e-15 1e-16]
+    }
+    fujis::table::find $rows 3 7 gm/ID " 1/V"
+} -returnCodes error -result {gm/ID 7 1/V is beyond the table's range 17.5 1/V to 31.69 1/V}

@@ -1,6 +1,6 @@
 # Fujis
 
-Fujis sizes two-stage SKY130 op-amps with indirect feedback compensation, after "Indirect Feedback Compensation of CMOS Op-Amps" (Saxena and Baker), and proves each answer on a real block that is drawn, extracted and signed off. Its first block, `opamp_ifc`, is the amplifier that forces equal voltages on the PTAT core of an on-die temperature monitor. The sizer, the verification against ngspice and the kit's gm/ID tables and Pelgrom coefficients come from the `fujis` Tcl package in `tcl/`. A rival design, `opamp_miller`, is sized to the same specification with Miller compensation and judged on its schematic.
+Fujis sizes two-stage SKY130 op-amps with indirect feedback compensation, after "Indirect Feedback Compensation of CMOS Op-Amps" (Saxena and Baker), and proves each answer on a real block that is drawn, extracted and signed off. Its first block, `opamp_ifc`, is the amplifier that forces equal voltages on the PTAT core of an on-die temperature monitor. The sizer, the verification against ngspice and the kit's gm/ID tables and Pelgrom coefficients come from the `fujis` Tcl package in `tcl/`. The same sizer sizes `ptat_core`, the weak-inversion PTAT core that the amplifier drives, which is judged on its schematic until its layout is drawn. A rival design, `opamp_miller`, is sized to the same specification with Miller compensation and judged on its schematic.
 
 ## Set-up
 
@@ -39,11 +39,11 @@ $ tclsh
 
 ## Sign-off
 
-Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on items that `signoff/pending` lists, and each row there gives the reason and the figure reached. That list is the one record of what is still unmet, and no release is cut while it holds a row. The limits themselves are locked in `signoff/opamp_ifc.limits.toml` and `signoff/ptat_core.limits.toml` and never change. `signoff/opamp_ifc.toml` adds the cell, the benches and the project's own rows. `signoff/ptat_core.toml` holds the core without a layout, so that its rows are judged, and open, until it is designed.
+Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on items that `signoff/pending` lists, and each row there gives the reason and the figure reached. That list is the one record of what is still unmet, and no release is cut while it holds a row. The limits themselves are locked in `signoff/opamp_ifc.limits.toml` and `signoff/ptat_core.limits.toml` and never change. `signoff/opamp_ifc.toml` adds the cell, the benches and the project's own rows. `signoff/ptat_core.toml` judges the core and its amplifier on their schematics, and its binding rows stay open until the core's layout exists.
 
 ## Repository
 
-The user guide of the package is `doc/fujis.md`. The `opamp_ifc` user guide in `doc/opamp_ifc.md` gives the sizing, how it was reached and the sign-off figures, `doc/compensation.md` compares indirect and Miller compensation, and `doc/opamp_ifc_datasheet.md` is the block's datasheet.
+The user guide of the package is `doc/fujis.md`. The `opamp_ifc` user guide in `doc/opamp_ifc.md` gives the sizing, how it was reached and the sign-off figures, the `ptat_core` user guide in `doc/ptat_core.md` gives the core, its sign-off figures and the trim-error study, `doc/compensation.md` compares indirect and Miller compensation, and `doc/opamp_ifc_datasheet.md` is the block's datasheet.
 
 | Path | Contents |
 |---|---|
@@ -53,5 +53,5 @@ The user guide of the package is `doc/fujis.md`. The `opamp_ifc` user guide in `
 | `designs/NAME/` | one folder per block: `topology.tcl` (the terminals of every device), `sizing.tcl`, the netlist `NAME.spice` written from them, the layout generator `layout.tcl` and the block's `benches/` |
 | `signoff/` | configurations, locked limits and the pending list |
 | `lef/` | the committed LEF view |
-| `doc/` | the user guides of the package and of `opamp_ifc`, the block's datasheet, the comparison of indirect and Miller compensation, and the design review table |
+| `doc/` | the user guides of the package, `opamp_ifc` and `ptat_core`, the amplifier's datasheet, the comparison of indirect and Miller compensation, and the design review table |
 | `tests/` | tcltest files, run by `tests/all.tcl`, with their inputs in `tests/cases/NAME/` for each block and `tests/cases/fujis/` for the package |

@@ -44,9 +44,25 @@ The search then moves one knob at a time (pair, mirror, second stage, load, Cc) 
 
 Its result is a dict: `sizing` (every device, capacitor and resistor), `judged` and `binding`, `study`, `cases` (every figure at every corner and level) and `predictions` (at every corner and level: fz, f1, f2 full and approximate, f3, the dominant pole, fn and Q or the real poles, the share, fun, phase and gain margins, DC gain, offset, supply current, the tail, side, second-stage and reference currents, the input capacitance and the output resistance).
 
-`make size` runs the command named in the header of `designs/opamp_ifc/sizing.tcl` and of `designs/opamp_miller/sizing.tcl` again and fails when an output differs from the committed file. In a clean clone on 2026-12-25 the first took about 25 minutes with seven jobs and wrote the committed file again. The second command took about 20 minutes on this machine when it wrote the committed file.
+`make size` runs the command named in the header of `designs/opamp_ifc/sizing.tcl`, `designs/opamp_miller/sizing.tcl` and `designs/ptat_core/sizing.tcl` again and fails when an output differs from the committed file. In a clean clone on 2026-12-25 the first took about 25 minutes with seven jobs and wrote the committed file again. The second command took about 20 minutes on this machine when it wrote the committed file, and the third wrote its committed file again in about 70 s on 2026-12-26.
 
 With `-comp miller_rz` the sizer sizes `opamp_miller` (topology in `designs/opamp_miller/topology.tcl`): Cc from `out` to node 1 through Rz, a `res_high_po_0p35`, and an unsplit mirror. The first cut takes Cc, gm1, the tail and the pair as above, starts the mirror at gm/ID 12 and the shortest length whose area keeps half of the σ(Vos) variance at the limit (referred to the input by gm_mirror/gm1), sets the second stage at the mirror's gate level, and starts Rz at (1 + CL/Cc)/gm2 with a length from R0 + ρL of the resistor, which one ngspice run at tt measures. The search moves the mirror's length, width and units, and Rz's length, in place of the split mirror's knobs. `fujis::model::fill_miller` maps the node admittances onto `-comp miller_rz`, whose parameters add `c_z`, the capacitance of the node between Rz and Cc.
+
+## PTAT core sizer
+
+`fujis::size ptat -ratio 8 -res res_xhigh_po_0p35 -ibranch 12u -amp opamp_ifc` sizes `ptat_core` around the committed amplifier. The branch current you give is the current at tt and 27 °C. The sizer builds its own tables of `nfet_01v8` and `pfet_01v8` under `build/tables/ptat` at tt, ss and ff, each at −40 °C, 27 °C and 125 °C with 2 mV steps of VGS, and measures the resistor's units at every corner and temperature in one ngspice run per corner.
+
+| Step | Rule |
+|---|---|
+| Diode units | `md1` is k² units and `md8` ratio·k² units of 40/2, so that the 1 + ratio units a step fill a square array with `md1` at its centre. The sizer takes the largest k whose forced nodes stay between `-node_min` (0.45 V) and `-node_max` (0.7 V) at every corner and temperature |
+| Resistor | `-resistor_units` (2) parallel units whose resistance at tt, 27 °C is the diodes' ΔVGS at `-ibranch` over `-ibranch` |
+| Mirror | the number of `pfet_01v8` 4/2 units whose gm/ID at tt lies nearest `-mirror_gmid` (7), so that the loop's feedback factor gm_p·R is near 0.55 and not the (n_n/n_p)·ln 8 of a weak-inversion mirror |
+| Start-up | `msn`, a copy of `md1` gated by `a`, pulls `st` down against `msp` (0.42/8) once the core runs, and `mss` (1/1) lifts `a` while `st` is high |
+| Junction on `b` | `mjb` (1/1, off) puts an n+ junction on `b`, the one core node without one, so that ngspice can't settle the core with `b` tens of volts below `vss` |
+
+At every corner and at −40 °C, 27 °C and 125 °C the sizer solves ΔVGS(I) = I·R from its tables and reports the branch current, the PTAT voltage, the forced-node level, the mirror's gate level (the amplifier's output level), gm_p and the feedback factor F0 = gm_p·R, and the slope of the PTAT voltage from −40 °C to 125 °C at tt. It then judges the amplifier's committed sizing at the same corners (`fujis::size opamp -start ... -passes 0`, about 40 s) and predicts the core's loop at each corner's own temperature from the amplifier's DC gain, dominant pole, zero, input capacitance and output resistance, the gate line's capacitance and both branch impedances. It refuses a ratio without a square array, a resistor or amplifier that the kit or project does not hold, a value out of range, a set of nodes that no k holds, a gate line under `-gate_min` (0.3 V) and a predicted margin under `-pm` (45°), and reports a margin under `-pm_target` (60°). `-name ptat_core` writes `designs/ptat_core/sizing.tcl`, and `make size` runs its command again.
+
+Its result is a dict: `sizing`, `choice` (diode units, resistor length and mirror units), `predictions` (corner, then temperature), `levels` (the lowest and highest node and the lowest gate level, with their places), `loops` (at each corner: DC loop gain, crossing, margins, F0, the node poles of `a` and `c` and the gate line's pole) and `slope_v_per_k`.
 
 ## Verification against ngspice
 
