@@ -66,12 +66,6 @@ proc fujis::ptat::trim {rows} {
         vptat_trim_v $at_trim slope_v_per_k $slope]
 }
 
-# Read the trim bench's sweep of temperature against PTAT voltage
-proc fujis::ptat::sweep {path} {
-    set rows [fujis::spice::wave $path 2]
-    return $rows
-}
-
 # Worst of several samples' figures, with its place
 proc fujis::ptat::worst {samples {sense max}} {
     if {$sense ni {max min}} {
@@ -522,16 +516,22 @@ proc fujis::ptat::loop_margin {loop} {
         pm_min_deg [tcl::mathfunc::min {*}[lmap crossing $crossings {lindex $crossing 1}]]]
 }
 
-# Amplifier predictions at the core's corners, from the sizer's judgement of its committed sizing
-proc fujis::ptat::amplifier {spec} {
-    variable corners
-    set amp [dict get $spec amp]
+# Specification options of the command that wrote a block's committed sizing
+proc fujis::ptat::amplifier_options {amp} {
     set options {}
     foreach {option value} [fujis::size::command designs/$amp/sizing.tcl] {
         if {$option ni {-name -passes -jobs -start}} {
             lappend options $option $value
         }
     }
+    return $options
+}
+
+# Amplifier predictions at the core's corners, from the sizer's judgement of its committed sizing
+proc fujis::ptat::amplifier {spec} {
+    variable corners
+    set amp [dict get $spec amp]
+    set options [amplifier_options $amp]
     set result [fujis::size opamp {*}$options -start designs/$amp/sizing.tcl -passes 0 -corners $corners -study {} \
         -jobs [dict get $spec jobs]]
     return [dict get $result predictions]
@@ -558,7 +558,6 @@ proc fujis::ptat::nearest_level {predictions corner node} {
 # Loop of the core at each corner's own temperature
 proc fujis::ptat::loops {spec predictions amplifier} {
     variable corners
-    variable fixed
     set result [dict create]
     foreach corner $corners {
         set name [dict get $corner name]

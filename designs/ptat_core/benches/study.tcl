@@ -91,13 +91,7 @@ set without [fujis::ptat::trim [lmap row $rows {list [lindex $row 0] [expr {[lin
 puts [format "study: without the systematic offset b - a, tt: %.3f C" [dict get $without error_c]]
 
 # Amplifier's sigma for a smaller and a larger input pair, from the sizer's judgement at tt
-set options {}
-foreach {option value} [fujis::size::command designs/opamp_ifc/sizing.tcl] {
-    if {$option ni {-name -passes -jobs -start}} {
-        lappend options $option $value
-    }
-}
-set spec [fujis::size::specification {*}$options]
+set spec [fujis::size::specification {*}[fujis::ptat::amplifier_options opamp_ifc]]
 set topology [netlist::topology opamp_ifc]
 set sizing [netlist::read_sizing designs/opamp_ifc/sizing.tcl]
 set units [dict get $sizing devices m1 units]

@@ -44,7 +44,7 @@ The search then moves one knob at a time (pair, mirror, second stage, load, Cc) 
 
 Its result is a dict: `sizing` (every device, capacitor and resistor), `judged` and `binding`, `study`, `cases` (every figure at every corner and level) and `predictions` (at every corner and level: fz, f1, f2 full and approximate, f3, the dominant pole, fn and Q or the real poles, the share, fun, phase and gain margins, DC gain, offset, supply current, the tail, side, second-stage and reference currents, the input capacitance and the output resistance).
 
-`make size` runs the command named in the header of `designs/opamp_ifc/sizing.tcl`, `designs/opamp_miller/sizing.tcl` and `designs/ptat_core/sizing.tcl` again and fails when an output differs from the committed file. In a clean clone on 2026-12-25 the first took about 25 minutes with seven jobs and wrote the committed file again. The second command took about 20 minutes on this machine when it wrote the committed file, and the third wrote its committed file again in about 70 s on 2026-12-26.
+`make size` runs the command named in the header of `designs/opamp_ifc/sizing.tcl`, `designs/opamp_miller/sizing.tcl` and `designs/ptat_core/sizing.tcl` again and fails when an output differs from the committed file. In a clean clone on 2026-12-25 the first took about 25 minutes with seven jobs and wrote the committed file again. The second command took about 20 minutes on this machine when it wrote the committed file, and the third wrote its committed file again in under two minutes on 2026-12-26 (one run of the same command took 47 s with its default of three jobs).
 
 With `-comp miller_rz` the sizer sizes `opamp_miller` (topology in `designs/opamp_miller/topology.tcl`): Cc from `out` to node 1 through Rz, a `res_high_po_0p35`, and an unsplit mirror. The first cut takes Cc, gm1, the tail and the pair as above, starts the mirror at gm/ID 12 and the shortest length whose area keeps half of the σ(Vos) variance at the limit (referred to the input by gm_mirror/gm1), sets the second stage at the mirror's gate level, and starts Rz at (1 + CL/Cc)/gm2 with a length from R0 + ρL of the resistor, which one ngspice run at tt measures. The search moves the mirror's length, width and units, and Rz's length, in place of the split mirror's knobs. `fujis::model::fill_miller` maps the node admittances onto `-comp miller_rz`, whose parameters add `c_z`, the capacitance of the node between Rz and Cc.
 
