@@ -183,13 +183,10 @@ proc refloop::judge {rows} {
         pm_min_deg [tcl::mathfunc::min {*}[lmap crossing $found {lindex $crossing 1}]] crossings [llength $found]]
 }
 
-# Run ngspice and read the figures
-proc refloop::measure {deckfile datafile} {
-    # Delete an old sweep, so that a run that writes none can't pass on it
-    file delete -force $datafile
-    set folder [file dirname $deckfile]
+# Run ngspice on a deck, keep its output in a log beside it, and fail on any error
+proc refloop::simulate {deckfile logname} {
     set failed [catch {exec ngspice -b $deckfile 2>@1} output]
-    set channel [open [file join $folder refloop.log] w]
+    set channel [open [file join [file dirname $deckfile] $logname] w]
     fconfigure $channel -encoding utf-8
     puts $channel $output
     close $channel
@@ -199,11 +196,19 @@ proc refloop::measure {deckfile datafile} {
     if {[regexp -line -nocase {^.*\merror\M.*$} $output line]} {
         error "ngspice reported an error on $deckfile: [string trim $line]"
     }
+    return $output
+}
+
+# Run ngspice and read the figures
+proc refloop::measure {deckfile datafile} {
+    # Delete an old sweep, so that a run that writes none can't pass on it
+    file delete -force $datafile
+    simulate $deckfile refloop.log
     return [judge [sweep $datafile]]
 }
 
-# Run as a signoff command bench
-proc refloop::main {} {
+# Read the netlist that signoff gives a command bench
+proc refloop::signoff_netlist {} {
     foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR SIGNOFF_VDD} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             error "$name is not set"
@@ -213,19 +218,28 @@ proc refloop::main {} {
     fconfigure $channel -encoding utf-8
     set netlist [read $channel]
     close $channel
+    return $netlist
+}
 
-    puts "refloop: breaking vbp in $::env(SIGNOFF_NETLIST)"
-    set deckfile [file join $::env(SIGNOFF_DIR) refloop.sp]
-    set datafile [file join $::env(SIGNOFF_DIR) refloop.data]
+# Write a deck, run it, and print its figures as signoff reads them
+proc refloop::run_bench {deckname dataname text_command measure_command} {
+    set deckfile [file join $::env(SIGNOFF_DIR) $deckname]
+    set datafile [file join $::env(SIGNOFF_DIR) $dataname]
     set channel [open $deckfile w]
     fconfigure $channel -encoding utf-8
-    puts $channel [deck $::env(SIGNOFF_HEADER) [break_line $netlist] $::env(SIGNOFF_VDD) $datafile]
+    puts $channel [{*}$text_command $datafile]
     close $channel
-
-    set figures [measure $deckfile $datafile]
-    dict for {name value} $figures {
+    dict for {name value} [{*}$measure_command $deckfile $datafile] {
         puts "$name = $value"
     }
+}
+
+# Run as a signoff command bench
+proc refloop::main {} {
+    set netlist [signoff_netlist]
+    puts "refloop: breaking vbp in $::env(SIGNOFF_NETLIST)"
+    run_bench refloop.sp refloop.data \
+        [list refloop::deck $::env(SIGNOFF_HEADER) [break_line $netlist] $::env(SIGNOFF_VDD)] refloop::measure
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

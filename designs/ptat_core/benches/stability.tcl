@@ -241,18 +241,7 @@ proc stability::measure {deckfile datafile} {
 
     # Delete an old sweep, so that a run that writes none can't pass on it
     file delete -force $datafile
-    set failed [catch {exec ngspice -b $deckfile 2>@1} output]
-    set channel [open [file join [file dirname $deckfile] stability.log] w]
-    fconfigure $channel -encoding utf-8
-    puts $channel $output
-    close $channel
-
-    if {[regexp -line -nocase {^.*\merror\M.*$} $output line]} {
-        error "ngspice reported an error on $deckfile: [string trim $line]"
-    }
-    if {$failed} {
-        error "ngspice failed on $deckfile: [lindex [split [string trim $output] \n] end]"
-    }
+    set output [refloop::simulate $deckfile stability.log]
 
     # Check the operating point before the sweep
     if {![regexp -line {^node_a_v\s*=\s*(\S+)\s*$} $output -> level] || ![refloop::finite $level]} {
@@ -268,29 +257,10 @@ proc stability::measure {deckfile datafile} {
 # Run as a signoff command bench
 proc stability::main {} {
     variable cell
-
-    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR SIGNOFF_VDD} {
-        if {![info exists ::env($name)] || $::env($name) eq ""} {
-            error "$name is not set"
-        }
-    }
-    set channel [open $::env(SIGNOFF_NETLIST)]
-    fconfigure $channel -encoding utf-8
-    set netlist [read $channel]
-    close $channel
-
+    set netlist [refloop::signoff_netlist]
     puts "stability: breaking the amplifier output of $cell in $::env(SIGNOFF_NETLIST)"
-    set deckfile [file join $::env(SIGNOFF_DIR) stability.sp]
-    set datafile [file join $::env(SIGNOFF_DIR) stability.data]
-    set channel [open $deckfile w]
-    fconfigure $channel -encoding utf-8
-    puts $channel [deck $::env(SIGNOFF_HEADER) $netlist $::env(SIGNOFF_VDD) $datafile]
-    close $channel
-
-    set figures [measure $deckfile $datafile]
-    dict for {name value} $figures {
-        puts "$name = $value"
-    }
+    refloop::run_bench stability.sp stability.data \
+        [list stability::deck $::env(SIGNOFF_HEADER) $netlist $::env(SIGNOFF_VDD)] stability::measure
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
