@@ -8,9 +8,10 @@ BLOCKS = opamp_ifc opamp_miller ptat_core
 DRAWN = opamp_ifc
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all size netlist xschem layout layout-check tables mismatch signoff verify cace datasheet ptat-study test check clean
+.PHONY: all size family netlist xschem layout layout-check tables mismatch signoff verify cace datasheet ptat-study test check clean
 
-all: size signoff
+# signoff first, so that a sizing that its command no longer writes does not stop the sign-off
+all: signoff size
 
 .SECONDEXPANSION:
 
@@ -65,6 +66,10 @@ size:
 	status=0; \
 	for block in $(BLOCKS); do tclsh tcl/make.tcl size $$block || status=1; done; \
 	exit $$status
+
+# Size every specification of the sizer's family and judge it on the benches; not part of CI
+family:
+	tclsh tcl/make.tcl family
 
 # Sign off every block
 signoff: layout

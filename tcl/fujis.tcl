@@ -125,7 +125,7 @@ proc fujis::device {name {kit ""}} {
     return $polarity
 }
 
-foreach part {spice tables mismatch model fit netlist evaluate size ptat verify emit cace vamodel datasheet} {
+foreach part {spice tables mismatch model fit netlist evaluate size bounds family ptat verify emit cace vamodel datasheet} {
     source -encoding utf-8 [file join $fujis::home $part.tcl]
 }
 unset part

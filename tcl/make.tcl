@@ -56,9 +56,9 @@ proc check_emitted {block args} {
 }
 
 set target [lindex $argv 0]
-if {$target ni {tables mismatch size verify emit cace vamodel datasheet} || ($target in {tables mismatch} && [llength $argv] != 1) \
+if {$target ni {tables mismatch size family verify emit cace vamodel datasheet} || ($target in {tables mismatch} && [llength $argv] != 1) \
         || ($target eq "size" && [llength $argv] != 2) || ($target in {verify emit cace vamodel datasheet} && [llength $argv] < 2)} {
-    puts stderr "usage: tclsh tcl/make.tcl tables|mismatch, tclsh tcl/make.tcl size BLOCK, or tclsh tcl/make.tcl verify|emit|cace|vamodel|datasheet BLOCK ?OPTIONS?"
+    puts stderr "usage: tclsh tcl/make.tcl tables|mismatch, tclsh tcl/make.tcl size BLOCK, tclsh tcl/make.tcl family ?OPTIONS?, or tclsh tcl/make.tcl verify|emit|cace|vamodel|datasheet BLOCK ?OPTIONS?"
     exit 2
 }
 if {[catch {
@@ -66,6 +66,7 @@ if {[catch {
         tables {build_tables}
         mismatch {fujis::mismatch}
         size {check_sizing [lindex $argv 1]}
+        family {fujis::family {*}[lrange $argv 1 end]}
         verify {fujis::verify {*}[lrange $argv 1 end]}
         emit {check_emitted {*}[lrange $argv 1 end]}
         cace {fujis::cace {*}[lrange $argv 1 end]}

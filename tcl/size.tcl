@@ -215,56 +215,73 @@ proc fujis::size::figures {evaluation} {
 
 # Evaluate a sizing at every corner and level
 proc fujis::size::evaluate {spec topology sizing args} {
+    return [lindex [evaluate_batch $spec $topology [list $sizing] {*}$args] 0]
+}
+
+# Evaluate several sizings at every corner and level in one batch of ngspice runs
+proc fujis::size::evaluate_batch {spec topology sizings args} {
     variable corners
     set options [fujis::options $args [list -corners $corners -jobs 4 -root $fujis::evaluate::root -samples 40 \
         -coefficients {} -spread 1.0] fujis::size::evaluate]
     set kit [fujis::kit [dict get $spec kit]]
-    set netlist [netlist::write $topology $sizing "fujis::size"]
     set cload [dict get $spec cl]
 
-    # Write every run of this sizing
+    # Write every run of every sizing
     set runs {}
     set offsets {}
-    foreach corner [dict get $options -corners] {
-        foreach vcm [dict get $spec vcm] {
-            lappend runs [list [fujis::evaluate::run_name $corner $vcm] \
-                [fujis::evaluate::deck $kit $topology $sizing $netlist $corner $vcm $cload] \
-                [dict get $corner name] $fujis::evaluate::expect]
-            if {[dict get $corner name] eq "tt" && [dict get $options -samples] > 0} {
-                lassign [fujis::evaluate::offsets_deck $kit $topology $sizing $corner $vcm [dict get $options -samples] 1 $cload] deck nodes
-                set name [string map {. p - m} "offsets_tt_$vcm"]
-                lappend runs [list $name $deck tt $nodes]
-                dict set offsets $vcm [list $name $nodes]
+    set index 0
+    foreach sizing $sizings {
+        set prefix [expr {[llength $sizings] > 1 ? "s${index}_" : ""}]
+        set netlist [netlist::write $topology $sizing "fujis::size"]
+        foreach corner [dict get $options -corners] {
+            foreach vcm [dict get $spec vcm] {
+                lappend runs [list $prefix[fujis::evaluate::run_name $corner $vcm] \
+                    [fujis::evaluate::deck $kit $topology $sizing $netlist $corner $vcm $cload] \
+                    [dict get $corner name] $fujis::evaluate::expect]
+                if {[dict get $corner name] eq "tt" && [dict get $options -samples] > 0} {
+                    lassign [fujis::evaluate::offsets_deck $kit $topology $sizing $corner $vcm [dict get $options -samples] 1 $cload] deck nodes
+                    set name $prefix[string map {. p - m} "offsets_tt_$vcm"]
+                    lappend runs [list $name $deck tt $nodes]
+                    dict set offsets $index $vcm [list $name $nodes]
+                }
             }
         }
+        incr index
     }
     set results [fujis::spice::batch $runs -jobs [dict get $options -jobs] -kit [dict get $kit name] -root [dict get $options -root]]
 
-    # Judge each corner and level
-    set cases {}
-    set details {}
-    foreach corner [dict get $options -corners] {
-        foreach vcm [dict get $spec vcm] {
-            set where "[dict get $corner name] vcm=$vcm"
-            set values [dict get $results [fujis::evaluate::run_name $corner $vcm] values]
-            set evaluation [fujis::evaluate::result $topology $sizing $values]
-            set figures [figures $evaluation]
-            if {[dict exists $offsets $vcm] && [dict get $corner name] eq "tt"} {
-                lassign [dict get $offsets $vcm] name nodes
-                set spread [fujis::evaluate::spread [dict get $results $name values] $nodes $vcm]
-                dict set figures sigma_mv [dict get $spread sigma_mv]
-                dict set evaluation spread $spread
-            } elseif {[dict get $corner name] eq "tt" && [dict size [dict get $options -coefficients]]} {
-                dict set figures sigma_mv [expr {[dict get $options -spread] \
-                    * [sigma $sizing [dict get $evaluation params] [dict get $options -coefficients]]}]
-            } else {
-                dict unset figures n1_d1_abs_mv
+    # Judge each sizing at each corner and level
+    set evaluations {}
+    set index 0
+    foreach sizing $sizings {
+        set prefix [expr {[llength $sizings] > 1 ? "s${index}_" : ""}]
+        set cases {}
+        set details {}
+        foreach corner [dict get $options -corners] {
+            foreach vcm [dict get $spec vcm] {
+                set where "[dict get $corner name] vcm=$vcm"
+                set values [dict get $results $prefix[fujis::evaluate::run_name $corner $vcm] values]
+                set evaluation [fujis::evaluate::result $topology $sizing $values]
+                set figures [figures $evaluation]
+                if {[dict exists $offsets $index $vcm] && [dict get $corner name] eq "tt"} {
+                    lassign [dict get $offsets $index $vcm] name nodes
+                    set spread [fujis::evaluate::spread [dict get $results $name values] $nodes $vcm]
+                    dict set figures sigma_mv [dict get $spread sigma_mv]
+                    dict set evaluation spread $spread
+                } elseif {[dict get $corner name] eq "tt" && [dict size [dict get $options -coefficients]]} {
+                    dict set figures sigma_mv [expr {[dict get $options -spread] \
+                        * [sigma $sizing [dict get $evaluation params] [dict get $options -coefficients]]}]
+                } else {
+                    dict unset figures n1_d1_abs_mv
+                }
+                lappend cases $where $figures
+                dict set details $where $evaluation
             }
-            lappend cases $where $figures
-            dict set details $where $evaluation
         }
+        lappend evaluations [dict create cases $cases details $details]
+        incr index
     }
-    return [dict create cases $cases details $details]
+    return $evaluations
 }
 
 # Write a sizing file
@@ -457,69 +474,178 @@ proc fujis::size::tables {devices lengths corners} {
     }
 }
 
-# Search the knobs for the least cost
-proc fujis::size::search {spec topology sizing knobs coefficients options} {
-    set best ""
-    for {set pass 1} {$pass <= [dict get $spec passes]} {incr pass} {
-        # Judge this pass's start with a mismatch run, and scale the Pelgrom estimate of sigma to it
-        set start [evaluate $spec $topology $sizing -jobs [dict get $options -jobs] -corners [dict get $options -corners]]
-        set measured 0.0
-        set estimated 0.0
-        foreach {where evaluation} [dict get $start details] {
-            if {![dict exists $evaluation spread]} {
-                continue
-            }
-            set measured [expr {max($measured, [dict get $evaluation spread sigma_mv])}]
-            set estimated [expr {max($estimated, [sigma $sizing [dict get $evaluation params] $coefficients])}]
+# Moves that buy each rule: knob and step, several knobs moving together
+proc fujis::size::moves {comp} {
+    if {$comp eq "miller_rz"} {
+        set current {{tail_units 1} {mirror_units 1}}
+        set buffer {{rz_l 1}}
+        set mirror {{mirror_units 1}}
+    } else {
+        set current {{tail_units 1} {top_units 1}}
+        set buffer {{top_units 1}}
+        set mirror {{bottom_units 1}}
+    }
+    set stage {{load_units 1} {stage_units 1}}
+    set less_stage {{load_units -1} {stage_units -1}}
+    set less_current [lmap move $current {list [lindex $move 0] -1}]
+    return [dict create \
+        ugf       [list $current {{pair_w 1}} {{pair_units 1}} {{cc_side -1}}] \
+        pm        [list $stage {{cc_side 1}} $buffer [concat $stage $current]] \
+        gm        [list {{cc_side 1}} $buffer $stage] \
+        crossings [list $stage {{cc_side 1}} $buffer] \
+        gain      [list {{pair_l 1}} {{stage_l 1}} $less_stage] \
+        idd       [list $less_stage $less_current {{cc_side -1}}] \
+        cc        [list {{cc_side -1}}] \
+        sigma_vos [list {{pair_units 1}} {{pair_w 1}} $mirror] \
+        offset    [list {{stage_units 1}} {{stage_units -1}} $buffer] \
+        balance   [list {{stage_units 1}} {{stage_units -1}} $buffer] \
+        region    [list {{pair_w 1}} {{stage_w 1}} {{stage_units 1}}]]
+}
+
+# Step a value along a knob's list, taking a value off the list into it
+proc fujis::size::step_value {values value step} {
+    if {[lsearch -exact -real $values $value] < 0} {
+        set values [lsort -real [concat $values [list $value]]]
+    }
+    set next [expr {[lsearch -exact -real $values $value] + $step}]
+    if {$next < 0 || $next >= [llength $values]} {
+        return ""
+    }
+    return [lindex $values $next]
+}
+
+# Apply one move to a sizing, or give "" when a knob is at the end of its list
+proc fujis::size::apply {sizing knobs move} {
+    foreach part $move {
+        lassign $part name step
+        if {![dict exists $knobs $name]} {
+            return ""
         }
-        set spread [expr {$measured / $estimated}]
-        puts [format "size: pass %d, the mismatch run gives %.3f mV against %.3f mV from the coefficients, so sigma is scaled by %.3f" \
-            $pass $measured $estimated $spread]
-        # Try the knobs at the corners that bind, and judge the start on the same corners
-        set active [active $spec [dict get $start cases] [dict get $options -corners]]
-        set evaluate [list -jobs [dict get $options -jobs] -samples 0 -coefficients $coefficients -corners $active \
-            -spread $spread]
-        set judged [judge $spec [dict get $start cases]]
-        puts [format "size: pass %d starts at cost %.3f, missing %s" $pass [cost $spec $judged] [missing $judged]]
-        set names [lmap corner $active {dict get $corner name}]
-        lassign [separate [dict get $start cases] $names] - kept
-        set judged [judge $spec $kept]
-        set best [cost $spec $judged]
-        puts [format "size: pass %d tries the knobs at %s, cost %.3f there" $pass [join $names {, }] $best]
+        set knob [dict get $knobs $name]
+        set value [step_value [lindex $knob 2] [knob_get $sizing $knob] $step]
+        if {$value eq ""} {
+            return ""
+        }
+        set sizing [knob_set $sizing $knob $value]
+    }
+    return $sizing
+}
+
+# Moves for the rules short of their targets, most costly first, then every single step
+proc fujis::size::candidates {spec judged knobs} {
+    set table [moves [dict get $spec comp]]
+    set short {}
+    dict for {rule entry} $judged {
+        if {![dict get $entry target_met] && [dict exists $table $rule]} {
+            lappend short [list $rule [cost $spec [dict create $rule $entry]]]
+        }
+    }
+    set directed {}
+    foreach item [lsort -real -decreasing -index 1 $short] {
+        foreach move [dict get $table [lindex $item 0]] {
+            if {$move ni $directed} {
+                lappend directed $move
+            }
+        }
+    }
+    set every {}
+    foreach name [dict keys $knobs] {
+        foreach step {-1 1} {
+            set move [list [list $name $step]]
+            if {$move ni $directed} {
+                lappend every $move
+            }
+        }
+    }
+    return [list $directed $every]
+}
+
+# Search the knobs for the least cost: each pass tries the moves that buy the rules short of
+# their targets in one batch, then every single step if none of those helps
+proc fujis::size::search {spec topology sizing knobs evaluate} {
+    set start [evaluate $spec $topology $sizing {*}$evaluate]
+    set judged [judge $spec [dict get $start cases]]
+    set best [cost $spec $judged]
+    set used 0
+    set began [clock milliseconds]
+    for {set pass 1} {$pass <= [dict get $spec passes] && $best > 1e-9} {incr pass} {
+        incr used
+        puts [format "size: pass %d starts at cost %.3f, missing %s" $pass $best [missing $judged]]
         set moved 0
-        dict for {name knob} $knobs {
-            set values [lindex $knob 2]
-            set index [lsearch -exact -real $values [knob_get $sizing $knob]]
-            if {$index < 0} {
+        foreach group [candidates $spec $judged $knobs] kind {directed single} {
+            set trials {}
+            set names {}
+            foreach move $group {
+                set trial [apply $sizing $knobs $move]
+                if {$trial ne "" && $trial ni $trials} {
+                    lappend trials $trial
+                    lappend names $move
+                }
+            }
+            if {![llength $trials]} {
                 continue
             }
-            foreach step {-1 1} {
-                set next [expr {$index + $step}]
-                if {$next < 0 || $next >= [llength $values]} {
-                    continue
-                }
-                set trial [knob_set $sizing $knob [lindex $values $next]]
-                if {[catch {judge $spec [dict get [evaluate $spec $topology $trial {*}$evaluate] cases]} trial_judged]} {
-                    puts "size: pass $pass, $name [lindex $values $next] fails to evaluate: [lindex [split $trial_judged \n] 0]"
-                    continue
-                }
+            if {[catch {evaluate_batch $spec $topology $trials {*}$evaluate} results]} {
+                puts "size: pass $pass, the $kind moves fail to evaluate: [lindex [split $results \n] 0]"
+                continue
+            }
+            set chosen ""
+            set better {}
+            foreach trial $trials move $names result $results {
+                set trial_judged [judge $spec [dict get $result cases]]
                 set trial_cost [cost $spec $trial_judged]
                 if {$trial_cost < $best - 1e-6} {
-                    puts [format "size: pass %d, %s %s, cost %.3f" $pass $name [lindex $values $next] $trial_cost]
-                    set sizing $trial
-                    set best $trial_cost
-                    set judged $trial_judged
-                    set moved 1
+                    lappend better [list $trial_cost $move]
+                }
+                if {$trial_cost < $best - 1e-6 && ($chosen eq "" || $trial_cost < [lindex $chosen 4])} {
+                    set chosen [list $trial $move $trial_judged $result $trial_cost]
+                }
+            }
+
+            # Two moves that each help, on other knobs, are tried together
+            if {[llength $better] >= 2} {
+                set better [lsort -real -index 0 $better]
+                set first [lindex $better 0 1]
+                foreach item [lrange $better 1 end] {
+                    set second [lindex $item 1]
+                    set shared 0
+                    foreach part $second {
+                        if {[lindex $part 0] in [lmap one $first {lindex $one 0}]} {
+                            set shared 1
+                        }
+                    }
+                    if {$shared} {
+                        continue
+                    }
+                    set both [concat $first $second]
+                    set trial [apply $sizing $knobs $both]
+                    if {$trial ne "" && ![catch {evaluate_batch $spec $topology [list $trial] {*}$evaluate} results]} {
+                        set result [lindex $results 0]
+                        set trial_judged [judge $spec [dict get $result cases]]
+                        set trial_cost [cost $spec $trial_judged]
+                        if {$trial_cost < [lindex $chosen 4] - 1e-6} {
+                            set chosen [list $trial $both $trial_judged $result $trial_cost]
+                        }
+                    }
                     break
                 }
             }
+            if {$chosen ne ""} {
+                set best [lindex $chosen 4]
+            }
+            if {$chosen ne ""} {
+                lassign $chosen sizing move judged start
+                puts [format "size: pass %d moves %s, cost %.3f (%.0f s into the search)" $pass \
+                    [join [lmap part $move {format "%s %+d" {*}$part}] {, }] $best [expr {([clock milliseconds] - $began) / 1000.0}]]
+                set moved 1
+                break
+            }
         }
         if {!$moved} {
-            # This pass's first run is then the run of the sizing that the search returns
-            return [list $sizing $judged $best $start]
+            break
         }
     }
-    return [list $sizing $judged $best ""]
+    return [list $sizing $judged $best $start $used]
 }
 
 # Corners that bind: the worst of every rule, and every corner short of a limit
@@ -629,7 +755,7 @@ proc fujis::size {kind args} {
         error "fujis::size sizes an opamp or a ptat core, got \"$kind\""
     }
     set own [dict create -start "" -corners [concat $size::corners $size::crossings] -study $size::study -jobs 6 \
-        -lengths {0.5 1 2 4 8}]
+        -lengths {0.5 1 2 4 8} -bounds_only 0]
     set rest {}
     foreach {option value} $args {
         if {[dict exists $own $option]} {
@@ -643,10 +769,31 @@ proc fujis::size {kind args} {
     set topology [netlist::topology [size::block $comp]]
     set lengths [dict get $own -lengths]
 
-    # Data the rules read
+    # Data the rules read: the tables and the reference's currents at the specification's corners
     set devices {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt}
     set coefficients [size::coefficients $devices]
-    size::tables $devices $lengths [dict get $own -corners]
+    size::tables $devices $lengths $size::corners
+    set missing {}
+    foreach corner $size::corners {
+        if {![file exists [size::reference_path $fujis::table::root $corner]]} {
+            lappend missing $corner
+        }
+    }
+    if {[llength $missing]} {
+        puts "size: writing the reference's table at [join [lmap corner $missing {dict get $corner name}] {, }]"
+        size::reference_tables $spec $missing -jobs [dict get $own -jobs]
+    }
+
+    # Refuse from the bounds before any run of a sizing
+    set data [size::bound_data $spec $size::corners $coefficients -lengths $lengths]
+    set bounds [size::refuse $spec $data]
+    foreach row [dict get $bounds rows] {
+        puts [format "size: bound %-3s %.4g at %-7s (limit %.4g): %s" [dict get $row bound] [dict get $row value] \
+            [dict get $row corner] [dict get $row limit] [dict get $row how]]
+    }
+    if {[dict get $own -bounds_only]} {
+        return [dict create bounds $bounds]
+    }
 
     # Start from a sizing file, or from the tables
     set start [dict get $own -start]
@@ -655,19 +802,21 @@ proc fujis::size {kind args} {
         set sizing [netlist::read_sizing $start]
     } else {
         set sizing [size::skeleton $comp]
-        set first [size::initial $spec $coefficients -lengths $lengths]
+        set unit [dict get [size::reference_read [size::reference_path $fujis::table::root [lindex $size::corners 0]]] unit_a]
+        set first [size::initial $spec $coefficients -lengths $lengths -unit $unit]
         puts [format "size: from the tables, Cc %.0f fF (%d um side), gm1 %.1f uS, pair %.0f um2 at L = %s um, %.2f uA a side at gm/ID %.1f" \
             [expr {1e15 * [dict get $first cc]}] [dict get $first cc_side] [expr {1e6 * [dict get $first gm1]}] \
             [dict get $first pair_area] [dict get $first pair_l] [expr {1e6 * [dict get $first pair_current]}] [dict get $first pair_gm_id]]
         set set {pair_l pair_w pair_units tail_units cc_side load_units stage_units}
         if {$comp eq "miller_rz"} {
-            set load [size::initial_miller $spec $coefficients $first -lengths $lengths -rz_lengths [lindex [dict get $knobs rz_l] 2]]
+            set load [size::initial_miller $spec $coefficients $first -lengths $lengths -unit $unit \
+                -rz_lengths [lindex [dict get $knobs rz_l] 2]]
             puts [format "size: mirror %d units of 20/%s (%.0f um2) at gm/ID %.1f, d1 near %.3f V, second stage %d units of 16.5/0.5, load %d units, Rz %.2f kOhm (L = %s um)" \
                 [dict get $load mirror_units] [dict get $load mirror_l] [dict get $load mirror_area] [dict get $load mirror_gm_id] [dict get $load d1] \
                 [dict get $load stage_units] [dict get $load load_units] [expr {1e-3 * [dict get $load rz]}] [dict get $load rz_l]]
             lappend set mirror_l mirror_units rz_l
         } else {
-            set load [size::initial_load $first]
+            set load [size::initial_load $spec $first -unit $unit]
             puts [format "size: mirror top %d units of 20/0.5 at gm/ID %.1f, d1 near %.3f V, second stage %d units of 16.5/0.5, load %d units" \
                 [dict get $load top_units] [dict get $load top_gm_id] [dict get $load d1] [dict get $load stage_units] [dict get $load load_units]]
             lappend set top_units
@@ -709,19 +858,69 @@ proc fujis::size {kind args} {
         error "fujis::size: -study leaves no corner to aim at"
     }
 
-    # Search, then judge with the mismatch run, reusing the search's last run when it is of the same sizing
-    set settled ""
-    if {[dict get $spec passes] > 0} {
-        lassign [size::search $spec $topology $sizing $knobs $coefficients [dict replace $own -corners $aimed]] sizing judged best settled
+    # Search at the specification's corners with sigma from the coefficients, then judge every corner
+    # with the mismatch run; a crossing short of a limit joins the search, and the mismatch run
+    # scales the coefficients' sigma, for at most three rounds
+    set search_corners [lmap corner $aimed {expr {[dict get $corner name] in {tt ss_cold ff_hot} ? $corner : [continue]}}]
+    if {![llength $search_corners]} {
+        set search_corners $aimed
     }
-    if {$settled eq ""} {
-        set final [size::evaluate $spec $topology $sizing -jobs [dict get $own -jobs] -corners [dict get $own -corners]]
-    } elseif {[llength $study_corners]} {
-        set extra [size::evaluate $spec $topology $sizing -jobs [dict get $own -jobs] -corners $study_corners]
-        set final [dict create cases [concat [dict get $settled cases] [dict get $extra cases]] \
-            details [dict merge [dict get $settled details] [dict get $extra details]]]
-    } else {
-        set final $settled
+    set spread 1.0
+    set left [dict get $spec passes]
+    set final ""
+    for {set round 1} {$round <= 3} {incr round} {
+        if {$left > 0} {
+            set names [lmap corner $search_corners {dict get $corner name}]
+            puts "size: round $round searches at [join $names {, }] with $left passes left"
+            set options [list -jobs [dict get $own -jobs] -samples 0 -coefficients $coefficients -spread $spread \
+                -corners $search_corners]
+            set before $sizing
+            lassign [size::search [dict replace $spec passes $left] $topology $sizing $knobs $options] sizing - - - used
+            set left [expr {$left - $used}]
+            if {$final ne "" && $sizing eq $before} {
+                break
+            }
+        }
+        set final [size::evaluate $spec $topology $sizing -jobs [dict get $own -jobs] -corners $aimed]
+
+        # Scale the coefficients' sigma to the mismatch run
+        set measured 0.0
+        set estimated 0.0
+        foreach {where evaluation} [dict get $final details] {
+            if {[dict exists $evaluation spread]} {
+                set measured [expr {max($measured, [dict get $evaluation spread sigma_mv])}]
+                set estimated [expr {max($estimated, [size::sigma $sizing [dict get $evaluation params] $coefficients])}]
+            }
+        }
+        if {$estimated > 0} {
+            set spread [expr {$measured / $estimated}]
+            puts [format "size: the mismatch run gives %.3f mV against %.3f mV from the coefficients" $measured $estimated]
+        }
+
+        # Corners aimed at that miss a limit join the search
+        lassign [size::separate [dict get $final cases] [dict get $own -study]] kept -
+        set judged [size::judge $spec $kept]
+        set short {}
+        dict for {rule entry} $judged {
+            if {![dict get $entry limit_met]} {
+                lappend short [lindex [dict get $entry where] 0]
+            }
+        }
+        set added 0
+        foreach corner $aimed {
+            if {[dict get $corner name] in $short && $corner ni $search_corners} {
+                lappend search_corners $corner
+                set added 1
+            }
+        }
+        if {$left <= 0 || (!$added && [dict get $judged sigma_vos target_met])} {
+            break
+        }
+    }
+    if {[llength $study_corners]} {
+        set extra [size::evaluate $spec $topology $sizing -jobs [dict get $own -jobs] -corners $study_corners -samples 0]
+        set final [dict create cases [concat [dict get $final cases] [dict get $extra cases]] \
+            details [dict merge [dict get $final details] [dict get $extra details]]]
     }
     lassign [size::separate [dict get $final cases] [dict get $own -study]] kept studied
     set judged [size::judge $spec $kept]
@@ -857,7 +1056,7 @@ proc fujis::size::resistance {kit model} {
 
 # Mirror, second stage, load and Rz of the Miller block from the tables
 proc fujis::size::initial_miller {spec coefficients first args} {
-    set options [fujis::options $args [list -dir $fujis::table::root -unit 3.07e-6 -load_ratio 4.5 \
+    set options [fujis::options $args [list -dir $fujis::table::root -unit 3.07e-6 -stage 1.9 \
         -mirror_gm_id 12 -mirror_share 0.5 -lengths {0.5 1 2 4 8} -rz_lengths {1 1.5 2 2.5 3 4 5 6 8 10 12 16 20}] \
         fujis::size::initial_miller]
     set dir [dict get $options -dir]
@@ -880,8 +1079,10 @@ proc fujis::size::initial_miller {spec coefficients first args} {
             break
         }
     }
+    # Where none does, the longest length widens to the area, at a higher gm/ID
     if {$found eq ""} {
-        error "fujis::size: no mirror length in the tables holds [format %.0f $least] um2 at gm/ID $gm_id"
+        set found [lindex [lsort -real [dict get $options -lengths]] end]
+        set width [expr {$least / $found}]
     }
     set mirror_l $found
     set mirror_units [expr {max(1, int(round($width / 20.0)))}]
@@ -889,9 +1090,9 @@ proc fujis::size::initial_miller {spec coefficients first args} {
 
     # Second stage at the mirror's gate level, so that n1 balances it
     set d1 [dict get $point vgs]
-    set load_units [expr {max(4, int(round([dict get $options -load_ratio] * [dict get $first tail_units])))}]
-    set load_current [expr {$load_units * $unit}]
     set stage [fujis::lookup nfet_01v8_lvt -L 0.5 -vgs $d1 -corner tt -vds 0.9 -dir $dir]
+    set load_units [expr {max(2, int(round([stage_gm $spec [dict get $options -stage] [dict get $first fun_hz]] / [dict get $stage gm_id] / $unit)))}]
+    set load_current [expr {$load_units * $unit}]
     set stage_units [expr {max(1, int(round($load_current / [dict get $stage id_w] / 16.5)))}]
 
     # Rz that moves the zero onto the second pole, (1 + CL/Cc)/gm2
@@ -927,14 +1128,15 @@ proc fujis::size::mim_side {capacitance area perimeter} {
     return [expr {int(floor($side))}]
 }
 
-# First sizing from the tables
+# First sizing from the tables: Cc, the pair and the side current chosen together
 proc fujis::size::initial {spec coefficients args} {
     set options [fujis::options $args [list -dir $fujis::table::root -lengths {0.5 1 2 4 8} -unit 3.07e-6 \
-        -share 1.0 -pair_share 0.5 -wiring 0.97 -ratio 3.0 -top_gm_id 24] fujis::size::initial]
+        -share 1.0 -pair_share 0.5 -wiring 0.97 -buffer 1.7 -top_fraction 0.85 -zero 5 -pair_gm_id 6] fujis::size::initial]
     set kit [fujis::kit [dict get $spec kit]]
     set limits [limits $spec]
     set pi [expr {acos(-1)}]
     set dir [dict get $options -dir]
+    set tt [lindex $fujis::size::corners 0]
 
     # Cc at its target on the high cap corner, with room for the wiring
     lassign [mim $kit high] area perimeter
@@ -945,46 +1147,147 @@ proc fujis::size::initial {spec coefficients args} {
     # gm1 from the unity-gain target; the share 1.0 holds the 20% that the pair near fun takes off first order
     set gm1 [expr {2 * $pi * [dict get $limits ugf target] * [dict get $options -share] * $cc}]
 
-    # Side current that gives the weakly inverted mirror top its gm ratio over gm1
-    set unit [dict get $options -unit]
-    set wanted [expr {[dict get $options -ratio] * $gm1 / [dict get $options -top_gm_id]}]
-    set tail_units [expr {max(2, int(round(2 * $wanted / $unit)))}]
-    set current [expr {$tail_units * $unit / 2.0}]
+    # The buffer's zero fz = gmc/(2 pi Cc) sits -buffer times over the equivalent second pole fun tan(pm);
+    # 1.7 gives the ratio gmc/gm1 of 3 that the default specification's first cut took at its 60 degree target.
+    # The short top device runs at -top_fraction of its largest gm/ID, 24 for nfet_01v8_lvt at tt. The Miller
+    # block's pair takes the same side current, which keeps its pair near gm/ID 8 as well.
+    set top_gm_id [expr {[dict get $options -top_fraction] * [table_most $dir $tt nfet_01v8_lvt {0.5} gm_id]}]
+    set gmc [expr {[dict get $options -buffer] * tan([dict get $limits pm target] * $pi / 180.0) * $gm1}]
+    set buffer [expr {$gmc / $top_gm_id}]
 
     # Least pair area, from its part of the offset variance at the limit
     set sigma [expr {1e-3 * [dict get $limits sigma_vos limit]}]
     set pair_sigma [expr {$sigma * sqrt([dict get $options -pair_share] / 2.0)}]
     set pair_area [expr {([dict get $coefficients pfet_01v8_lvt] / $pair_sigma) ** 2}]
 
-    # Pair width for gm1 at that current, and the length with the highest right-half-plane zero gm1/cdg
-    set best ""
+    # At each length, the width that gives gm1 at the buffer's current; where the area asks more,
+    # the pair is wider and gives more than gm1, and where no width reaches gm1, the pair at its
+    # area takes the current that does
+    # The tail takes at least two units, one a side
+    set buffer [expr {max($buffer, [dict get $options -unit])}]
+    set choices {}
     foreach length [dict get $options -lengths] {
-        if {[catch {width_for pfet_01v8_lvt $length $current $gm1 tt 0.7 $dir} point]} {
+        set width [expr {$pair_area / $length}]
+        set current $buffer
+        if {[catch {width_for pfet_01v8_lvt $length $buffer $gm1 tt 0.7 $dir} point]} {
             if {![string match "*cannot reach*" $point]} {
+                error $point
+            }
+            if {[catch {current_for pfet_01v8_lvt $length $width $gm1 tt 0.7 $dir} current]} {
+                if {![string match "*cannot reach*" $current]} {
+                    error $current
+                }
+                continue
+            }
+            set current [expr {max($current, $buffer)}]
+        } else {
+            set width [expr {max($width, [dict get $point width])}]
+        }
+        # At least -pair_gm_id, so that the pair's source-gate drop leaves the tail its headroom
+        set floor [fujis::lookup pfet_01v8_lvt -L $length -gmid [dict get $options -pair_gm_id] -corner tt -vds 0.7 -dir $dir]
+        set width [expr {max($width, $current / [dict get $floor id_w])}]
+        set point [fujis::lookup pfet_01v8_lvt -L $length -idw [expr {$current / $width}] -corner tt -vds 0.7 -dir $dir]
+        set gm [expr {[dict get $point gm_id] * $current}]
+        set zero [expr {$gm / (2 * $pi * [dict get $point cdg_w] * $width)}]
+        lappend choices [list $length $width $current $gm $zero]
+    }
+    if {![llength $choices]} {
+        error [format "fujis::size: no pair length in the tables reaches gm1 = %.3g S with %.0f um2 at any current up to 1 mA" $gm1 $pair_area]
+    }
+
+    # Least side current; within 2% of it, the least excess of gm over gm1, then the longest length
+    # whose right-half-plane zero gm/cdg stays -zero times over fun, for the pair's output resistance,
+    # or the highest zero where none does
+    set least [tcl::mathfunc::min {*}[lmap choice $choices {lindex $choice 2}]]
+    set kept {}
+    foreach choice $choices {
+        if {[lindex $choice 2] <= 1.02 * $least} {
+            lappend kept [linsert $choice 0 [expr {round(20 * [lindex $choice 3] / $gm1)}]]
+        }
+    }
+    set excess [tcl::mathfunc::min {*}[lmap choice $kept {lindex $choice 0}]]
+    set best ""
+    set fastest ""
+    foreach choice [lsort -real -index 1 $kept] {
+        lassign $choice rank length width current gm zero
+        if {$rank != $excess} {
+            continue
+        }
+        if {$zero >= [dict get $options -zero] * [dict get $limits ugf target]} {
+            set best [list - $length $width $current $zero]
+        }
+        if {$fastest eq "" || $zero > [lindex $fastest 4]} {
+            set fastest [list - $length $width $current $zero]
+        }
+    }
+    if {$best eq ""} {
+        set best $fastest
+    }
+    lassign $best - pair_l pair_width current zero
+
+    # Tail units at the reference's unit current
+    set unit [dict get $options -unit]
+    set tail_units [expr {max(2, int(round(2 * $current / $unit)))}]
+    set current [expr {$tail_units * $unit / 2.0}]
+    set point [fujis::lookup pfet_01v8_lvt -L $pair_l -idw [expr {$current / $pair_width}] -corner tt -vds 0.7 -dir $dir]
+
+    # The layout's common centroid takes an even count of units near 4 um
+    set pair_units [expr {max(2, 2 * int(round($pair_width / 8.0)))}]
+    set pair_w [expr {max(1.0, round(2.0 * $pair_width / $pair_units) / 2.0)}]
+
+    set fun [expr {[dict get $point gm_id] * $current / (2 * $pi * $cc)}]
+    return [dict create fun_hz $fun cc_side $side cc $cc gm1 $gm1 pair_area [expr {$pair_width * $pair_l}] pair_l $pair_l pair_w $pair_w \
+        pair_units $pair_units pair_current $current pair_gm_id [dict get $point gm_id] zero_hz $zero tail_units $tail_units \
+        top_gm_id $top_gm_id]
+}
+
+# Current at which one device of a given width reaches a transconductance, from the tables
+proc fujis::size::current_for {device length width gm corner vds dir} {
+    # gm rises with the current at a fixed width: bracket on a current grid, then bisect
+    set low ""
+    set high ""
+    for {set step 0} {$step <= 120} {incr step} {
+        set current [expr {1e-9 * 1e6 ** ($step / 120.0)}]
+        if {[catch {fujis::lookup $device -L $length -idw [expr {$current / $width}] -corner $corner -vds $vds -dir $dir} point]} {
+            if {![string match "*beyond the table's range*" $point]} {
                 error $point
             }
             continue
         }
-        set width [dict get $point width]
-        if {$width * $length < $pair_area} {
-            continue
+        if {[dict get $point gm_id] * $current >= $gm} {
+            set high $current
+            break
         }
-        set zero [expr {$gm1 / (2 * $pi * [dict get $point cdg_w] * $width)}]
-        if {$best eq "" || $zero > [lindex $best 1]} {
-            set best [list $length $zero $width $point]
+        set low $current
+    }
+    if {$high eq "" || $low eq ""} {
+        error [format "%s at L = %s um and W = %.4g um cannot reach gm %.3g S with a current of 1 nA to 1 mA" \
+            $device $length $width $gm]
+    }
+    for {set step 0} {$step < 40} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        set point [fujis::lookup $device -L $length -idw [expr {$middle / $width}] -corner $corner -vds $vds -dir $dir]
+        if {[dict get $point gm_id] * $middle < $gm} {
+            set low $middle
+        } else {
+            set high $middle
         }
     }
-    if {$best eq ""} {
-        error "fujis::size: no pair length in the tables gives gm1 = [format %.3g $gm1] S at [format %.3g $current] A with [format %.0f $pair_area] um2"
-    }
-    lassign $best pair_l zero pair_width point
-    # The layout's common centroid takes an even count of units
-    set pair_units [expr {max(2, 2 * int(round($pair_width / 8.0)))}]
-    set pair_w [expr {round(2.0 * $pair_width / $pair_units) / 2.0}]
+    return $high
+}
 
-    return [dict create cc_side $side cc $cc gm1 $gm1 pair_area [expr {$pair_width * $pair_l}] pair_l $pair_l pair_w $pair_w \
-        pair_units $pair_units pair_current $current pair_gm_id [dict get $point gm_id] zero_hz $zero tail_units $tail_units \
-        top_gm_id [dict get $options -top_gm_id]]
+# gm2 that puts gm2/(2 pi CL) at -stage times the equivalent second pole fun tan(pm): the exact
+# non-dominant pair of the signed-off block sat at 0.8 gm2/(2 pi CL) at tt (30.8 MHz against 38.8 MHz),
+# and 1.9 leaves it 1.5 times over the equivalent pole. It stands for the 4.5 load units a tail
+# unit that the default specification's first cut took.
+proc fujis::size::stage_gm {spec stage {fun ""}} {
+    set limits [limits $spec]
+    set pi [expr {acos(-1)}]
+    if {$fun eq ""} {
+        set fun [dict get $limits ugf target]
+    }
+    return [expr {2 * $pi * [dict get $spec cl] * $stage * max($fun, [dict get $limits ugf target]) \
+        * tan([dict get $limits pm target] * $pi / 180.0)}]
 }
 
 # Width of one device that gives a transconductance at a current, from the tables
@@ -1029,24 +1332,25 @@ proc fujis::size::width_for {device length current gm corner vds dir} {
 }
 
 # Mirror, second stage and load from the tables
-proc fujis::size::initial_load {first args} {
-    set options [fujis::options $args [list -dir $fujis::table::root -unit 3.07e-6 \
-        -load_ratio 4.5 -triode_drop 0.05] fujis::size::initial_load]
+proc fujis::size::initial_load {spec first args} {
+    set options [fujis::options $args [list -dir $fujis::table::root -unit 3.07e-6 -stage 1.9 -triode_drop 0.05] \
+        fujis::size::initial_load]
     set dir [dict get $options -dir]
     set unit [dict get $options -unit]
     set side_current [expr {[dict get $first tail_units] * $unit / 2.0}]
 
-    # Mirror top short and weakly inverted, at the gm/ID that set the pair's current
+    # Mirror top short and weakly inverted, in units of 20 um, the layout's row of top devices
     set top_gm_id [dict get $first top_gm_id]
     set top [fujis::lookup nfet_01v8_lvt -L 0.5 -gmid $top_gm_id -corner tt -vds 0.3 -dir $dir]
     set top_units [expr {max(1, int(round($side_current / [dict get $top id_w] / 20.0)))}]
     set top_point [fujis::lookup nfet_01v8_lvt -L 0.5 -idw [expr {$side_current / (20.0 * $top_units)}] -corner tt -vds 0.3 -dir $dir]
 
-    # Second stage at the level of d1, so that n1 balances it
-    set load_units [expr {max(4, int(round([dict get $options -load_ratio] * [dict get $first tail_units])))}]
-    set load_current [expr {$load_units * $unit}]
+    # Second stage at the level of d1, so that n1 balances it, with the gm2 the phase margin asks
     set d1 [expr {[dict get $top_point vgs] + [dict get $options -triode_drop]}]
     set stage [fujis::lookup nfet_01v8_lvt -L 0.5 -vgs $d1 -corner tt -vds 0.9 -dir $dir]
+    set gm2 [stage_gm $spec [dict get $options -stage] [dict get $first fun_hz]]
+    set load_units [expr {max(2, int(round($gm2 / [dict get $stage gm_id] / $unit)))}]
+    set load_current [expr {$load_units * $unit}]
     set stage_units [expr {max(1, int(round($load_current / [dict get $stage id_w] / 16.5)))}]
-    return [dict create top_units $top_units top_gm_id $top_gm_id d1 $d1 load_units $load_units stage_units $stage_units]
+    return [dict create top_units $top_units top_gm_id $top_gm_id d1 $d1 load_units $load_units stage_units $stage_units gm2 $gm2]
 }

@@ -83,52 +83,70 @@ tcltest::test size-reach-no-corner {cases without a corner of the specification 
 } -returnCodes error -result {fujis::size: no case lies at the specification's corners tt, ss_cold, ff_hot}
 
 # Constructed tables: gm/ID = 25 - 20 VGS and ID/W = 0.1 nA/um exp(10 VGS) (2 um / L), with cdg of
-# 1 fF/um at L = 2 um and 4 fF/um at L = 4 um
+# 1 fF/um at L = 2 um and 4 fF/um at L = 4 um; the top device's table, nfet_01v8_lvt at L = 0.5 um,
+# peaks at gm/ID 24/0.85 = 28.235 so that the top runs at gm/ID 24
 proc constructed_tables {dir {garble ""}} {
     set folder [file join $dir tt_27]
     file mkdir $folder
-    foreach length {2 4} cdg {1e-15 4e-15} {
-        set lines [list "# constructed table for the sizer tests" "kit sky130A" "device pfet_01v8_lvt" "corner tt" "temp 27" \
+    foreach device {pfet_01v8_lvt pfet_01v8_lvt nfet_01v8_lvt} length {2 4 0.5} cdg {1e-15 4e-15 1e-15} peak {25 25 28.235294} {
+        set lines [list "# constructed table for the sizer tests" "kit sky130A" "device $device" "corner tt" "temp 27" \
             "w 5" "l $length" "columns vds vgs id_w gm_id gm_gds ft vdsat cgg_w cdg_w"]
         foreach vds {0.3 0.7 1.2} {
             for {set step 0} {$step <= 100} {incr step} {
                 set vgs [expr {$step / 100.0}]
-                lappend lines [format "%g %g %.6e %g 100 1e8 0.1 5e-15 %g" $vds $vgs \
-                    [expr {1e-10 * exp(10 * $vgs) * 2.0 / $length}] [expr {25 - 20 * $vgs}] $cdg]
+                lappend lines [format "%g %g %.6e %.8g 100 1e8 0.1 5e-15 %g" $vds $vgs \
+                    [expr {1e-10 * exp(10 * $vgs) * 2.0 / $length}] [expr {$peak - 20 * $vgs}] $cdg]
             }
         }
         if {$garble eq $length} {
             lset lines 20 "0.3 0.12 1.0e-9 ten 100 1e8 0.1 5e-15 $cdg"
         }
-        set channel [open [file join $folder pfet_01v8_lvt_l$length.tsv] w]
+        set channel [open [file join $folder ${device}_l$length.tsv] w]
         fconfigure $channel -encoding utf-8
         puts $channel [join $lines \n]
         close $channel
     }
 }
 
+proc first_cut {first} {
+    list [dict get $first cc_side] [format %.1f [expr {1e15 * [dict get $first cc]}]] \
+        [format %.2f [expr {1e6 * [dict get $first gm1]}]] [dict get $first tail_units] \
+        [format %.3f [expr {1e6 * [dict get $first pair_current]}]] [format %.2f [dict get $first pair_gm_id]] \
+        [dict get $first pair_l] [format %.0f [dict get $first pair_area]] [format %.1f [expr {1e-6 * [dict get $first zero_hz]}]] \
+        [dict get $first pair_units] [dict get $first pair_w] [format %.2f [dict get $first top_gm_id]]
+}
+
 tcltest::test size-initial-hand {the constructed tables give the hand-calculated first sizing} -body {
     set dir [tcltest::makeDirectory constructed]
     constructed_tables $dir
-    set result {}
-    foreach coefficient {4e-3 6e-3} hand {596.7e6 74.6e6} {
-        set first [fujis::size::initial $spec [list pfet_01v8_lvt $coefficient] -dir $dir -lengths {2 4}]
-        lappend result [dict get $first cc_side] [format %.1f [expr {1e15 * [dict get $first cc]}]] \
-            [format %.2f [expr {1e6 * [dict get $first gm1]}]] [dict get $first tail_units] \
-            [format %.3f [expr {1e6 * [dict get $first pair_current]}]] [format %.3f [dict get $first pair_gm_id]] \
-            [dict get $first pair_l] [format %.0f [dict get $first pair_area]] \
-            [expr {abs([dict get $first zero_hz] / $hand - 1) < 0.005 ? "zero" : [dict get $first zero_hz]}] [dict get $first pair_units] [dict get $first pair_w]
+    lmap coefficient {4e-3 12e-3} {
+        first_cut [fujis::size::initial $spec [list pfet_01v8_lvt $coefficient] -dir $dir -lengths {2 4}]
     }
-    set result
     # Cc side: 2.231 s^2 + 1.4 s = 776 fF gives 18.3, so 18 um and 661.7 fF at the typical corner.
-    # gm1 = 2 pi 12 MHz 661.7 fF = 49.89 uS. Side current 3 gm1 / 24 = 6.236 uA, so 4 tail units of 3.07 uA
-    # and 6.140 uA a side, at gm/ID = 49.89 / 6.140 = 8.125, which is VGS = 0.8438 V.
-    # L = 2 um: ID/W = 0.1 nA/um exp(8.437) = 0.4615 uA/um, W = 13.31 um, 26.6 um2, zero gm1 / (2 pi 1 fF 13.31) = 596.7 MHz.
-    # L = 4 um: ID/W halves, so W = 26.61 um, 106.4 um2, zero gm1 / (2 pi 4 fF 26.61) = 74.6 MHz.
-    # The lookup interpolates between rows 10 mV apart, which moves these by 0.2%, so they are compared rounded and the zero within 0.5%.
-    # A coefficient of 4 mV um asks (4 / 1)^2 = 16 um2, so L = 2 um wins with 4 units of 3.5 um;
-    # 6 mV um asks 36 um2, which only L = 4 um holds, with 6 units of 4.5 um.
-} -result {18 661.7 49.89 4 6.140 8.125 2 27 zero 4 3.5 18 661.7 49.89 4 6.140 8.125 4 106 zero 6 4.5}
+    # gm1 = 2 pi 12 MHz 661.7 fF = 49.89 uS. gmc = 1.7 tan(60) gm1 = 146.9 uS at the top's gm/ID of
+    # 0.85 x 28.235 = 24, so the buffer takes 6.121 uA a side.
+    # 4 mV um asks (4 / 1)^2 = 16 um2. At 6.121 uA, gm1 needs gm/ID 8.151, VGS 0.8425 V:
+    # L = 2 um: ID/W = 0.1 nA/um exp(8.425) = 0.4560 uA/um, W = 13.42 um, zero gm1 / (2 pi 1 fF 13.42) = 591.6 MHz;
+    # L = 4 um: W = 26.84 um (107 um2), zero gm1 / (2 pi 4 fF 26.84) = 73.95 MHz.
+    # Both give gm1 at the same current and both zeros clear 5 x 12 MHz, so the longer, L = 4 um, wins.
+    # 12 mV um asks 144 um2: at L = 4 um, W = 36 um gives gm/ID 8.737 and 53.48 uS at 6.121 uA (7% over gm1),
+    # at L = 2 um, W = 72 um gives 70.45 uS (41% over), so L = 4 um wins with the least excess; its
+    # zero 53.48 uS / (2 pi 4 fF 36 um) = 59.1 MHz misses 60 MHz, but it is the only length left.
+    # Tail: 2 x 6.121 / 3.07 = 3.99, so 4 units and 6.140 uA a side; at 26.84 um and L = 4 um that is
+    # ID/W 0.2287 uA/um, VGS 0.8428 V, gm/ID 8.14; at 36 um, 0.1706 uA/um, VGS 0.8135 V, gm/ID 8.73.
+    # Units: 2 round(26.84 / 8) = 6 of 4.5 um; 2 round(36 / 8) = 10 of 3.5 um.
+    # The lookup interpolates between rows 10 mV apart, so the figures are compared rounded.
+} -result {{18 661.7 49.89 4 6.140 8.14 4 107 74.0 6 4.5 24.00} {18 661.7 49.89 4 6.140 8.73 4 144 59.1 10 3.5 24.00}}
+
+tcltest::test size-initial-current {where no width reaches gm1 at the buffer's current, the pair at its area takes more} -body {
+    set dir [tcltest::makeDirectory current]
+    constructed_tables $dir
+    first_cut [fujis::size::initial $spec [list pfet_01v8_lvt 4e-3] -dir $dir -lengths {2 4} -buffer 0.2]
+    # The buffer then takes 0.7201 uA, and even 200 um gives only 11.8 uS at L = 4 um. At its area of 16 um2,
+    # L = 2 um and W = 8 um reach gm1 at 7.411 uA (VGS 0.9134 V, gm/ID 6.732), and L = 4 um and W = 4 um
+    # cannot below VGS = 1 V, so L = 2 um: 2 x 7.411 / 3.07 = 4.83 gives 5 tail units, 7.675 uA a side
+    # at ID/W 0.9594 uA/um, VGS 0.9169 V, gm/ID 6.66; zero gm1 / (2 pi 1 fF 8 um) = 992.5 MHz; 2 units of 4 um.
+} -result {18 661.7 49.89 5 7.675 6.66 2 16 992.5 2 4.0 24.00}
 
 tcltest::test size-initial-garbled {a garbled table stops the first sizing} -body {
     set dir [tcltest::makeDirectory garbled]

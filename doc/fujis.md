@@ -15,7 +15,8 @@ fujis::mismatch -devices {nfet_01v8 pfet_01v8 pfet_01v8_lvt} -corner tt
 | `fujis::tables` | one table per device and length under `build/tables/CORNER_TEMP/`, holding ID/W, gm/ID, gm/gds, fT = gm/(2π·Cgg) and VDSAT against VGS at each VDS. Options `-devices`, `-L`, `-corners`, `-temp`, `-vds`, `-vgs {start stop step}` and `-w` (µm) |
 | `fujis::lookup` | every quantity of a table at one of `-gmid`, `-idw` (A/µm) or `-vgs`, at `-L`, `-corner` and `-vds` (default 0.9 V) |
 | `fujis::model opamp -comp indirect_series PARAMS` | the closed forms of Section III of the paper, the exact poles and zeros of the nodal model (dominant pole, non-dominant pair as fn and Q), and the predicted DC gain, unity-gain frequency, phase margins, gain margin and follower peaking. `-comp miller_rz` gives the same for Miller compensation with a zero-nulling resistor |
-| `fujis::size opamp -comp indirect_series -cl 5p -gbw 10Meg -pm 55 -itotal 200u -sigma_vos 2m` | a sizing of `opamp_ifc` from the tables, judged at the specification's three corners, twelve crossings and both input levels. Options `-vdd`, `-vcm`, `-gain`, `-gm` (gain margin target, default 10 dB, never under 6 dB), `-margin` (default 0.2), `-yield`, `-passes` (search passes, 0 to judge only), `-start` (a sizing file; without it the sizer starts from the tables), `-study` (corners judged but not aimed at), `-jobs` and `-name` (writes `designs/NAME/sizing.tcl`) |
+| `fujis::size opamp -comp indirect_series -cl 5p -gbw 10Meg -pm 55 -itotal 200u -sigma_vos 2m` | a sizing of `opamp_ifc` from the tables, judged at the specification's three corners, twelve crossings and both input levels. Options `-vdd`, `-vcm`, `-gain`, `-gm` (gain margin target, default 10 dB, never under 6 dB), `-margin` (default 0.2), `-yield`, `-passes` (search passes, 0 to judge only), `-start` (a sizing file; without it the sizer starts from the tables), `-study` (corners judged but not aimed at), `-bounds_only` (1 to stop after the bounds), `-jobs` and `-name` (writes `designs/NAME/sizing.tcl`) |
+| `fujis::family` | every specification of `tests/cases/fujis/family/` sized and judged on the benches, with the table written into this guide; options `-jobs`, `-cases`, `-guide` and `-only` (a list of case names run again, the others read from the last run) |
 | `fujis::mismatch` | the Pelgrom coefficient of each device from σ(VGS) at `-sizes` (default 2/2, 4/4 and 8/8), with `-samples` per size (default 1000), `-seed` (default 1) and `-current` (default 2 µA), written to `build/mismatch/CORNER/pelgrom.tsv` |
 
 Each corner runs at the specification's temperature (tt at 27 °C, ss at −40 °C, ff at 125 °C) unless you give `-temp`. PMOS tables are given in magnitudes. A lookup outside a table is an error, never an extrapolation: a length without a table, a VDS or target beyond the sweep, a corner that has not been built, an unknown device or a kit other than sky130A.
@@ -28,25 +29,62 @@ Every built file goes under `build/`. After you change `designs/opamp_ifc/sizing
 
 ## Sizer
 
-`fujis::size` holds these design rules, each with its limit and the target that `-margin` sets: DC gain, unity-gain frequency, the least phase margin over all crossings, a single 0 dB crossing, the gain margin, Cc at the high cap corner, σ(Vos), the follower's systematic offset, `n1` within 10 mV of `d1` at tt, the supply current, and every device in its region with 50 mV above VDSAT. For each sizing it writes one deck per corner and input level, runs them in parallel, fills `fujis::model` from the measured node admittances, and runs 40 followers in one mismatch netlist at tt for σ(Vos).
+`fujis::size` holds these design rules, each with its limit and the target that `-margin` sets: DC gain, unity-gain frequency, the least phase margin over all crossings, a single 0 dB crossing, the gain margin, Cc at the high cap corner, σ(Vos), the follower's systematic offset, `n1` within 10 mV of `d1` at tt, the supply current, and every device in its region with 50 mV above VDSAT. For each sizing it writes one deck per corner and input level, runs them in parallel, fills `fujis::model` from the measured node admittances, and, for the sizing it returns, runs 40 followers in one mismatch netlist at tt for σ(Vos).
 
-Without `-start` it sizes from the tables alone:
+### Bounds before any run of a sizing
+
+Before it sizes anything, the sizer checks the specification against bounds that it computes from the tables, the MIM constants and the reference's table. Each bound uses a first-order relation at its most favourable, so a specification that a bound refuses can't be met by any sizing of the topology. A refusal takes about half a second (`-bounds_only 1` stops there), and its message names the limit, the bound, the corner and how the bound was found.
+
+| Bound | Relation | Refuses when |
+|---|---|---|
+| Least Cc | the non-dominant pole must reach the equivalent second pole fun·tan(pm). f2 never exceeds fT·Cc/CL, because C1 holds at least the second stage's gate capacitance gm2/(2π·fT), with fT the largest that `nfet_01v8_lvt` reaches at the corner | the least Cc is over the largest Cc that `-cc_max` allows at that corner's capacitor corner |
+| Least amplifier current, at each corner | side current of at least 2π·fun·Cc/(gm/ID)max for gm1, and, for the indirect design, 2π·fun·tan(pm)·Cc/(gm/ID)max for the buffer (f3 = gmc/2πCc). gm2 of at least 2π·fun·tan(pm)·CL for the Miller design (f2 under gm2/2πCL), and for the indirect design the gm2 that puts f2 = gm2·Cc/(2π·CL·C1) at fun·tan(pm), with C1 the stage's gate capacitance plus the pair's gate-drain capacitance at the area that σ(Vos) asks. The sizer minimises the sum over Cc, from the least Cc to the largest | — |
+| Supply current at ff 125 °C | the reference's own current there, plus each corner's least amplifier current scaled by the reference's spread from that corner to ff 125 °C, which is its unit current at ff 125 °C over its unit current at the corner | the largest of these is over `-itotal` |
+
+The reference's table (`build/tables/CORNER_TEMP/reference_resRES_vddVDD.tsv`) holds the current of one `pfet_01v8` 8/2 unit and the reference's own supply current at each of the specification's corners. The sizer writes it once, from one operating point of the fixed reference per corner (three ngspice runs of about a second), the first time it is missing, as it builds the gm/ID tables. In the table written on 2026-12-26 the committed reference gives 3.07 µA a unit at tt, 2.24 µA at ss −40 °C and 4.51 µA at ff 125 °C, and 14.2 µA, 10.7 µA and 20.4 µA of the reference's own current, so a branch draws 2.01 times its ss −40 °C current at ff 125 °C.
+
+These bounds are loose for the indirect design at light loads: the default specification's bound is 22.0 µA against its 200 µA (run on 2026-12-26). They refuse a specification far out of reach (300 MHz with 50 µA needs at least 134 µA, test `bounds-kit-far`) and a heavy, fast load on a small budget, as in the family below. The tests `bounds-*` check each bound against hand figures, just inside and just past its limit.
+
+### First cut
+
+Without `-start` the sizer sizes from the tables, choosing Cc, the pair's length and gm/ID, the side current and the second stage together:
 
 | Step | Rule |
 |---|---|
 | Cc | the largest square `cap_mim_m3_1` whose capacitance at the high cap corner, with 3% for wiring, stays under the Cc target |
 | gm1 | 2π · fun target · Cc |
-| Tail | the side current at which a mirror top device at gm/ID 24 gives three times gm1, in units of the reference's PMOS unit |
-| Pair | the least area that keeps its half of the σ(Vos) variance at the limit, at the length whose gm1/cdg zero is highest |
-| Mirror and second stage | mirror top 20/0.5 at gm/ID 24, a `nfet_01v8_lvt` second stage at the level of `d1`, and 4.5 load units per tail unit |
+| Side current | the buffer's: gmc = 1.7·tan(pm target)·gm1 puts fz = gmc/2πCc 1.7 times over the equivalent second pole, at 0.85 of the largest gm/ID of the short top device (24 for `nfet_01v8_lvt` at tt). The default specification's earlier first cut took gmc = 3·gm1 at gm/ID 24, which these relations give at its 60° target. At least one unit of the reference a side |
+| Pair | at each length, the width that gives gm1 at the side current, widened to the area that keeps half of the σ(Vos) variance at the limit and to gm/ID 6 at most, for the tail's headroom. Where no width reaches gm1, the pair at its area takes the current that does. The sizer keeps the lengths within 2% of the least side current, then the least excess of gm over gm1, then the longest length whose gm/cdg zero lies 5 times over fun, or the highest zero where none does |
+| Tail | the side current in units of the reference's unit current at tt, from the reference's table |
+| Mirror top | units of 20/0.5, the layout's row of top devices, at the top's gm/ID |
+| Second stage | gm2 = 2π·CL·1.9·fun·tan(pm target), with fun the larger of its target and the pair's own gm/2πCc: the exact non-dominant pair of the signed-off block sat at 0.8·gm2/2πCL at tt (30.8 MHz against 38.8 MHz in the sizer's evaluation of the committed sizing at tt and 0.4 V, run on 2026-12-26), so 1.9 leaves it 1.5 times over the equivalent pole. It replaces the 4.5 load units a tail unit of the default specification. The stage is `nfet_01v8_lvt` units of 16.5/0.5 at the level of `d1` |
 
-The search then moves one knob at a time (pair, mirror, second stage, load, Cc) at the corners that bind, and keeps a move that lowers the cost of the rules it misses. It aims at the specification's three corners and the crossings, except the study corners of `-study` (default fs 125 °C and ff 125 °C with the high resistor and capacitor corner), which it judges and reports but does not chase. It prints each rule's worst case, the rules that bind, the limits that each study corner misses, and the input capacitance and output resistance at tt. It refuses a specification whose limit of DC gain, unity-gain frequency, phase margin, Cc, σ(Vos) or supply current is missed at the specification's own corners, and writes nothing then.
+### Search
+
+The search aims at the specification's three corners, with σ(Vos) from the Pelgrom coefficients. Each pass tries, in one batch of ngspice runs, the moves that buy the rules short of their targets, the rule furthest from its target first: more second-stage current (load and stage units together) or a larger Cc for the phase margin, more tail and mirror-top units for the unity-gain frequency, fewer load and stage units for the supply current, a longer pair for the gain, more pair units for σ(Vos), and so on. When two moves on different knobs each lower the cost, it tries them together. When no directed move helps, it tries every single step of every knob in one batch. A knob whose value the first cut set off the knob's list, such as 36 load units against a list of 4 to 24, takes that value into its list, so the search moves it like any other.
+
+After the search the sizer judges every corner it aims at, with the crossings and the mismatch run. A crossing that misses a limit joins the search's corners, and the mismatch run scales the coefficients' σ, for at most three rounds within `-passes` (default 8). It then judges the study corners of `-study` (default fs 125 °C, and ff 125 °C with the high resistor and capacitor corner), which it reports but does not chase. It prints each rule's worst case, the rules that bind, the limits that each study corner misses, and the input capacitance and output resistance at tt. It refuses a specification whose limit of DC gain, unity-gain frequency, phase margin, Cc, σ(Vos) or supply current its best sizing still misses at the specification's own corners, naming the limit, the best value and the corner, and writes nothing then.
 
 Its result is a dict: `sizing` (every device, capacitor and resistor), `judged` and `binding`, `study`, `cases` (every figure at every corner and level) and `predictions` (at every corner and level: fz, f1, f2 full and approximate, f3, the dominant pole, fn and Q or the real poles, the share, fun, phase and gain margins, DC gain, offset, supply current, the tail, side, second-stage and reference currents, the input capacitance and the output resistance).
 
-`make size` runs the command named in the header of `designs/opamp_ifc/sizing.tcl`, `designs/opamp_miller/sizing.tcl` and `designs/ptat_core/sizing.tcl` again and fails when an output differs from the committed file. In a clean clone on 2026-12-25 the first took about 25 minutes with seven jobs and wrote the committed file again. The second command took about 20 minutes on this machine when it wrote the committed file, and the third wrote its committed file again in under two minutes on 2026-12-26 (one run of the same command took 47 s with its default of three jobs).
+On this machine one evaluation deck took 3.1 s on 2026-12-26, and the same deck without its six AC drives 0.8 s, because ngspice finds the operating point again before each AC analysis. A deck with one copy of the block for each driven node in a single AC analysis gave the same admittances within 1e-4 but took 4.8 s, so the sizer keeps the six analyses. The two mismatch runs of 40 followers, one a level, took 33 s side by side, and run only for the sizing a round returns. The time of each family case is in the table below. In the family run of 2026-12-26 the default specification took 452 s to size with seven jobs, against the 5 minutes aimed at: 386 s of search in eight passes (31 s to 53 s for a pass of directed moves, 117 s for the one pass that fell back to every single step) and 66 s for the judgement of the 13 corners with the mismatch run and the two study corners. Its benches took 55 s more.
 
-With `-comp miller_rz` the sizer sizes `opamp_miller` (topology in `designs/opamp_miller/topology.tcl`): Cc from `out` to node 1 through Rz, a `res_high_po_0p35`, and an unsplit mirror. The first cut takes Cc, gm1, the tail and the pair as above, starts the mirror at gm/ID 12 and the shortest length whose area keeps half of the σ(Vos) variance at the limit (referred to the input by gm_mirror/gm1), sets the second stage at the mirror's gate level, and starts Rz at (1 + CL/Cc)/gm2 with a length from R0 + ρL of the resistor, which one ngspice run at tt measures. The search moves the mirror's length, width and units, and Rz's length, in place of the split mirror's knobs. `fujis::model::fill_miller` maps the node admittances onto `-comp miller_rz`, whose parameters add `c_z`, the capacitance of the node between Rz and Cc.
+| Part of a sizing | Where it runs now | What could be cheaper |
+|---|---|---|
+| Crossings and the mismatch run | only on the sizing each round returns | — |
+| Trials of the search | all six cases of the three corners, every move of a pass in one batch | trials at the cases that are worst for a rule short of its target; the exact model, moved by the tables, between ngspice runs |
+| Passes that fall back to every single step | when no directed move helps | stop when every limit holds with its target and the cost falls by under a tenth in a pass |
+
+`make size` runs the command named in the header of `designs/opamp_ifc/sizing.tcl`, `designs/opamp_miller/sizing.tcl` and `designs/ptat_core/sizing.tcl` again and fails when an output differs from the committed file. The first two files were written by the sizer before its bounds, first cut and search were rewritten, so `make size` no longer writes them again; see the family's `default` case for what the present sizer gives. The third wrote its committed file again in under two minutes on 2026-12-26.
+
+With `-comp miller_rz` the sizer sizes `opamp_miller` (topology in `designs/opamp_miller/topology.tcl`): Cc from `out` to node 1 through Rz, a `res_high_po_0p35`, and an unsplit mirror. The first cut takes Cc, gm1, the tail and the pair as above, starts the mirror at gm/ID 12 and the shortest length whose area keeps half of the σ(Vos) variance at the limit (referred to the input by gm_mirror/gm1), or the longest length widened to that area, sets the second stage at the mirror's gate level with the gm2 rule above, and starts Rz at (1 + CL/Cc)/gm2 with a length from R0 + ρL of the resistor, which one ngspice run at tt measures. The search moves the mirror's length, width and units, and Rz's length, in place of the split mirror's knobs. `fujis::model::fill_miller` maps the node admittances onto `-comp miller_rz`, whose parameters add `c_z`, the capacitance of the node between Rz and Cc.
+
+### Family of specifications
+
+`make family` sizes each specification in `tests/cases/fujis/family/` with seven jobs and judges each sizing with the project's own `ac`, `dc`, `offset`, `cc` and `sigma` benches on the sizing's netlist at the three corners and both input levels (σ(Vos) from 40 samples at tt). A case ends as expected when it gives a sizing that meets every limit, or, where it expects a refusal, when the bounds refuse it. Any other end is a listed miss. `make family` is not part of CI. The tests run every case's bounds, one case out of reach through the family's run, and the committed `opamp_ifc` sizing through the family's judgement. The table is written by `make family` from the run it names, and each time is the wall time of that case, sizing and benches.
+
+<!-- family table: written by make family from its run; do not edit -->
+<!-- end of family table -->
 
 ## PTAT core sizer
 
