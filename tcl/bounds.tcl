@@ -1,7 +1,7 @@
 # Amplifier sizer's bounds before the search
 
 # The bounds use first-order relations at their most favourable, so that a specification
-# they refuse is out of reach for any sizing of the topology:
+# they refuse is out of reach by these relations, the hand relations a designer would check:
 #   fun = gm1/(2 pi Cc), and the non-dominant poles at least at fun tan(pm), the
 #   equivalent second pole that gives the phase margin;
 #   indirect: f2 = gm2 Cc/(2 pi CL C1) and f3 = gmc/(2 pi Cc), Section III of the paper;

@@ -1195,29 +1195,23 @@ proc fujis::size::initial {spec coefficients args} {
         error [format "fujis::size: no pair length in the tables reaches gm1 = %.3g S with %.0f um2 at any current up to 1 mA" $gm1 $pair_area]
     }
 
-    # Least side current; within 2% of it, the least excess of gm over gm1, then the longest length
-    # whose right-half-plane zero gm/cdg stays -zero times over fun, for the pair's output resistance,
-    # or the highest zero where none does
+    # Least side current; within 2% of it, a right-half-plane zero gm/cdg -zero times over fun,
+    # then the least excess of gm over gm1, then the longest length, for the pair's output
+    # resistance; where no length keeps its zero that high, the highest zero
     set least [tcl::mathfunc::min {*}[lmap choice $choices {lindex $choice 2}]]
-    set kept {}
-    foreach choice $choices {
-        if {[lindex $choice 2] <= 1.02 * $least} {
-            lappend kept [linsert $choice 0 [expr {round(20 * [lindex $choice 3] / $gm1)}]]
-        }
-    }
-    set excess [tcl::mathfunc::min {*}[lmap choice $kept {lindex $choice 0}]]
     set best ""
     set fastest ""
-    foreach choice [lsort -real -index 1 $kept] {
-        lassign $choice rank length width current gm zero
-        if {$rank != $excess} {
+    foreach choice [lsort -real -index 0 $choices] {
+        lassign $choice length width current gm zero
+        if {$current > 1.02 * $least} {
             continue
         }
-        if {$zero >= [dict get $options -zero] * [dict get $limits ugf target]} {
-            set best [list - $length $width $current $zero]
+        set rank [expr {round(20 * $gm / $gm1)}]
+        if {$zero >= [dict get $options -zero] * [dict get $limits ugf target] && ($best eq "" || $rank <= [lindex $best 0])} {
+            set best [list $rank $length $width $current $zero]
         }
         if {$fastest eq "" || $zero > [lindex $fastest 4]} {
-            set fastest [list - $length $width $current $zero]
+            set fastest [list $rank $length $width $current $zero]
         }
     }
     if {$best eq ""} {

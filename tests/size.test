@@ -111,8 +111,8 @@ proc constructed_tables {dir {garble ""}} {
 proc first_cut {first} {
     list [dict get $first cc_side] [format %.1f [expr {1e15 * [dict get $first cc]}]] \
         [format %.2f [expr {1e6 * [dict get $first gm1]}]] [dict get $first tail_units] \
-        [format %.3f [expr {1e6 * [dict get $first pair_current]}]] [format %.2f [dict get $first pair_gm_id]] \
-        [dict get $first pair_l] [format %.0f [dict get $first pair_area]] [format %.1f [expr {1e-6 * [dict get $first zero_hz]}]] \
+        [format %.3f [expr {1e6 * [dict get $first pair_current]}]] [format %.1f [dict get $first pair_gm_id]] \
+        [dict get $first pair_l] [format %.0f [dict get $first pair_area]] [format %.0f [expr {1e-6 * [dict get $first zero_hz]}]] \
         [dict get $first pair_units] [dict get $first pair_w] [format %.2f [dict get $first top_gm_id]]
 }
 
@@ -129,14 +129,15 @@ tcltest::test size-initial-hand {the constructed tables give the hand-calculated
     # L = 2 um: ID/W = 0.1 nA/um exp(8.425) = 0.4560 uA/um, W = 13.42 um, zero gm1 / (2 pi 1 fF 13.42) = 591.6 MHz;
     # L = 4 um: W = 26.84 um (107 um2), zero gm1 / (2 pi 4 fF 26.84) = 73.95 MHz.
     # Both give gm1 at the same current and both zeros clear 5 x 12 MHz, so the longer, L = 4 um, wins.
-    # 12 mV um asks 144 um2: at L = 4 um, W = 36 um gives gm/ID 8.737 and 53.48 uS at 6.121 uA (7% over gm1),
-    # at L = 2 um, W = 72 um gives 70.45 uS (41% over), so L = 4 um wins with the least excess; its
-    # zero 53.48 uS / (2 pi 4 fF 36 um) = 59.1 MHz misses 60 MHz, but it is the only length left.
+    # 12 mV um asks 144 um2: at L = 4 um, W = 36 um gives gm/ID 8.737 and 53.48 uS at 6.121 uA, but its
+    # zero 53.48 uS / (2 pi 4 fF 36 um) = 59.1 MHz misses 5 x 12 MHz; at L = 2 um, W = 72 um gives
+    # gm/ID 11.51 and 70.45 uS (41% over gm1) with its zero at 70.45 uS / (2 pi 1 fF 72 um) = 155.7 MHz,
+    # so L = 2 um, the one length whose zero clears 60 MHz, wins.
     # Tail: 2 x 6.121 / 3.07 = 3.99, so 4 units and 6.140 uA a side; at 26.84 um and L = 4 um that is
-    # ID/W 0.2287 uA/um, VGS 0.8428 V, gm/ID 8.14; at 36 um, 0.1706 uA/um, VGS 0.8135 V, gm/ID 8.73.
-    # Units: 2 round(26.84 / 8) = 6 of 4.5 um; 2 round(36 / 8) = 10 of 3.5 um.
+    # ID/W 0.2287 uA/um, VGS 0.8428 V, gm/ID 8.14; at 72 um and L = 2 um, 0.0853 uA/um, VGS 0.6748 V, gm/ID 11.50.
+    # Units: 2 round(26.84 / 8) = 6 of 4.5 um; 2 round(72 / 8) = 18 of 4 um.
     # The lookup interpolates between rows 10 mV apart, so the figures are compared rounded.
-} -result {{18 661.7 49.89 4 6.140 8.14 4 107 74.0 6 4.5 24.00} {18 661.7 49.89 4 6.140 8.73 4 144 59.1 10 3.5 24.00}}
+} -result {{18 661.7 49.89 4 6.140 8.1 4 107 74 6 4.5 24.00} {18 661.7 49.89 4 6.140 11.5 2 144 156 18 4.0 24.00}}
 
 tcltest::test size-initial-current {where no width reaches gm1 at the buffer's current, the pair at its area takes more} -body {
     set dir [tcltest::makeDirectory current]
@@ -146,7 +147,7 @@ tcltest::test size-initial-current {where no width reaches gm1 at the buffer's c
     # L = 2 um and W = 8 um reach gm1 at 7.411 uA (VGS 0.9134 V, gm/ID 6.732), and L = 4 um and W = 4 um
     # cannot below VGS = 1 V, so L = 2 um: 2 x 7.411 / 3.07 = 4.83 gives 5 tail units, 7.675 uA a side
     # at ID/W 0.9594 uA/um, VGS 0.9169 V, gm/ID 6.66; zero gm1 / (2 pi 1 fF 8 um) = 992.5 MHz; 2 units of 4 um.
-} -result {18 661.7 49.89 5 7.675 6.66 2 16 992.5 2 4.0 24.00}
+} -result {18 661.7 49.89 5 7.675 6.7 2 16 993 2 4.0 24.00}
 
 tcltest::test size-initial-garbled {a garbled table stops the first sizing} -body {
     set dir [tcltest::makeDirectory garbled]

@@ -1,6 +1,6 @@
 # Indirect and Miller compensation compared
 
-`opamp_ifc` feeds the compensation current of Cc into the low-impedance node `inj` between the two series devices of its split mirror. `opamp_miller` is its rival: the same `pfet_01v8_lvt` input pair, an unsplit `nfet_01v8_lvt` mirror, the same `nfet_01v8_lvt` second stage and PMOS load style and the same reference, with Cc from `out` to node 1 through a zero-nulling resistor Rz, a `res_high_po_0p35` of the kit. You size both with the same options:
+`opamp_ifc` feeds the compensation current of Cc into the low-impedance node `inj` between the two series devices of its split mirror. `opamp_miller` is its rival: the same `pfet_01v8_lvt` input pair, an unsplit `nfet_01v8_lvt` mirror, the same `nfet_01v8_lvt` second stage and PMOS load style and the same reference, with Cc from `out` to node 1 through a zero-nulling resistor Rz, a `res_high_po_0p35` of the kit. The sizer of 2026-12-25 sized both with the same options, and the committed sizings are its results; the sizer of 2026-12-26, with its bounds, first cut and search rewritten, gives other sizings from the same commands, so `make size` fails for both files until they are sized again:
 
 ```tcl
 fujis::size opamp -comp indirect_series -cl 5p -gbw 10Meg -pm 55 -itotal 200u -sigma_vos 2m -passes 6 -jobs 7 -name opamp_ifc

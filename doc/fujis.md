@@ -33,7 +33,7 @@ Every built file goes under `build/`. After you change `designs/opamp_ifc/sizing
 
 ### Bounds before any run of a sizing
 
-Before it sizes anything, the sizer checks the specification against bounds that it computes from the tables, the MIM constants and the reference's table. Each bound uses a first-order relation at its most favourable, so a specification that a bound refuses can't be met by any sizing of the topology. A refusal takes about half a second (`-bounds_only 1` stops there), and its message names the limit, the bound, the corner and how the bound was found.
+Before it sizes anything, the sizer checks the specification against bounds that it computes from the tables, the MIM constants and the reference's table. Each bound uses a first-order relation at its most favourable, so a specification that a bound refuses is out of reach by the hand relations a designer would check. They are not a proof over every sizing: the equivalent second pole fun·tan(pm) stands for a non-dominant pair that may be complex. A refusal takes about half a second (`-bounds_only 1` stops there), and its message names the limit, the bound, the corner and how the bound was found.
 
 | Bound | Relation | Refuses when |
 |---|---|---|
@@ -54,7 +54,7 @@ Without `-start` the sizer sizes from the tables, choosing Cc, the pair's length
 | Cc | the largest square `cap_mim_m3_1` whose capacitance at the high cap corner, with 3% for wiring, stays under the Cc target |
 | gm1 | 2π · fun target · Cc |
 | Side current | the buffer's: gmc = 1.7·tan(pm target)·gm1 puts fz = gmc/2πCc 1.7 times over the equivalent second pole, at 0.85 of the largest gm/ID of the short top device (24 for `nfet_01v8_lvt` at tt). The default specification's earlier first cut took gmc = 3·gm1 at gm/ID 24, which these relations give at its 60° target. At least one unit of the reference a side |
-| Pair | at each length, the width that gives gm1 at the side current, widened to the area that keeps half of the σ(Vos) variance at the limit and to gm/ID 6 at most, for the tail's headroom. Where no width reaches gm1, the pair at its area takes the current that does. The sizer keeps the lengths within 2% of the least side current, then the least excess of gm over gm1, then the longest length whose gm/cdg zero lies 5 times over fun, or the highest zero where none does |
+| Pair | at each length, the width that gives gm1 at the side current, widened to the area that keeps half of the σ(Vos) variance at the limit and to gm/ID 6 at most, for the tail's headroom. Where no width reaches gm1, the pair at its area takes the current that does. The sizer keeps the lengths within 2% of the least side current and, among those whose right-half-plane zero gm/cdg lies 5 times over fun, the least excess of gm over gm1 and then the longest length, for the pair's output resistance; where no zero lies that high, the highest zero |
 | Tail | the side current in units of the reference's unit current at tt, from the reference's table |
 | Mirror top | units of 20/0.5, the layout's row of top devices, at the top's gm/ID |
 | Second stage | gm2 = 2π·CL·1.9·fun·tan(pm target), with fun the larger of its target and the pair's own gm/2πCc: the exact non-dominant pair of the signed-off block sat at 0.8·gm2/2πCL at tt (30.8 MHz against 38.8 MHz in the sizer's evaluation of the committed sizing at tt and 0.4 V, run on 2026-12-26), so 1.9 leaves it 1.5 times over the equivalent pole. It replaces the 4.5 load units a tail unit of the default specification. The stage is `nfet_01v8_lvt` units of 16.5/0.5 at the level of `d1` |

@@ -65,11 +65,11 @@ The regulating pair takes two units because the VDS of mpt and of mra add up to 
 
 ### How this sizing was reached
 
-You get this sizing with
+The sizer of 2026-12-25 wrote this sizing with
 
     fujis::size opamp -comp indirect_series -cl 5p -gbw 10Meg -pm 55 -itotal 200u -sigma_vos 2m -passes 6 -jobs 7 -name opamp_ifc
 
-and `make size` runs the same command and fails when its output differs from the committed file. The sizer took its first cut from the tables: Cc of 18 µm (662 fF at tt), gm1 = 49.9 µS, four tail units (6.14 µA a side), a pair of 85 µm² at L = 4 µm in six units of 3.5 µm, three mirror top units of 20/0.5, eight second-stage units and 18 load units. Its search then moved, at the corners that bound:
+and `make size` runs the same command and fails when its output differs from the committed file. Since the sizer got its bounds, its adaptive first cut and its directed search on 2026-12-26, the same command gives another sizing (the `default` case of the sizer's family in the package guide), so `make size` fails for this file. The committed block is kept, drawn and signed off, until it is sized again with the bias line bypass. The sizer of 2026-12-25 took its first cut from the tables: Cc of 18 µm (662 fF at tt), gm1 = 49.9 µS, four tail units (6.14 µA a side), a pair of 85 µm² at L = 4 µm in six units of 3.5 µm, three mirror top units of 20/0.5, eight second-stage units and 18 load units. Its search then moved, at the corners that bound:
 
 | Pass | Move | Cost |
 |---|---|---|
