@@ -515,7 +515,7 @@ proc fujis::size::step_value {values value step} {
 }
 
 # Apply one move to a sizing, or give "" when a knob is at the end of its list
-proc fujis::size::apply {sizing knobs move} {
+proc fujis::size::apply_move {sizing knobs move} {
     foreach part $move {
         lassign $part name step
         if {![dict exists $knobs $name]} {
@@ -576,7 +576,7 @@ proc fujis::size::search {spec topology sizing knobs evaluate} {
             set trials {}
             set names {}
             foreach move $group {
-                set trial [apply $sizing $knobs $move]
+                set trial [apply_move $sizing $knobs $move]
                 if {$trial ne "" && $trial ni $trials} {
                     lappend trials $trial
                     lappend names $move
@@ -618,7 +618,7 @@ proc fujis::size::search {spec topology sizing knobs evaluate} {
                         continue
                     }
                     set both [concat $first $second]
-                    set trial [apply $sizing $knobs $both]
+                    set trial [apply_move $sizing $knobs $both]
                     if {$trial ne "" && ![catch {evaluate_batch $spec $topology [list $trial] {*}$evaluate} results]} {
                         set result [lindex $results 0]
                         set trial_judged [judge $spec [dict get $result cases]]
@@ -646,25 +646,6 @@ proc fujis::size::search {spec topology sizing knobs evaluate} {
         }
     }
     return [list $sizing $judged $best $start $used]
-}
-
-# Corners that bind: the worst of every rule, and every corner short of a limit
-proc fujis::size::active {spec cases corners} {
-    set names {tt}
-    dict for {rule limit} [limits $spec] {
-        set sense [dict get $limit sense]
-        lappend names [lindex [worst $cases [dict get $limit figure] $sense] 0 0]
-        foreach {where figures} $cases {
-            if {![dict exists $figures [dict get $limit figure]]} {
-                continue
-            }
-            set value [dict get $figures [dict get $limit figure]]
-            if {$value ne "inf" && ($sense eq "min" ? $value < [dict get $limit limit] : $value > [dict get $limit limit])} {
-                lappend names [lindex $where 0]
-            }
-        }
-    }
-    return [lmap corner $corners {expr {[dict get $corner name] in $names ? $corner : [continue]}}]
 }
 
 # Split the cases into those at other corners and those at the named corners
@@ -1258,10 +1239,22 @@ proc fujis::size::current_for {device length width gm corner vds dir} {
         error [format "%s at L = %s um and W = %.4g um cannot reach gm %.3g S with a current of 1 nA to 1 mA" \
             $device $length $width $gm]
     }
+    return [bisect $low $high [list ::apply {{device length width gm corner vds dir current} {
+        expr {[gm_at $device $length $width $current $corner $vds $dir] < $gm}
+    } fujis::size} $device $length $width $gm $corner $vds $dir]]
+}
+
+# gm of one device at a width and a current, from the tables
+proc fujis::size::gm_at {device length width current corner vds dir} {
+    set point [fujis::lookup $device -L $length -idw [expr {$current / $width}] -corner $corner -vds $vds -dir $dir]
+    return [expr {[dict get $point gm_id] * $current}]
+}
+
+# Bisect a rising test between two positive bounds on a log scale, giving the upper end
+proc fujis::size::bisect {low high below} {
     for {set step 0} {$step < 40} {incr step} {
         set middle [expr {sqrt($low * $high)}]
-        set point [fujis::lookup $device -L $length -idw [expr {$middle / $width}] -corner $corner -vds $vds -dir $dir]
-        if {[dict get $point gm_id] * $middle < $gm} {
+        if {[{*}$below $middle]} {
             set low $middle
         } else {
             set high $middle
@@ -1311,15 +1304,9 @@ proc fujis::size::width_for {device length current gm corner vds dir} {
 
     # Bisect inside the bracket
     lassign $bracket low high
-    for {set step 0} {$step < 40} {incr step} {
-        set middle [expr {sqrt($low * $high)}]
-        set point [fujis::lookup $device -L $length -idw [expr {$current / $middle}] -corner $corner -vds $vds -dir $dir]
-        if {[dict get $point gm_id] * $current < $gm} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
+    set high [bisect $low $high [list ::apply {{device length current gm corner vds dir width} {
+        expr {[gm_at $device $length $width $current $corner $vds $dir] < $gm}
+    } fujis::size} $device $length $current $gm $corner $vds $dir]]
     set point [fujis::lookup $device -L $length -idw [expr {$current / $high}] -corner $corner -vds $vds -dir $dir]
     dict set point width $high
     return $point

@@ -146,9 +146,9 @@ tcltest::test bounds-apply-together {a move of two knobs sets both, and one at i
     set knobs [fujis::size::knobs indirect_series {0.5 1 2 4 8}]
     set sizing [fujis::size::skeleton]
     set sizing [fujis::size::knob_set $sizing [dict get $knobs load_units] 36]
-    set moved [fujis::size::apply $sizing $knobs {{load_units -1} {stage_units 1}}]
+    set moved [fujis::size::apply_move $sizing $knobs {{load_units -1} {stage_units 1}}]
     list [dict get $moved devices m7 units] [dict get $moved devices m6 units] \
-        [fujis::size::apply $sizing $knobs {{load_units 1}}] [fujis::size::apply $sizing $knobs {{nothing 1}}]
+        [fujis::size::apply_move $sizing $knobs {{load_units 1}}] [fujis::size::apply_move $sizing $knobs {{nothing 1}}]
 } -result {24 6 {} {}}
 
 # Two rules short of their targets, with unequal costs in both orders
