@@ -589,22 +589,24 @@ proc fujis::size::search {spec topology sizing knobs evaluate} {
                 puts "size: pass $pass, the $kind moves fail to evaluate: [lindex [split $results \n] 0]"
                 continue
             }
-            set chosen ""
+            # Moves that lower the cost, the best first
             set better {}
             foreach trial $trials move $names result $results {
                 set trial_judged [judge $spec [dict get $result cases]]
                 set trial_cost [cost $spec $trial_judged]
                 if {$trial_cost < $best - 1e-6} {
-                    lappend better [list $trial_cost $move]
-                }
-                if {$trial_cost < $best - 1e-6 && ($chosen eq "" || $trial_cost < [lindex $chosen 4])} {
-                    set chosen [list $trial $move $trial_judged $result $trial_cost]
+                    lappend better [list $trial_cost $move $trial $trial_judged $result]
                 }
             }
+            if {![llength $better]} {
+                continue
+            }
+            set better [lsort -real -index 0 $better]
+            lassign [lindex $better 0] trial_cost move trial trial_judged result
+            set chosen [list $trial $move $trial_judged $result $trial_cost]
 
             # Two moves that each help, on other knobs, are tried together
             if {[llength $better] >= 2} {
-                set better [lsort -real -index 0 $better]
                 set first [lindex $better 0 1]
                 foreach item [lrange $better 1 end] {
                     set second [lindex $item 1]
@@ -630,16 +632,11 @@ proc fujis::size::search {spec topology sizing knobs evaluate} {
                     break
                 }
             }
-            if {$chosen ne ""} {
-                set best [lindex $chosen 4]
-            }
-            if {$chosen ne ""} {
-                lassign $chosen sizing move judged start
-                puts [format "size: pass %d moves %s, cost %.3f (%.0f s into the search)" $pass \
-                    [join [lmap part $move {format "%s %+d" {*}$part}] {, }] $best [expr {([clock milliseconds] - $began) / 1000.0}]]
-                set moved 1
-                break
-            }
+            lassign $chosen sizing move judged start best
+            puts [format "size: pass %d moves %s, cost %.3f (%.0f s into the search)" $pass \
+                [join [lmap part $move {format "%s %+d" {*}$part}] {, }] $best [expr {([clock milliseconds] - $began) / 1000.0}]]
+            set moved 1
+            break
         }
         if {!$moved} {
             break
