@@ -781,6 +781,7 @@ proc fujis::size {kind args} {
     } else {
         set sizing [size::skeleton $comp]
         set unit [dict get [size::reference_read [size::reference_path $fujis::table::root [lindex $size::corners 0]]] unit_a]
+        set hot [size::reference_read [size::reference_path $fujis::table::root [lindex $size::corners 2]]]
         set first [size::initial $spec $coefficients -lengths $lengths -unit $unit]
         puts [format "size: from the tables, Cc %.0f fF (%d um side), gm1 %.1f uS, pair %.0f um2 at L = %s um, %.2f uA a side at gm/ID %.1f" \
             [expr {1e15 * [dict get $first cc]}] [dict get $first cc_side] [expr {1e6 * [dict get $first gm1]}] \
@@ -788,13 +789,13 @@ proc fujis::size {kind args} {
         set set {pair_l pair_w pair_units tail_units cc_side load_units stage_units}
         if {$comp eq "miller_rz"} {
             set load [size::initial_miller $spec $coefficients $first -lengths $lengths -unit $unit \
-                -rz_lengths [lindex [dict get $knobs rz_l] 2]]
+                -rz_lengths [lindex [dict get $knobs rz_l] 2] -load_max [size::load_max $spec $first $hot]]
             puts [format "size: mirror %d units of 20/%s (%.0f um2) at gm/ID %.1f, d1 near %.3f V, second stage %d units of 16.5/0.5, load %d units, Rz %.2f kOhm (L = %s um)" \
                 [dict get $load mirror_units] [dict get $load mirror_l] [dict get $load mirror_area] [dict get $load mirror_gm_id] [dict get $load d1] \
                 [dict get $load stage_units] [dict get $load load_units] [expr {1e-3 * [dict get $load rz]}] [dict get $load rz_l]]
             lappend set mirror_l mirror_units rz_l
         } else {
-            set load [size::initial_load $spec $first -unit $unit]
+            set load [size::initial_load $spec $first -unit $unit -load_max [size::load_max $spec $first $hot]]
             puts [format "size: mirror top %d units of 20/0.5 at gm/ID %.1f, d1 near %.3f V, second stage %d units of 16.5/0.5, load %d units" \
                 [dict get $load top_units] [dict get $load top_gm_id] [dict get $load d1] [dict get $load stage_units] [dict get $load load_units]]
             lappend set top_units
@@ -1035,7 +1036,7 @@ proc fujis::size::resistance {kit model} {
 # Mirror, second stage, load and Rz of the Miller block from the tables
 proc fujis::size::initial_miller {spec coefficients first args} {
     set options [fujis::options $args [list -dir $fujis::table::root -unit 3.07e-6 -stage 1.9 \
-        -mirror_gm_id 12 -mirror_share 0.5 -lengths {0.5 1 2 4 8} -rz_lengths {1 1.5 2 2.5 3 4 5 6 8 10 12 16 20}] \
+        -mirror_gm_id 12 -mirror_share 0.5 -lengths {0.5 1 2 4 8} -rz_lengths {1 1.5 2 2.5 3 4 5 6 8 10 12 16 20} -load_max 1000] \
         fujis::size::initial_miller]
     set dir [dict get $options -dir]
     set unit [dict get $options -unit]
@@ -1069,7 +1070,7 @@ proc fujis::size::initial_miller {spec coefficients first args} {
     # Second stage at the mirror's gate level, so that n1 balances it
     set d1 [dict get $point vgs]
     set stage [fujis::lookup nfet_01v8_lvt -L 0.5 -vgs $d1 -corner tt -vds 0.9 -dir $dir]
-    set load_units [expr {max(2, int(round([stage_gm $spec [dict get $options -stage] [dict get $first fun_hz]] / [dict get $stage gm_id] / $unit)))}]
+    set load_units [expr {min([dict get $options -load_max], max(2, int(round([stage_gm $spec [dict get $options -stage] [dict get $first fun_hz]] / [dict get $stage gm_id] / $unit))))}]
     set load_current [expr {$load_units * $unit}]
     set stage_units [expr {max(1, int(round($load_current / [dict get $stage id_w] / 16.5)))}]
 
@@ -1260,6 +1261,13 @@ proc fujis::size::bisect {low high below} {
     return $high
 }
 
+# Most load units that nine tenths of the supply budget leave at ff_hot, where the reference gives
+# the most current; the last tenth is left to the search
+proc fujis::size::load_max {spec first hot} {
+    set units [expr {(0.9 * [dict get $spec itotal] - [dict get $hot supply_a]) / [dict get $hot unit_a] - [dict get $first tail_units]}]
+    return [expr {max(2, int(floor($units)))}]
+}
+
 # gm2 that puts gm2/(2 pi CL) at -stage times the equivalent second pole fun tan(pm): the exact
 # non-dominant pair of the signed-off block sat at 0.8 gm2/(2 pi CL) at tt (30.8 MHz against 38.8 MHz),
 # and 1.9 leaves it 1.5 times over the equivalent pole. It stands for the 4.5 load units a tail
@@ -1311,8 +1319,8 @@ proc fujis::size::width_for {device length current gm corner vds dir} {
 
 # Mirror, second stage and load from the tables
 proc fujis::size::initial_load {spec first args} {
-    set options [fujis::options $args [list -dir $fujis::table::root -unit 3.07e-6 -stage 1.9 -triode_drop 0.05] \
-        fujis::size::initial_load]
+    set options [fujis::options $args [list -dir $fujis::table::root -unit 3.07e-6 -stage 1.9 -triode_drop 0.05 \
+        -load_max 1000] fujis::size::initial_load]
     set dir [dict get $options -dir]
     set unit [dict get $options -unit]
     set side_current [expr {[dict get $first tail_units] * $unit / 2.0}]
@@ -1327,7 +1335,7 @@ proc fujis::size::initial_load {spec first args} {
     set d1 [expr {[dict get $top_point vgs] + [dict get $options -triode_drop]}]
     set stage [fujis::lookup nfet_01v8_lvt -L 0.5 -vgs $d1 -corner tt -vds 0.9 -dir $dir]
     set gm2 [stage_gm $spec [dict get $options -stage] [dict get $first fun_hz]]
-    set load_units [expr {max(2, int(round($gm2 / [dict get $stage gm_id] / $unit)))}]
+    set load_units [expr {min([dict get $options -load_max], max(2, int(round($gm2 / [dict get $stage gm_id] / $unit))))}]
     set load_current [expr {$load_units * $unit}]
     set stage_units [expr {max(1, int(round($load_current / [dict get $stage id_w] / 16.5)))}]
     return [dict create top_units $top_units top_gm_id $top_gm_id d1 $d1 load_units $load_units stage_units $stage_units gm2 $gm2]
