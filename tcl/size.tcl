@@ -502,9 +502,15 @@ proc fujis::size::moves {comp} {
         region    [list {{pair_w 1}} {{stage_w 1}} {{stage_units 1}}]]
 }
 
-# Step a value along a knob's list, taking a value off the list into it
+# Step a value along a knob's list, taking a value off the list into it; a count off the list
+# steps by an eighth of itself, so that 138 pair units move to 121 or 155 and not to the list's 16
 proc fujis::size::step_value {values value step} {
     if {[lsearch -exact -real $values $value] < 0} {
+        set counts [expr {[string is integer -strict $value] && [llength [lsearch -all -not -regexp $values {^[0-9]+$}]] == 0}]
+        if {$counts} {
+            set next [expr {$value + $step * max(1, int(round($value / 8.0)))}]
+            return [expr {$next >= 1 ? $next : ""}]
+        }
         set values [lsort -real [concat $values [list $value]]]
     }
     set next [expr {[lsearch -exact -real $values $value] + $step}]

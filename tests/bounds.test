@@ -137,19 +137,27 @@ tcltest::test bounds-reference-stranger {a reference table with an unknown line 
 } -returnCodes error -match glob -result {garbled reference table *stranger.tsv, line 3: "spread 2"}
 
 # Moves of the search
-tcltest::test bounds-step-off-list {a value off a knob's list is taken into it before the step} -body {
-    list [fujis::size::step_value {4 6 8} 7 1] [fujis::size::step_value {4 6 8} 7 -1] \
-        [fujis::size::step_value {4 6 8} 36 1] [fujis::size::step_value {4 6 8} 36 -1] [fujis::size::step_value {4 6 8} 4 -1]
+tcltest::test bounds-step-off-list {a width off a knob's list is taken into it before the step} -body {
+    list [fujis::size::step_value {4 6 8} 7.5 1] [fujis::size::step_value {4 6 8} 7.5 -1] \
+        [fujis::size::step_value {4 6 8} 9.5 1] [fujis::size::step_value {4 6 8} 9.5 -1] [fujis::size::step_value {4 6 8} 4 -1]
 } -result {8 6 {} 8 {}}
+
+tcltest::test bounds-step-off-count {a count off a knob's list steps by an eighth of itself, at least one} -body {
+    list [fujis::size::step_value {4 6 8} 7 1] [fujis::size::step_value {4 6 8} 7 -1] \
+        [fujis::size::step_value {2 4 6 8 10 12 14 16} 138 -1] [fujis::size::step_value {2 4 6 8 10 12 14 16} 138 1] \
+        [fujis::size::step_value {4 6 8} 1 -1] [fujis::size::step_value {4 6 8} 36 -1]
+    # 7: one unit; 138: round(17.25) = 17; 1 - 1 leaves no unit; 36: round(4.5) = 5
+} -result {8 6 121 155 {} 31}
 
 tcltest::test bounds-apply-together {a move of two knobs sets both, and one at its end gives nothing} -body {
     set knobs [fujis::size::knobs indirect_series {0.5 1 2 4 8}]
     set sizing [fujis::size::skeleton]
     set sizing [fujis::size::knob_set $sizing [dict get $knobs load_units] 36]
+    set sizing [fujis::size::knob_set $sizing [dict get $knobs pair_l] 8]
     set moved [fujis::size::apply_move $sizing $knobs {{load_units -1} {stage_units 1}}]
     list [dict get $moved devices m7 units] [dict get $moved devices m6 units] \
-        [fujis::size::apply_move $sizing $knobs {{load_units 1}}] [fujis::size::apply_move $sizing $knobs {{nothing 1}}]
-} -result {24 6 {} {}}
+        [fujis::size::apply_move $sizing $knobs {{pair_l 1}}] [fujis::size::apply_move $sizing $knobs {{nothing 1}}]
+} -result {31 6 {} {}}
 
 # Two rules short of their targets, with unequal costs in both orders
 proc short {pm ugf} {
