@@ -503,12 +503,16 @@ proc fujis::size::moves {comp} {
 }
 
 # Step a value along a knob's list, taking a value off the list into it; a count off the list
-# steps by an eighth of itself, so that 138 pair units move to 121 or 155 and not to the list's 16
+# steps to the list's next value or by an eighth of itself (at least one), whichever is nearer,
+# so that 138 pair units move to 121 or 155 and not to the list's 16
 proc fujis::size::step_value {values value step} {
     if {[lsearch -exact -real $values $value] < 0} {
         set counts [expr {[string is integer -strict $value] && [llength [lsearch -all -not -regexp $values {^[0-9]+$}]] == 0}]
         if {$counts} {
-            set next [expr {$value + $step * max(1, int(round($value / 8.0)))}]
+            set eighth [expr {max(1, int(round($value / 8.0)))}]
+            set beyond [lmap other $values {expr {($other - $value) * $step > 0 ? abs($other - $value) : [continue]}}]
+            set gap [expr {[llength $beyond] ? min($eighth, [tcl::mathfunc::min {*}$beyond]) : $eighth}]
+            set next [expr {$value + $step * $gap}]
             return [expr {$next >= 1 ? $next : ""}]
         }
         set values [lsort -real [concat $values [list $value]]]

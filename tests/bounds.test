@@ -142,12 +142,15 @@ tcltest::test bounds-step-off-list {a width off a knob's list is taken into it b
         [fujis::size::step_value {4 6 8} 9.5 1] [fujis::size::step_value {4 6 8} 9.5 -1] [fujis::size::step_value {4 6 8} 4 -1]
 } -result {8 6 {} 8 {}}
 
-tcltest::test bounds-step-off-count {a count off a knob's list steps by an eighth of itself, at least one} -body {
+tcltest::test bounds-step-off-count {a count off a knob's list steps to the list's next value or by an eighth of itself, the nearer} -body {
     list [fujis::size::step_value {4 6 8} 7 1] [fujis::size::step_value {4 6 8} 7 -1] \
         [fujis::size::step_value {2 4 6 8 10 12 14 16} 138 -1] [fujis::size::step_value {2 4 6 8 10 12 14 16} 138 1] \
-        [fujis::size::step_value {4 6 8} 1 -1] [fujis::size::step_value {4 6 8} 36 -1]
-    # 7: one unit; 138: round(17.25) = 17; 1 - 1 leaves no unit; 36: round(4.5) = 5
-} -result {8 6 121 155 {} 31}
+        [fujis::size::step_value {4 6 8} 1 -1] [fujis::size::step_value {4 6 8} 36 -1] [fujis::size::step_value {4 6 8} 2 1] \
+        [fujis::size::step_value {4 5 6 7 8 9 10 12 14 16 18 20 22 24} 19 1]
+    # 7: one unit either way; 138: round(17.25) = 17 under the gap of 122 to 16, and 17 up with nothing
+    # above; 1 - 1 leaves no unit; 36: round(4.5) = 5 under the gap of 28; 2: one unit under the gap of 2 to 4;
+    # 19: the list's 20, one unit away
+} -result {8 6 121 155 {} 31 3 20}
 
 tcltest::test bounds-apply-together {a move of two knobs sets both, and one at its end gives nothing} -body {
     set knobs [fujis::size::knobs indirect_series {0.5 1 2 4 8}]
