@@ -61,7 +61,7 @@ Without `-start` the sizer sizes from the tables, choosing Cc, the pair's length
 
 ### Search
 
-The search aims at the specification's three corners, with σ(Vos) from the Pelgrom coefficients. Each pass tries, in one batch of ngspice runs, the moves that buy the rules short of their targets, the rule furthest from its target first: more second-stage current (load and stage units together) or a larger Cc for the phase margin, more tail and mirror-top units for the unity-gain frequency, fewer load and stage units for the supply current, a longer pair for the gain, more pair units for σ(Vos), and so on. When two moves on different knobs each lower the cost, it tries them together. When no directed move helps, it tries every single step of every knob in one batch. A knob whose value the first cut set off the knob's list, such as 36 load units against a list of 4 to 24, takes that value into its list, so the search moves it like any other.
+The search aims at the specification's three corners, with σ(Vos) from the Pelgrom coefficients. Each pass tries, in one batch of ngspice runs, the moves that buy the rules short of their targets, the rule furthest from its target first: more second-stage current (load and stage units together) or a larger Cc for the phase margin, more tail and mirror-top units for the unity-gain frequency, fewer load and stage units for the supply current, a longer pair for the gain, more pair units for σ(Vos), and so on. When two moves on different knobs each lower the cost, it tries them together. When no directed move helps, it tries every single step of every knob in one batch. A knob whose value the first cut set off the knob's list moves like any other: a width or length steps to the list's next value, and a count, such as 36 load units against a list of 4 to 24, steps to the list's next value or by an eighth of itself, whichever is nearer (36 steps to 31 or 41).
 
 After the search the sizer judges every corner it aims at, with the crossings and the mismatch run. A crossing that misses a limit joins the search's corners, and the mismatch run scales the coefficients' σ, for at most three rounds within `-passes` (default 8). It then judges the study corners of `-study` (default fs 125 °C, and ff 125 °C with the high resistor and capacitor corner), which it reports but does not chase. It prints each rule's worst case, the rules that bind, the limits that each study corner misses, and the input capacitance and output resistance at tt. It refuses a specification whose limit of DC gain, unity-gain frequency, phase margin, Cc, σ(Vos) or supply current its best sizing still misses at the specification's own corners, naming the limit, the best value and the corner, and writes nothing then.
 
