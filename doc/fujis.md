@@ -86,6 +86,17 @@ With `-comp miller_rz` the sizer sizes `opamp_miller` (topology in `designs/opam
 <!-- family table: written by make family from its run; do not edit -->
 <!-- end of family table -->
 
+In the family run of 2026-12-26 the default, the two light loads and both cases out of reach ended as expected. The two bound refusals took under a second each. `light_slow` and every case that missed were sized again after the last change to the search's steps. `default` and `light_fast` were not, because each count they stepped lay on its list or one unit from its list's next value, where the old and new steps give the same value. Four cases are listed misses (`tests:family-*` in `signoff/pending`):
+
+| Case | What stopped it |
+|---|---|
+| `fast_generous` | eight passes were not enough: the three corners came near their limits, but the crossings kept a gain margin under 1 dB |
+| `heavy` | the pair area that 1 mV asks runs in weak inversion at the buffer's current and gives 2.4 times gm1, so the second stage is sized for 28.5 MHz and the budget caps it |
+| `heavy_slow` | one reference unit a side at gm/ID 6 puts fun at 4.4 MHz or more with the largest Cc, and 70° into 20 pF at that fun asks more second-stage current than 100 µA leaves |
+| `precise` | the pair that 0.5 mV asks (138 units) gives the same weak-inversion excess of gm, and its decks are the slowest of the family |
+
+In every miss the search also took Cc to 1.007 pF at ss −40 °C, over its 1 pF limit, because its cost trades a small excess over one limit for a larger gain in phase margin. The refusal then names the limit that the best sizing still misses.
+
 ## PTAT core sizer
 
 `fujis::size ptat -ratio 8 -res res_xhigh_po_0p35 -ibranch 12u -amp opamp_ifc` sizes `ptat_core` around the committed amplifier. The branch current you give is the current at tt and 27 °C. The sizer builds its own tables of `nfet_01v8` and `pfet_01v8` under `build/tables/ptat` at tt, ss and ff, each at −40 °C, 27 °C and 125 °C with 2 mV steps of VGS, and measures the resistor's units at every corner and temperature in one ngspice run per corner.
