@@ -84,16 +84,27 @@ With `-comp miller_rz` the sizer sizes `opamp_miller` (topology in `designs/opam
 `make family` sizes each specification in `tests/cases/fujis/family/` with seven jobs and judges each sizing with the project's own `ac`, `dc`, `offset`, `cc` and `sigma` benches on the sizing's netlist at the three corners and both input levels (σ(Vos) from 40 samples at tt). A case ends as expected when it gives a sizing that meets every limit, or, where it expects a refusal, when the bounds refuse it. Any other end is a listed miss. `make family` is not part of CI. The tests run every case's bounds, one case out of reach through the family's run, and the committed `opamp_ifc` sizing through the family's judgement. The table is written by `make family` from the run it names, and each time is the wall time of that case, sizing and benches.
 
 <!-- family table: written by make family from its run; do not edit -->
+| Case | Specification | Result | gain | ugf | pm | gm | idd | offset | cc | sigma | Time |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| default | `-cl 5p -gbw 10Meg -pm 55 -itotal 200u -sigma_vos 2m` | sized, meets every limit | 68.07 | 10.6 | 58.95 | 9.085 | 138 | 0.3109 | 0.7423 | 1.451 | 507 s |
+| far_miller | `-comp miller_rz -cl 20p -gbw 30Meg -pm 70 -itotal 50u -sigma_vos 2m` | refused by its bounds: fujis::size: the specification is out of reach by its bounds: idd needs at least 0.0005088 A at ss_cold against its limit 5e-05 A; at ss_cold the tail needs at least 9.572e-07 A and the second stage 0.0002418 A (Cc 8.975e-14 F, gm1 and gmc at gm/ID 35.35 and 42.84, gm2 0.01036 S); the reference's spread of 2.012 to ff_hot and its own 2.035e-05 A there give 0.0005088 A at ff_hot |  |  |  |  |  |  |  |  | 0 s |
+| far_precise | `-cl 20p -gbw 30Meg -pm 70 -itotal 50u -sigma_vos 0.5m` | refused by its bounds: fujis::size: the specification is out of reach by its bounds: idd needs at least 0.00011 A at ff_hot against its limit 5e-05 A; at ff_hot the tail needs at least 2.985e-05 A and the second stage 5.98e-05 A (Cc 7.136e-13 F, gm1 and gmc at gm/ID 17.84 and 24.76, gm2 0.001481 S); the reference's spread of 1.000 to ff_hot and its own 2.035e-05 A there give 0.00011 A at ff_hot |  |  |  |  |  |  |  |  | 0 s |
+| fast_generous | `-cl 5p -gbw 30Meg -pm 45 -itotal 500u -sigma_vos 3m` | refused by the search (listed miss): fujis::size: the specification is out of reach: ugf reaches 2.203e+07 at ss_cold vcm=0.7 against its limit 3e+07 |  |  |  |  |  |  |  |  | 667 s |
+| heavy | `-cl 10p -gbw 10Meg -pm 60 -itotal 300u -sigma_vos 1m` | refused by the search (listed miss): fujis::size: the specification is out of reach: gain reaches 63.06 at ff_hot vcm=0.4 against its limit 65 |  |  |  |  |  |  |  |  | 1494 s |
+| heavy_slow | `-cl 20p -gbw 2Meg -pm 70 -itotal 100u -sigma_vos 2m` | refused by the search (listed miss): fujis::size: the specification is out of reach: pm reaches 51.22 at ff_hot vcm=0.7 against its limit 70 |  |  |  |  |  |  |  |  | 359 s |
+| light_fast | `-cl 2p -gbw 20Meg -pm 50 -itotal 150u -sigma_vos 3m` | sized, meets every limit | 66.28 | 23.92 | 60.72 | 8.674 | 110.8 | 0.4137 | 0.8259 | 1.899 | 600 s |
+| light_slow | `-cl 1p -gbw 2Meg -pm 60 -itotal 50u -sigma_vos 5m` | sized, meets every limit | 69.54 | 6.953 | 71.26 | 10.86 | 38.41 | 0.1156 | 0.7423 | 2.751 | 136 s |
+| precise | `-cl 5p -gbw 5Meg -pm 60 -itotal 100u -sigma_vos 0.5m` | refused by the search (listed miss): fujis::size: the specification is out of reach: gain reaches 63.71 at ff_hot vcm=0.4 against its limit 65 |  |  |  |  |  |  |  |  | 1771 s |
 <!-- end of family table -->
 
-In the family run of 2026-12-26 the default, the two light loads and both cases out of reach ended as expected. The two bound refusals took under a second each. `light_slow` and every case that missed were sized again after the last change to the search's steps. `default` and `light_fast` were not, because each count they stepped lay on its list or one unit from its list's next value, where the old and new steps give the same value. Four cases are listed misses (`tests:family-*` in `signoff/pending`):
+In the family run of 2026-12-26 the default, the two light loads and both cases out of reach ended as expected. The two bound refusals took under a second each. `light_slow`, `fast_generous`, `heavy` and `heavy_slow` were sized again after the last change to the search's steps. `default` and `light_fast` were not, because each count they stepped lay on its list or one unit from its list's next value, where the old and new steps give the same value. `precise` was started again as well, but that run was stopped after five of its eight passes (30 minutes, with a CI run sharing the machine), so its row is the run before the change, whose search stepped its 138 pair units down to the list's 16. Four cases are listed misses (`tests:family-*` in `signoff/pending`):
 
 | Case | What stopped it |
 |---|---|
 | `fast_generous` | eight passes were not enough: the three corners came near their limits, but the crossings kept a gain margin under 1 dB |
 | `heavy` | the pair area that 1 mV asks runs in weak inversion at the buffer's current and gives 2.4 times gm1, so the second stage is sized for 28.5 MHz and the budget caps it |
 | `heavy_slow` | one reference unit a side at gm/ID 6 puts fun at 4.4 MHz or more with the largest Cc, and 70° into 20 pF at that fun asks more second-stage current than 100 µA leaves |
-| `precise` | the pair that 0.5 mV asks (138 units) gives the same weak-inversion excess of gm, and its decks are the slowest of the family |
+| `precise` | the pair that 0.5 mV asks (138 units) gives the same weak-inversion excess of gm, and its decks are the slowest of the family; in the run of the table the search also stepped the pair from 138 units to 16, which the present steps do not |
 
 In every miss the search also took Cc to 1.007 pF at ss −40 °C, over its 1 pF limit, because its cost trades a small excess over one limit for a larger gain in phase margin. The refusal then names the limit that the best sizing still misses.
 
