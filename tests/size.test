@@ -111,8 +111,8 @@ proc constructed_tables {dir {garble ""}} {
 proc first_cut {first} {
     list [dict get $first cc_side] [format %.1f [expr {1e15 * [dict get $first cc]}]] \
         [format %.2f [expr {1e6 * [dict get $first gm1]}]] [dict get $first tail_units] \
-        [format %.3f [expr {1e6 * [dict get $first pair_current]}]] [format %.1f [dict get $first pair_gm_id]] \
-        [dict get $first pair_l] [format %.0f [dict get $first pair_area]] [format %.0f [expr {1e-6 * [dict get $first zero_hz]}]] \
+        [format %.3f [expr {1e6 * [dict get $first pair_current]}]] [format %.2f [dict get $first pair_gm_id]] \
+        [dict get $first pair_l] [format %.0f [dict get $first pair_area]] [format %.1f [expr {1e-6 * [dict get $first zero_hz]}]] \
         [dict get $first pair_units] [dict get $first pair_w] [format %.2f [dict get $first top_gm_id]]
 }
 
@@ -136,8 +136,9 @@ tcltest::test size-initial-hand {the constructed tables give the hand-calculated
     # Tail: 2 x 6.121 / 3.07 = 3.99, so 4 units and 6.140 uA a side; at 26.84 um and L = 4 um that is
     # ID/W 0.2287 uA/um, VGS 0.8428 V, gm/ID 8.14; at 72 um and L = 2 um, 0.0853 uA/um, VGS 0.6748 V, gm/ID 11.50.
     # Units: 2 round(26.84 / 8) = 6 of 4.5 um; 2 round(72 / 8) = 18 of 4 um.
-    # The lookup interpolates between rows 10 mV apart, so the figures are compared rounded.
-} -result {{18 661.7 49.89 4 6.140 8.1 4 107 74 6 4.5 24.00} {18 661.7 49.89 4 6.140 11.5 2 144 156 18 4.0 24.00}}
+    # The lookup interpolates linearly between rows 10 mV apart, which gives 11.51 for the hand 11.50 and
+    # 155.8 MHz for the hand 155.7 MHz; the other figures agree with the hand ones as rounded.
+} -result {{18 661.7 49.89 4 6.140 8.14 4 107 74.0 6 4.5 24.00} {18 661.7 49.89 4 6.140 11.51 2 144 155.8 18 4.0 24.00}}
 
 tcltest::test size-initial-current {where no width reaches gm1 at the buffer's current, the pair at its area takes more} -body {
     set dir [tcltest::makeDirectory current]
@@ -147,7 +148,7 @@ tcltest::test size-initial-current {where no width reaches gm1 at the buffer's c
     # L = 2 um and W = 8 um reach gm1 at 7.411 uA (VGS 0.9134 V, gm/ID 6.732), and L = 4 um and W = 4 um
     # cannot below VGS = 1 V, so L = 2 um: 2 x 7.411 / 3.07 = 4.83 gives 5 tail units, 7.675 uA a side
     # at ID/W 0.9594 uA/um, VGS 0.9169 V, gm/ID 6.66; zero gm1 / (2 pi 1 fF 8 um) = 992.5 MHz; 2 units of 4 um.
-} -result {18 661.7 49.89 5 7.675 6.7 2 16 993 2 4.0 24.00}
+} -result {18 661.7 49.89 5 7.675 6.66 2 16 992.5 2 4.0 24.00}
 
 tcltest::test size-initial-garbled {a garbled table stops the first sizing} -body {
     set dir [tcltest::makeDirectory garbled]
