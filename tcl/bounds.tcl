@@ -140,7 +140,8 @@ proc fujis::size::bound_data {spec corners coefficients args} {
     set dir [dict get $options -dir]
     set lengths [dict get $options -lengths]
     set kit [fujis::kit [dict get $spec kit]]
-    set pair [expr {[dict get $spec comp] eq "miller_rz" ? "pfet_01v8_lvt" : "pfet_01v8_lvt"}]
+    # Both compensations share the pair's device and the second stage's
+    set pair pfet_01v8_lvt
     set stage nfet_01v8_lvt
 
     # Largest drawn Cc: the square whose high-corner capacitance meets -cc_max

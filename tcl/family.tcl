@@ -70,7 +70,7 @@ proc fujis::family::read_case {path} {
     return $result
 }
 
-# Decks of the project's benches around one sizing at one corner and level
+# Decks of the project's benches around one sizing at one corner and level, each with its bench's name
 proc fujis::family::decks {kit block netlist corner vcm cload} {
     set header [fujis::evaluate::header $kit $corner]
     set runs {}
@@ -98,7 +98,7 @@ proc fujis::family::decks {kit block netlist corner vcm cload} {
         set deck [concat [list "* $block $bench bench for the family"] [lrange $top 1 end] \
             [list ".param vdd=[dict get $corner vdd] vcm=$vcm cload=$cload" $netlist] $lines]
         set expect [dict get {ac {gain_db ugf_mhz crossings} dc idd_ua offset vos_mv cc cc_pf sigma sigma_vos_mv} $bench]
-        lappend runs [list [string map {. p} "${bench}_[dict get $corner name]_$vcm"] [join $deck \n] [dict get $corner name] $expect]
+        lappend runs $bench [list [string map {. p} "${bench}_[dict get $corner name]_$vcm"] [join $deck \n] [dict get $corner name] $expect]
     }
     return $runs
 }
@@ -111,17 +111,19 @@ proc fujis::family::measure {spec sizing args} {
     set topology [netlist::topology $block]
     set netlist [netlist::write $topology $sizing "fujis::family"]
     set runs {}
+    set places {}
     foreach corner $fujis::size::corners {
         foreach vcm [dict get $spec vcm] {
-            lappend runs {*}[decks $kit $block $netlist $corner $vcm [dict get $spec cl]]
+            foreach {bench run} [decks $kit $block $netlist $corner $vcm [dict get $spec cl]] {
+                lappend runs $run
+                lappend places [lindex $run 0] "[dict get $corner name] vcm=$vcm" $bench
+            }
         }
     }
     set results [fujis::spice::batch $runs -jobs [dict get $options -jobs] -kit [dict get $kit name] -root [dict get $options -root]]
     set cases {}
-    foreach run $runs {
-        set name [lindex $run 0]
-        regexp {^(\w+?)_(tt|ss_cold|ff_hot)_(.*)$} $name -> bench corner level
-        dict set cases "$corner vcm=[string map {p .} $level]" $bench [dict get $results $name values]
+    foreach {name where bench} $places {
+        dict set cases $where $bench [dict get $results $name values]
     }
     return $cases
 }
