@@ -10,6 +10,10 @@ set num_threads = 1
 * falls into false roots with b near -20 V, where the voltage coefficient of
 * res_xhigh_po turns the resistor negative.
 echo "* temp a b c g" > sweep.data
+
+* Hold the transient's error under the settling check's 20 uV: at the default
+* reltol of 1e-3 the forced nodes wander by up to about 25 uV after 35 us
+option reltol = 1e-4
 foreach celsius -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125
   option temp = $celsius
   tran 50n 40u
