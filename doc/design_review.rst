@@ -343,3 +343,9 @@ the worst unity-gain frequency to 10.62 MHz and the least phase margin to 60.7°
        design, and tests the paper's claim at equal supply current.
      - Not built. The load study belongs to the issue that sizes both
        compensations from 2 pF to 30 pF.
+   * - 32
+     - The pm row drives ``inp``; the follower's loop returns through
+       ``inn`` and the mirror, 6° to 9° lower.
+     - high
+     - Row pm_loop, through Tian's probe.
+     - Signoff run: 56.7° at worst (ss_cold_rclow); ``loop.test``.

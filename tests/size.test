@@ -162,12 +162,21 @@ tcltest::test size-length-outside {the sizer refuses a length that the tables do
     fujis::size::width_for pfet_01v8_lvt 3 6e-6 50e-6 tt 0.7 $dir
 } -returnCodes error -result {L 3 um is outside the tables of pfet_01v8_lvt at tt, which hold L = 2, 4 um}
 
-tcltest::test size-committed-written {the committed sizing is exactly what the sizer's writer gives for it} -body {
+tcltest::test size-committed-written {the committed sizing is what the sizer's writer gives for it, apart from its note of the values set by hand} -body {
     set path designs/opamp_ifc/sizing.tcl
     set channel [open $path]
     fconfigure $channel -encoding utf-8
     set committed [read $channel]
     close $channel
+
+    # Drop the note, from its first line to the sizing
+    set lines [split $committed \n]
+    set first [lsearch -exact $lines "# Then set by hand for the phase margin of the unity-gain follower's own loop:"]
+    set last [lsearch -exact $lines "set sizing \{"]
+    if {$first < 0 || $last < $first} {
+        error "$path holds no note of the values set by hand before its sizing"
+    }
+    set committed [join [lreplace $lines $first [expr {$last - 1}]] \n]
     set copy [file join [tcltest::makeDirectory written] opamp_ifc sizing.tcl]
     fujis::size::write $copy [netlist::read_sizing $path] "fujis::size opamp [fujis::size::command $path]"
     set channel [open $copy]

@@ -23,7 +23,7 @@ Two commands cover the project.
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: checks each netlist against its `sizing.tcl`, draws each layout into `build/gds` and `build/lef`, runs `signoff run` on every configuration in `signoff/`, then runs the command that wrote each committed sizing and checks that `fujis::size` still writes the same file. The committed `opamp_ifc` and `opamp_miller` sizings were written before the sizer's bounds, first cut and search were rewritten, so that last step fails for them until they are sized again (row `tests:make-size` of `signoff/pending`) |
+| `make` | the main job: checks each netlist against its `sizing.tcl`, draws each layout into `build/gds` and `build/lef`, runs `signoff run` on every configuration in `signoff/`, then runs the command that wrote each committed sizing and checks that `fujis::size` still writes the same file. The committed `opamp_ifc` and `opamp_miller` sizings were written before the sizer's bounds, first cut and search were rewritten, and three values of the `opamp_ifc` sizing were then set by hand, so that last step fails for them until they are sized again (row `tests:make-size` of `signoff/pending`) |
 | `make check` | the layout check, the tables, the mismatch step, every `signoff run`, `make verify`, `make cace` and the tests in `tests/`, failing when any of them fails |
 
 `.ci/run` installs what it uses and runs `make check`, then prints `signoff/pending`. Every built file goes under `build/`.

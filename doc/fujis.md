@@ -75,7 +75,7 @@ On this machine one evaluation deck took 3.1 s on 2026-12-26, and the same deck 
 | Trials of the search | all six cases of the three corners, every move of a pass in one batch | trials at the cases that are worst for a rule short of its target; the exact model, moved by the tables, between ngspice runs |
 | Passes that fall back to every single step | when no directed move helps | stop when every limit holds with its target and the cost falls by under a tenth in a pass |
 
-`make size` runs the command named in the header of `designs/opamp_ifc/sizing.tcl`, `designs/opamp_miller/sizing.tcl` and `designs/ptat_core/sizing.tcl` again and fails when an output differs from the committed file. The first two files were written by the sizer before its bounds, first cut and search were rewritten, so `make size` no longer writes them again; see the family's `default` case for what the present sizer gives. The third wrote its committed file again in under two minutes on 2026-12-26.
+`make size` runs the command named in the header of `designs/opamp_ifc/sizing.tcl`, `designs/opamp_miller/sizing.tcl` and `designs/ptat_core/sizing.tcl` again and fails when an output differs from the committed file. The first two files were written by the sizer before its bounds, first cut and search were rewritten, and three values of the `opamp_ifc` sizing were then set by hand for the follower's own loop (row pm_loop), so `make size` no longer writes them again; see the family's `default` case for what the present sizer gives. The third wrote its committed file again in under two minutes on 2026-12-26.
 
 With `-comp miller_rz` the sizer sizes `opamp_miller` (topology in `designs/opamp_miller/topology.tcl`): Cc from `out` to node 1 through Rz, a `res_high_po_0p35`, and an unsplit mirror. The first cut takes Cc, gm1, the tail and the pair as above, starts the mirror at gm/ID 12 and the shortest length whose area keeps half of the σ(Vos) variance at the limit (referred to the input by gm_mirror/gm1), or the longest length widened to that area, sets the second stage at the mirror's gate level with the gm2 rule above, and starts Rz at (1 + CL/Cc)/gm2 with a length from R0 + ρL of the resistor, which one ngspice run at tt measures. The search moves the mirror's length, width and units, and Rz's length, in place of the split mirror's knobs. `fujis::model::fill_miller` maps the node admittances onto `-comp miller_rz`, whose parameters add `c_z`, the capacitance of the node between Rz and Cc.
 
@@ -221,16 +221,16 @@ The bare load itself varies from 2 s to 4 s between runs on this machine, which 
 
 `models/opamp_ifc.va` is a Verilog-A model of the block (not generated): DC gain, a dominant pole, one real zero and a pair, the input offset, slew limits on each edge, the output swing and the supply current. OpenVAF compiles it (`openvaf models/opamp_ifc.va -o build/osdi/opamp_ifc.osdi`), and ngspice loads it with `pre_osdi` in a `.control` block before the netlist. `models/opamp_ifc_tt.spice` holds its parameters at tt, written by `tclsh tcl/make.tcl vamodel opamp_ifc` from the last signoff run: the gain, zero and pair frequency from a fit of the extracted block's open loop, the dominant pole and Q moved onto its unity-gain frequency and phase margin, the offset and supply current from the signoff run, the swing from a DC run and the slew limits from the steepest slope of each edge of the `tran` bench.
 
-| Figure at tt, inputs 0.4 V | Model | Extracted block |
+| Figure at tt, inputs 0.4 V (test `vamodel.test` on the sign-off run of 2026-12-26) | Model | Extracted block |
 |---|---|---|
-| DC gain | 4999.5 | 4999.4 |
-| Unity-gain frequency | 11.437 MHz | 11.437 MHz |
-| Phase margin | 66.58° | 66.61° |
-| Supply current | 81.84 µA | 81.84 µA |
-| Slew, rising / falling (20% to 80%) | 6.24 / 7.46 V/µs | 8.18 / 7.98 V/µs |
-| Settling (`tran` bench) | 287 ns | 496 ns |
+| DC gain | 4980.6 | 4980.4 |
+| Unity-gain frequency | 11.263 MHz | 11.263 MHz |
+| Phase margin | 70.09° | 70.11° |
+| Supply current | 88.56 µA | 88.56 µA |
+| Slew, rising / falling (20% to 80%) | 6.41 / 7.06 V/µs | 9.01 / 7.70 V/µs |
+| Settling (`tran` bench) | 299 ns | 531 ns |
 
-The model's step is linear once its slew limit lets go, so its rising edge is slower than the block's, which overshoots by 163 mV and keeps its full slope to the 80% point. It has no bias line either, whose recovery sets the block's settling (tests `va-step-slew` and `va-step-settling`, listed misses).
+The model's step is linear once its slew limit lets go, so its rising edge is slower than the block's, which overshoots by 120 mV and keeps its full slope to the 80% point. It has no bias line either, whose recovery sets the block's settling (tests `va-step-slew` and `va-step-settling`, listed misses).
 
 `make datasheet` (`tclsh tcl/make.tcl datasheet opamp_ifc`, which runs `fujis::datasheet`) writes `doc/opamp_ifc_datasheet.md` and its pictures in `doc/opamp_ifc_datasheet/` from the last signoff run's `report.json` and `spec/values.csv`. The Bode plots, the step response and the model table are simulated on that run's extracted netlist, the layout is drawn by KLayout (`layout/picture.py`) and the symbol by xschem. You need a finished `signoff run` first. Figures are printed with an SI prefix and their unit (12.3 MHz, 0.7334 pF) and never with an exponent. The test `datasheet-current` writes the datasheet again and compares it with the committed one.
 

@@ -31,20 +31,21 @@ Least, typical (tt, the first input level) and greatest value over every corner 
 
 | Row | Limit | Min | Typ | Max | Unit | Kind |
 |---|---|---|---|---|---|---|
-| dc_gain | >= 65 | 68.57 | 73.98 | 76.31 | dB | binding |
-| ugf | >= 10 | 10.62 | 11.44 | 16.34 | MHz | binding |
-| pm | >= 55 | 60.69 | 66.61 | 72.02 | deg | binding |
-| sigma_vos | <= 2 | 1.412 | 1.412 | 1.412 | mV | binding |
-| idd | <= 200 | 59.92 | 81.84 | 119.9 | uA | binding |
-| cc | <= 1 | 0.6826 | 0.7698 | 0.8622 | pF | binding |
+| dc_gain | >= 65 | 68.42 | 73.95 | 76.28 | dB | binding |
+| ugf | >= 10 | 10.45 | 11.26 | 16.18 | MHz | binding |
+| pm | >= 55 | 64.91 | 70.11 | 75.44 | deg | binding |
+| sigma_vos | <= 2 | 1.717 | 1.717 | 1.717 | mV | binding |
+| idd | <= 200 | 64.8 | 88.56 | 129.8 | uA | binding |
+| cc | <= 1 | 0.7236 | 0.8151 | 0.9123 | pF | binding |
 | startup | >= 0.95 <= 1.05 | 1 | 1 | 1 |  | binding |
-| settling | <= 200 | 393.5 | 496.3 | 528.7 | ns | stretch |
-| psrr | >= 40 | 33.75 | 34.61 | 37.43 | dB | stretch |
-| area | <= 20000 | 8416 |  | 8416 | um2 | stretch |
-| pm_min | >= 55 | 60.69 | 66.61 | 72.02 | deg | binding |
-| gain_margin | >= 6 | 7.029 | 7.532 | 8.44 | dB | binding |
-| sys_offset | >= -0.5 <= 0.5 | -0.4846 | 0.03844 | 0.2953 | mV | binding |
-| ref_pm | >= 45 | 54.43 | 59.14 | 60.45 | deg | binding |
+| settling | <= 200 | 418.5 | 531.1 | 566.4 | ns | stretch |
+| psrr | >= 40 | 33.91 | 34.75 | 37.41 | dB | stretch |
+| area | <= 20000 | 8563 |  | 8563 | um2 | stretch |
+| pm_min | >= 55 | 64.91 | 70.11 | 75.44 | deg | binding |
+| pm_loop | >= 55 | 56.69 | 63.54 | 68.48 | deg | binding |
+| gain_margin | >= 6 | 6.691 | 7.117 | 7.958 | dB | binding |
+| sys_offset | >= -0.5 <= 0.5 | -0.4191 | 0.07124 | 0.3337 | mV | binding |
+| ref_pm | >= 45 | 53.41 | 58.2 | 59.52 | deg | binding |
 | ref_input | <= 1 | 0.000008598 | 0.00005918 | 0.0003683 | % | binding |
 
 ## Model and extracted block
@@ -53,14 +54,14 @@ The sizer's predictions from the schematic's operating point against the extract
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| dc_gain, predicted / extracted | 5011 / 4999 | 5941 / 5928 | 2735 / 2727 |
-| fun_hz, predicted / extracted | 12.3 MHz / 11.43 MHz | 11.45 MHz / 10.66 MHz | 13.95 MHz / 12.91 MHz |
-| pm_deg, predicted / extracted | 65.79 deg / 66.61 deg | 71.47 deg / 71.56 deg | 59.69 deg / 61.28 deg |
-| gm_db, predicted / extracted | 7.915 dB / 7.532 dB | 8.741 dB / 8.426 dB | 7.484 dB / 7.041 dB |
-| f1_hz, predicted / extracted | 2.593 kHz / 2.428 kHz | 1.994 kHz / 1.879 kHz | 5.454 kHz / 5.065 kHz |
-| fn_hz, predicted / extracted | 42.63 MHz / 42.72 MHz | 35.04 MHz / 35.6 MHz | 52.28 MHz / 51.96 MHz |
-| cc_f, predicted / extracted | 0.7334 pF / 0.7698 pF | 0.8259 pF / 0.8622 pF | 0.6463 pF / 0.6826 pF |
-| fz_hz, predicted / extracted | 50.95 MHz / 48.96 MHz | 40.06 MHz / 38.69 MHz | 65.57 MHz / 62.65 MHz |
+| dc_gain, predicted / extracted | 4992 / 4980 | 5908 / 5895 | 2689 / 2682 |
+| fun_hz, predicted / extracted | 12.06 MHz / 11.26 MHz | 11.19 MHz / 10.48 MHz | 13.7 MHz / 12.74 MHz |
+| pm_deg, predicted / extracted | 69.01 deg / 70.11 deg | 74.64 deg / 74.98 deg | 63.27 deg / 65.03 deg |
+| gm_db, predicted / extracted | 7.697 dB / 7.117 dB | 8.437 dB / 7.917 dB | 7.364 dB / 6.718 dB |
+| f1_hz, predicted / extracted | 2.552 kHz / 2.386 kHz | 1.966 kHz / 1.849 kHz | 5.438 kHz / 5.039 kHz |
+| fn_hz, predicted / extracted | 43.96 MHz / 43.28 MHz | 36.33 MHz / 36.22 MHz | 53.85 MHz / 52.51 MHz |
+| cc_f, predicted / extracted | 0.7722 pF / 0.8151 pF | 0.8694 pF / 0.9123 pF | 0.6807 pF / 0.7236 pF |
+| fz_hz, predicted / extracted | 50.4 MHz / 48.15 MHz | 39.59 MHz / 38.05 MHz | 64.92 MHz / 61.63 MHz |
 
 ## Frequency response
 
@@ -78,8 +79,8 @@ The tran bench at tt: a gain of −1 around 0.55 V, the output stepping from 0.8
 
 ![Layout](opamp_ifc_datasheet/layout.png)
 
-Area 8416 µm² (bounding box).
+Area 8563 µm² (bounding box).
 
 ## Sign-off
 
-SIGNOFF PASS opamp_ifc, `signoff run signoff/opamp_ifc.toml` with signoff 1.6c on the GDS of SHA-256 `337038343f1f3aa2…`.
+SIGNOFF PASS opamp_ifc, `signoff run signoff/opamp_ifc.toml` with signoff 1.6c on the GDS of SHA-256 `67ea39e7e006110f…`.

@@ -46,43 +46,43 @@ The sizer works from its own tables of `nfet_01v8` and `pfet_01v8` at tt, ss and
 
 ## Sign-off
 
-`signoff run signoff/ptat_core.toml` runs four benches at tt (27 °C), ss (−40 °C, high resistor and capacitor corner) and ff (125 °C, low corner), each on the schematic. The `loop` and `trim` benches read one sweep (`designs/ptat_core/benches/sweep.sp`), which starts the core from a supply ramp at every temperature from −40 °C to 125 °C in 5 °C steps with 27 °C added, fails when a node still moves by more than 20 µV in the last 5 µs, and writes the four nodes to `sweep.data`. `designs/ptat_core/benches/figures.tcl` then prints each bench's figures.
+`signoff run signoff/ptat_core.toml` runs four benches at tt (27 °C), ss (−40 °C, high resistor and capacitor corner) and ff (125 °C, low corner), each on the schematic. The `loop` and `trim` benches read one sweep (`designs/ptat_core/benches/sweep.sp`), which starts the core from a supply ramp at every temperature from −40 °C to 125 °C in 5 °C steps with 27 °C added, fails when a node still moves by more than 20 µV in the last 5 µs, and writes the four nodes to `sweep.data`. It runs at a reltol of 1e-4, because at ngspice's default of 1e-3 the forced nodes wander by up to about 25 µV after 35 µs with some amplifier sizings (test `ptat-sweep-default-tolerance`). `designs/ptat_core/benches/figures.tcl` then prints each bench's figures.
 
 | Bench | Deck | Figures |
 |---|---|---|
-| `startup` | `designs/ptat_core/benches/startup.sp`: supply ramp from 0 V over 10 µs, read from 55 µs to 60 µs | `core_ratio`, the PTAT voltage after the ramp over its operating-point value, and `settled_us`, the last time outside its 5% band |
+| `startup` | `designs/ptat_core/benches/startup.sp`: the operating point, found again by a supply ramp when Newton iteration misses the on state (under 10 mV of PTAT voltage or a node off the rails), then a supply ramp from 0 V over 10 µs, read from 55 µs to 60 µs | `core_ratio`, the PTAT voltage after the ramp over its operating-point value, `settled_us`, the last time outside its 5% band, and `vdd_start_v`, the supply at the ramp's start |
 | `loop` | the sweep | `error_mv`, the largest \|V(b) − V(a)\|, and `node_min_v`, `node_max_v`, `gate_min_v`, `gate_max_v` |
 | `stability` | `designs/ptat_core/benches/stability.tcl`: the amplifier's output moved to a net of its own and Tian's two-injection probe placed between it and `g`, with the whole core connected | `pm_deg`, `pm_min_deg`, `ugf_mhz`, `loop_db`, `crossings` |
 | `trim` | the sweep | `error_c`, the largest \|T_est − T\| with T_est = V(T)·300.15 K/V(27 °C) − 273.15, and `vptat_mv`, `slope_uv_per_k` |
 
-The figures below come from `signoff run signoff/ptat_core.toml` on the committed sizing (2026-12-26). Every row is judged on the schematic, and each binding row stays in `signoff/pending` until the layout exists.
+The figures below come from `signoff run signoff/ptat_core.toml` on the committed sizings of the core and the amplifier (2026-12-26). Every row is judged on the schematic, and each binding row stays in `signoff/pending` until the layout exists.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | startup (core_ratio) | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 |
-| loop_error | at most 1 mV | 0.214 mV | 0.181 mV | 0.417 mV |
+| loop_error | at most 1 mV | 0.170 mV | 0.206 mV | 0.365 mV |
 | node_min | at least 0.4 V | 0.473 V | 0.480 V | 0.467 V |
-| loop_pm | at least 45° | 73.2° at 5.59 MHz | 77.2° at 5.34 MHz | 70.5° at 6.04 MHz |
-| trim_error, stretch | at most 1 °C | 6.22 °C | 5.80 °C | 6.69 °C |
-| trim_error_offset, stretch, 40 samples at tt | at most 3 °C | 3.37 °C to 9.34 °C | | |
+| loop_pm | at least 45° | 73.6° at 5.51 MHz | 77.5° at 5.27 MHz | 71.0° at 5.95 MHz |
+| trim_error, stretch | at most 1 °C | 6.22 °C | 5.79 °C | 6.69 °C |
+| trim_error_offset, stretch, 40 samples at tt | at most 3 °C | 3.59 °C to 9.25 °C | | |
 
-The start-up settles into its 5% band 7.4 µs to 8.4 µs after the ramp begins. Over −40 °C to 125 °C the forced nodes span 0.467 V to 0.595 V, inside the amplifier's proven input range of 0.4 V to 0.7 V, and the mirror's gate, which is the amplifier's output, spans 0.442 V to 0.568 V. At that output level the core's loop keeps 63 dB to 69 dB of DC gain.
+The start-up settles into its 5% band 7.4 µs to 8.5 µs after the ramp begins. Over −40 °C to 125 °C the forced nodes span 0.467 V to 0.595 V, inside the amplifier's proven input range of 0.4 V to 0.7 V, and the mirror's gate, which is the amplifier's output, spans 0.442 V to 0.568 V. At that output level the core's loop keeps 63 dB to 69 dB of DC gain.
 
 ## Prediction and simulation
 
-The sizer's predictions come from its run that wrote the sizing, and the simulated figures from the signoff run above. The loop is predicted at each corner's own temperature.
+The sizer's predictions come from `make size` of 2026-12-26, which writes the committed sizing again around the committed amplifier, and the simulated figures from the signoff run above. The loop is predicted at each corner's own temperature.
 
 | Figure | Predicted | Simulated | Ratio |
 |---|---|---|---|
-| PTAT voltage, tt, 27 °C | 87.91 mV | 87.76 mV | 1.002 |
-| PTAT slope, tt, −40 °C to 125 °C | 276.7 µV/K | 276.2 µV/K | 1.002 |
+| PTAT voltage, tt, 27 °C | 87.91 mV | 87.72 mV | 1.002 |
+| PTAT slope, tt, −40 °C to 125 °C | 276.7 µV/K | 276.1 µV/K | 1.002 |
 | Lowest node, ff, 125 °C | 0.470 V | 0.467 V | 1.005 |
 | Highest node, ss, −40 °C | 0.601 V | 0.595 V | 1.010 |
-| Loop crossing, tt / ss_cold / ff_hot | 5.11 / 4.85 / 5.52 MHz | 5.59 / 5.34 / 6.04 MHz | 0.91 to 0.92 |
-| Loop phase margin, tt / ss_cold / ff_hot | 61.6° / 63.4° / 61.3° | 73.2° / 77.2° / 70.5° | 0.82 to 0.87 |
+| Loop crossing, tt / ss_cold / ff_hot | 5.06 / 4.82 / 5.47 MHz | 5.51 / 5.27 / 5.95 MHz | 0.91 to 0.92 |
+| Loop phase margin, tt / ss_cold / ff_hot | 63.2° / 65.1° / 62.8° | 73.6° / 77.5° / 71.0° | 0.84 to 0.88 |
 | Loop gain at 1 Hz, tt | 68.8 dB | 67.9 dB | |
 
-The loop model takes the amplifier's output resistance of 50 kΩ to 69 kΩ at its 5 pF load, which places a pole of 13 MHz to 18 MHz on the gate line, so it reads the margin about 10° low. The node poles it reports are 12 MHz to 17 MHz at `a` and 3.9 MHz to 5.4 MHz at `c`, where the 32 units of `md8` hold most of the capacitance. Because the resistor sits between `b` and `c`, the pole at `c` only moves the difference Z_b − Z_a from R to R − 1/gm and back, which costs little phase.
+The loop model takes the amplifier's output resistance at its 5 pF load, which places a pole of 14.5 MHz to 19.8 MHz on the gate line, so it reads the margin 8° to 12° low. The node poles it reports are 12 MHz to 17 MHz at `a` and 3.9 MHz to 5.4 MHz at `c`, where the 32 units of `md8` hold most of the capacitance. Because the resistor sits between `b` and `c`, the pole at `c` only moves the difference Z_b − Z_a from R to R − 1/gm and back, which costs little phase.
 
 ## Trim error
 
@@ -90,11 +90,11 @@ The one-point trim removes a gain error of the PTAT voltage and nothing else. At
 
 | Temperature (°C) | −40 | −25 | −10 | 5 | 20 | 35 | 50 | 65 | 80 | 95 | 110 | 125 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Error, tt (°C) | 6.22 | 4.34 | 2.78 | 1.50 | 0.43 | −0.45 | −1.17 | −1.75 | −2.21 | −2.56 | −2.79 | −2.90 |
-| Error, ss_cold (°C) | 5.80 | 4.03 | 2.57 | 1.38 | 0.40 | −0.41 | −1.06 | −1.58 | −1.98 | −2.29 | −2.49 | −2.58 |
-| Error, ff_hot (°C) | 6.69 | 4.69 | 3.02 | 1.63 | 0.47 | −0.49 | −1.28 | −1.92 | −2.41 | −2.78 | −3.01 | −3.08 |
+| Error, tt (°C) | 6.22 | 4.33 | 2.78 | 1.50 | 0.43 | −0.45 | −1.17 | −1.75 | −2.21 | −2.56 | −2.80 | −2.92 |
+| Error, ss_cold (°C) | 5.79 | 4.03 | 2.57 | 1.38 | 0.40 | −0.41 | −1.06 | −1.58 | −1.98 | −2.29 | −2.49 | −2.58 |
+| Error, ff_hot (°C) | 6.69 | 4.68 | 3.02 | 1.63 | 0.47 | −0.49 | −1.28 | −1.92 | −2.42 | −2.79 | −3.03 | −3.11 |
 
-The PTAT voltage rises by 276 µV/K but measures 87.8 mV at 27 °C, about 4.9 mV above 276 µV/K times 300.15 K. That offset comes from `md1`, which works at an inversion coefficient near 0.3 at 12 µA and so gives a ΔVGS about a fifth above n·(kT/q)·ln 8. The resistor's negative temperature coefficient raises the branch current from 9.5 µA at −40 °C to 15.8 µA at 125 °C, which moves `md1` further toward moderate inversion when hot and bends the curve. Deeper weak inversion would cut both, but it lowers the forced nodes, and 0.45 V at ff, 125 °C is what sets the inversion level here. Level-shift resistors under both diodes, which would free the inversion level from the node floor, were tried in scratch runs outside the project: one variant gave 4.7 °C at tt with 88° of margin, but it moved a node to 2.6 V at ss, −40 °C, and another gave 3.4 °C with a second and third crossing at 34° to 36°. Neither is built.
+The PTAT voltage rises by 276 µV/K but measures 87.7 mV at 27 °C, about 4.9 mV above 276 µV/K times 300.15 K. That offset comes from `md1`, which works at an inversion coefficient near 0.3 at 12 µA and so gives a ΔVGS about a fifth above n·(kT/q)·ln 8. The resistor's negative temperature coefficient raises the branch current from 9.5 µA at −40 °C to 15.8 µA at 125 °C, which moves `md1` further toward moderate inversion when hot and bends the curve. Deeper weak inversion would cut both, but it lowers the forced nodes, and 0.45 V at ff, 125 °C is what sets the inversion level here. Level-shift resistors under both diodes, which would free the inversion level from the node floor, were tried in scratch runs outside the project: one variant gave 4.7 °C at tt with 88° of margin, but it moved a node to 2.6 V at ss, −40 °C, and another gave 3.4 °C with a second and third crossing at 34° to 36°. Neither is built.
 
 ### Mismatch
 
@@ -102,22 +102,22 @@ The `trim_error_offset` row runs the same sweep at tt over 40 mismatch samples w
 
 | Mismatch of | Trim error, least | Median | Worst (sample) | σ of V(b) − V(a) at 27 °C |
 |---|---|---|---|---|
-| none (tt) | 6.22 °C | | | 0 (−0.016 mV offset) |
-| every device | 3.37 °C | 6.21 °C | 9.34 °C (7) | 1.52 mV |
-| the amplifier's devices | 3.77 °C | 6.03 °C | 9.10 °C (7) | 1.52 mV |
-| the core's devices | 4.60 °C | 6.26 °C | 7.50 °C (15) | 0.002 mV |
+| none (tt) | 6.22 °C | | | 0 (−0.046 mV offset) |
+| every device | 3.59 °C | 6.29 °C | 9.25 °C (7) | 1.52 mV |
+| the amplifier's devices | 3.76 °C | 6.02 °C | 9.10 °C (7) | 1.52 mV |
+| the core's devices | 5.10 °C | 6.22 °C | 7.61 °C (15) | 0.001 mV |
 
-The amplifier's offset explains most of the spread. It adds to the PTAT voltage, so after the trim it moves the error by (27 °C − T)/V(27 °C) per volt of offset, 0.76 °C per mV at −40 °C and −1.12 °C per mV at 125 °C. An offset that raises V(b) adds to the error at −40 °C, where the curvature already puts +6.2 °C, and sample 7, with 4.0 mV, reaches 6.22 + 0.76 × 4.0 = 9.3 °C. An offset of the other sign first cancels part of the cold end's error, which is why the least error falls to 3.4 °C. The core's own devices (the mirror, the diodes and the resistor units) move the error by −1.6 °C to +1.3 °C about its nominal value.
+The amplifier's offset explains most of the spread. It adds to the PTAT voltage, so after the trim it moves the error by (27 °C − T)/V(27 °C) per volt of offset, 0.76 °C per mV at −40 °C and −1.12 °C per mV at 125 °C. An offset that raises V(b) adds to the error at −40 °C, where the curvature already puts +6.2 °C, and sample 7, with 4.0 mV, reaches 6.22 + 0.76 × 4.0 = 9.3 °C. An offset of the other sign first cancels part of the cold end's error, which is why the least error falls to 3.6 °C. The core's own devices (the mirror, the diodes and the resistor units) move the error by −1.1 °C to +1.4 °C about its nominal value.
 
-The amplifier's systematic offset at the core's levels is small. V(b) − V(a) is −0.016 mV at tt, 27 °C and at most 0.42 mV over the corners and temperatures (row loop_error). Reading the PTAT voltage as V(a) − V(c), which leaves the offset out, gives 6.60 °C at tt in place of 6.22 °C, so the systematic offset happens to help by 0.38 °C.
+The amplifier's systematic offset at the core's levels is small. V(b) − V(a) is −0.046 mV at tt, 27 °C and at most 0.37 mV over the corners and temperatures (row loop_error). Reading the PTAT voltage as V(a) − V(c), which leaves the offset out, gives 6.60 °C at tt in place of 6.22 °C, so the systematic offset happens to help by 0.38 °C.
 
 A larger input pair lowers the offset but not the curvature. `fujis::size opamp` judged the amplifier at tt with its pair changed and every other device as committed (40 followers in one mismatch run, the same study):
 
 | Pair units a side (3.5/4) | σ(Vos) at tt | Worst of 40 samples, estimated |
 |---|---|---|
-| 3 | 2.40 mV | 10.2 °C |
-| 6 (committed) | 1.98 mV | 9.5 °C |
-| 12 | 1.09 mV | 8.0 °C |
+| 3 | 2.60 mV | 10.6 °C |
+| 6 (committed) | 1.83 mV | 9.3 °C |
+| 12 | 1.45 mV | 8.6 °C |
 
 The estimate is 6.22 °C + 0.76 °C/mV × 2.2 σ, taking 2.2 σ as the largest offset among 40 samples, as in the signoff run (1.52 mV σ, 4.0 mV largest). Even an offset-free amplifier leaves the 6.2 °C of curvature, so the 3 °C stretch row needs the curvature removed first.
 
@@ -126,6 +126,6 @@ The estimate is 6.22 °C + 0.76 °C/mV × 2.2 σ, taking 2.2 σ as the largest o
 | Item | State |
 |---|---|
 | Layout of `ptat_core` | next release; until then the rows startup, loop_error, loop_pm and node_min hold on the schematic and stay in `signoff/pending` |
-| trim_error, at most 1 °C without mismatch | missed: 5.80 °C to 6.69 °C |
-| trim_error_offset, at most 3 °C over 40 samples | missed: 3.37 °C to 9.34 °C |
+| trim_error, at most 1 °C without mismatch | missed: 5.79 °C to 6.69 °C |
+| trim_error_offset, at most 3 °C over 40 samples | missed: 3.59 °C to 9.25 °C |
 | Amplifier's rows at the core's output level (0.44 V to 0.57 V) | not a bench of `signoff/opamp_ifc.toml` yet |
