@@ -16,16 +16,7 @@ proc run_ac {parameters {standin tests/cases/opamp_ifc/standin_crossings.spice}}
     puts $channel ".end"
     close $channel
 
-    catch {exec ngspice -b $deckfile 2>@1} output
-    set figures [dict create errors {}]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        } elseif {[regexp -nocase {^error} $line]} {
-            dict lappend figures errors $line
-        }
-    }
-    return $figures
+    return [deck_figures $deckfile]
 }
 
 # Run the ac deck on the crossings stand-in with a gain, poles and zeros

@@ -16,16 +16,7 @@ proc run_loop {standin parameters} {
     puts $channel ".end"
     close $channel
 
-    catch {exec ngspice -b $deckfile 2>@1} output
-    set figures [dict create errors {}]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        } elseif {[regexp -nocase {^error} $line]} {
-            dict lappend figures errors $line
-        }
-    }
-    return $figures
+    return [deck_figures $deckfile]
 }
 
 # Path of a stand-in
@@ -114,10 +105,9 @@ tcltest::test loop-load-cut {a deck that divides the load by ten misses the hand
     puts $channel "* light loop deck\n.param vdd = 1.8\n.param vcm = 0.4\n.param cload = 5p"
     puts $channel ".include [standin standin_twopole.spice]\n.include [file normalize $deck]\n.end"
     close $channel
-    catch {exec ngspice -b [file join $folder run.sp] 2>@1} output
-    regexp -line {^pm_deg = (\S+)$} $output -> measured
+    set figures [deck_figures [file join $folder run.sp]]
     lassign [last_crossing 1e3 [list 1e3 [load_pole 5e-12]]] - margin
-    expr {abs($measured - $margin) < 0.1}
+    expr {abs([dict get $figures pm_deg] - $margin) < 0.1}
 } -cleanup {
     tcltest::removeFile loop_light.sp
 } -result 0

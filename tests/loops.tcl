@@ -100,3 +100,29 @@ proc crossing_loop {order} {
     }
     error "no crossing loop $order"
 }
+
+# Run ngspice on a deck, from the project's root or with "folder" from the deck's own
+# folder, keep its output in run.log beside it, and return its printed figures with
+# its error lines under errors
+proc deck_figures {deckfile {from root}} {
+    set folder [file dirname [file normalize $deckfile]]
+    set here [pwd]
+    if {$from eq "folder"} {
+        cd $folder
+    }
+    catch {exec ngspice -b [file normalize $deckfile] 2>@1} output
+    cd $here
+    set channel [open [file join $folder run.log] w]
+    fconfigure $channel -encoding utf-8
+    puts $channel $output
+    close $channel
+    set figures [dict create errors {} folder $folder]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        } elseif {[regexp -nocase {^error} $line]} {
+            dict lappend figures errors $line
+        }
+    }
+    return $figures
+}

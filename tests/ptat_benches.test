@@ -1,5 +1,6 @@
 # ptat_core start-up and sweep bench tests
 
+source -encoding utf-8 tests/loops.tcl
 lappend auto_path tcl
 package require fujis
 
@@ -28,20 +29,7 @@ proc run_deck {deck netlists corner {edit {}}} {
         set text [string map [list $from $to] $text]
     }
     fujis::write_text [file join $folder run.sp] "[join $lines \n]\n$text\n"
-    set here [pwd]
-    cd $folder
-    catch {exec ngspice -b run.sp 2>@1} output
-    cd $here
-    fujis::write_text [file join $folder run.log] $output\n
-    set figures [dict create errors {} folder $folder]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        } elseif {[regexp -nocase {^error} $line]} {
-            dict lappend figures errors $line
-        }
-    }
-    return $figures
+    return [deck_figures [file join $folder run.sp] folder]
 }
 
 # The core with the committed amplifier
