@@ -105,6 +105,7 @@ Every simulated figure in this guide comes from one of these runs. The op, mirro
 | evaluation | `fujis::size opamp -comp indirect_series -cl 5p -gbw 10Meg -pm 55 -itotal 200u -sigma_vos 2m -start designs/opamp_ifc/sizing.tcl -passes 0 -jobs 4` (2026-12-26) | schematic |
 | sign-off | `signoff run signoff/opamp_ifc.toml` (SIGNOFF PASS on 2026-12-26, on the sizing and layout that this guide describes) | extracted |
 | study crossings | the same run with `--only pex,spec` and three more corners in a copy of the configuration (2026-12-26) | extracted |
+| res and cap high | `signoff sim ... ac --corner ff_cold_rchigh,tt_rchigh,ff_hot_rchigh --at cload=5p --at vcm=0.4,0.7` in a copy of the configuration with those corners (2026-12-26) | extracted |
 | follower | `signoff sim signoff/opamp_ifc.toml follower --at vcm=0.4,0.7 --at cload=5p` (2026-12-26) | extracted |
 | σ(Vos), 300 samples | `signoff sim signoff/opamp_ifc.toml offset --corner tt --samples 300 --at vcm=0.4,0.7`, again with `--seed 2`, and with `--schematic` on a copy whose cell netlist is `designs/opamp_ifc/opamp_ifc.spice` (2026-12-26) | extracted and schematic |
 | bypass study | the `tran` and `psrr` decks of the sign-off run at tt, with a capacitor from `vbp` to `vdd` added to the extracted netlist, and the `tran` deck without it measuring `vbp` (2026-12-26) | extracted |
@@ -153,12 +154,14 @@ A closed follower (the follower run) peaks by at most 0.43 dB at the three corne
 
 ### Crossings
 
-Ten crossings of the specification's ranges are corners of `signoff/opamp_ifc.toml`, so every row holds there on every landing: ss at 125 °C, ff at −40 °C, tt at −40 °C and 125 °C, sf and fs at −40 °C, sf at 125 °C, ss at −40 °C with the low resistor and capacitor corner, ff at 125 °C with 1.62 V, and tt with 1.98 V. Two crossings are not corners, because the block misses a row there (study crossings run):
+Ten crossings of the specification's ranges are corners of `signoff/opamp_ifc.toml`, so every row holds there on every landing: ss at 125 °C, ff at −40 °C, tt at −40 °C and 125 °C, sf and fs at −40 °C, sf at 125 °C, ss at −40 °C with the low resistor and capacitor corner, ff at 125 °C with 1.62 V, and tt with 1.98 V. Four crossings are not corners, because the block misses a row there. Two are in this table (study crossings run):
 
 | Crossing | Row missed | Figure | Every other row |
 |---|---|---|---|
 | fs, 125 °C | DC gain at 0.4 V | 61.35 dB | met; unity-gain frequency 10.00 MHz at 0.4 V, at its limit, systematic offset −0.10 mV, gain margin 6.68 dB, follower's loop 62.6° |
 | ff, 125 °C, res and cap high | unity-gain frequency | 8.30 MHz at 0.4 V, 8.37 MHz at 0.7 V | met; phase margin 74.2°, follower's loop 68.7° |
+
+With res and cap high the unity-gain frequency also misses 10 MHz at ff −40 °C and at tt, with the inputs at 0.4 V and at 0.7 V (res and cap high run), so those two crossings are not corners either.
 
 At fs 125 °C with the inputs at 0.4 V the input pair has the least drain-source room of any case, because `n1` sits near the second stage's gate-source voltage: m1 and m2 kept 77 mV and 89 mV over VDSAT in the operating point of the sizer's run, and their output resistance falls with it (the gain at 0.7 V is 72.5 dB). At ff 125 °C with the high resistor corner the reference gives its least current while Cc sits at its high corner. The sizer reports both as study corners and does not chase them, because raising fun there by 20% costs the phase margin at ss −40 °C with the low corner, where the reference gives its greatest current (fun 16.2 MHz).
 
