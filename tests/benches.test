@@ -52,18 +52,6 @@ proc bench_voided {} {
     regexp -line {^(Error|ERROR)} $::bench_output
 }
 
-# Copy a case with one text replaced, failing when the text is not there
-proc altered {source from to name} {
-    set channel [open $source]
-    fconfigure $channel -encoding utf-8
-    set text [read $channel]
-    close $channel
-    if {[string first $from $text] < 0} {
-        error "$source holds no \"$from\""
-    }
-    return [file normalize [tcltest::makeFile [string map [list $from $to] $text] $name]]
-}
-
 # Copy a bench deck with its included bench files written in and one text replaced
 proc altered_deck {bench from to name} {
     set channel [open designs/opamp_ifc/benches/$bench]
@@ -85,11 +73,6 @@ proc altered_deck {bench from to name} {
         error "$bench holds no \"$from\""
     }
     return [file normalize [tcltest::makeFile [string map [list $from $to] $text] $name]]
-}
-
-# Second pole of the two-pole stand-in, from its output resistance and the load
-proc load_pole {cload} {
-    expr {1 / (2 * acos(-1) * 15.91549e3 * $cload)}
 }
 
 # Schematic of opamp_ifc with the kit's models at tt

@@ -24,11 +24,6 @@ proc run_chain {gain poles zeros} {
     return [run_ac [chain_parameters $gain $poles $zeros]]
 }
 
-# Compare a figure with its hand value
-proc near {figures name value tolerance} {
-    expr {abs([dict get $figures $name] - $value) < $tolerance}
-}
-
 # The 40 points a decade of the sweep, interpolated linearly, misplace these
 # crossings by under 0.03% and their margins by under 0.03 deg, so the tests
 # allow 0.1% and 0.1 deg.

@@ -30,28 +30,6 @@ proc run_chain {gain poles zeros} {
         [concat {vdd 1.8 vcm 0.4 cload 5p} [chain_parameters $gain $poles $zeros]]]
 }
 
-# Copy a stand-in with one text replaced, failing when the text is not there
-proc altered {name from to copy} {
-    set channel [open [standin $name]]
-    fconfigure $channel -encoding utf-8
-    set text [read $channel]
-    close $channel
-    if {[string first $from $text] < 0} {
-        error "$name holds no \"$from\""
-    }
-    return [file normalize [tcltest::makeFile [string map [list $from $to] $text] $copy]]
-}
-
-# Compare a figure with its hand value
-proc near {figures name value tolerance} {
-    expr {abs([dict get $figures $name] - $value) < $tolerance}
-}
-
-# Second pole of the two-pole stand-in, from its output resistance and a load
-proc load_pole {cload} {
-    expr {1 / (2 * acos(-1) * 15.91549e3 * $cload)}
-}
-
 # The 40 points a decade of the sweep, interpolated linearly, misplace these
 # crossings by under 0.03% and their margins by under 0.03 deg, so the tests
 # allow 0.1% and 0.1 deg where the hand loop is exact.
@@ -66,7 +44,7 @@ tcltest::test loop-twopole {the follower's loop of the two-pole stand-in gives t
 
 tcltest::test loop-inn-lag {a pole on the inverting input alone lowers the loop's margin by its lag, which the ac deck does not see} -body {
     # A 4 MHz pole between inn and the transconductor, driven by a buffer so that it loads nothing
-    set lagged [altered standin_twopole.spice "g1 0 n1 inp inn 1m" \
+    set lagged [altered [standin standin_twopole.spice] "g1 0 n1 inp inn 1m" \
         "einn innb 0 inn 0 1\nrinn innb innl 1k\ncinn innl 0 39.78874p\ng1 0 n1 inp innl 1m" standin_inn_lag.spice]
     lassign [last_crossing 1e3 [list 1e3 [load_pole 5e-12] 4e6]] ugf margin
     lassign [last_crossing 1e3 [list 1e3 [load_pole 5e-12]]] - open
@@ -78,7 +56,7 @@ tcltest::test loop-inn-lag {a pole on the inverting input alone lowers the loop'
 } -result {1 1 {}}
 
 tcltest::test loop-inn-load {5 pF on inn loads out like the load itself, as the probe keeps it} -body {
-    set loaded [altered standin_twopole.spice "iload vdd vss 42u" "iload vdd vss 42u\ncinn inn 0 5p" standin_inn_load.spice]
+    set loaded [altered [standin standin_twopole.spice] "iload vdd vss 42u" "iload vdd vss 42u\ncinn inn 0 5p" standin_inn_load.spice]
     lassign [last_crossing 1e3 [list 1e3 [load_pole 10e-12]]] ugf margin
     lassign [last_crossing 1e3 [list 1e3 [load_pole 5e-12]]] - unloaded
     set figures [run_loop $loaded {vdd 1.8 vcm 0.4 cload 5p}]
@@ -150,7 +128,7 @@ tcltest::test loop-never {a loop gain that stays below 0 dB gives no margin and 
 } -result {0 0 1}
 
 tcltest::test loop-positive {swapped inputs make the follower's loop positive feedback, which gives no margin} -body {
-    set swapped [altered standin_twopole.spice "g1 0 n1 inp inn" "g1 0 n1 inn inp" standin_swapped.spice]
+    set swapped [altered [standin standin_twopole.spice] "g1 0 n1 inp inn" "g1 0 n1 inn inp" standin_swapped.spice]
     set figures [run_loop $swapped {vdd 1.8 vcm 0.4 cload 5p}]
     list [dict exists $figures pm_deg] [dict exists $figures pm_min_deg] \
         [expr {"Error: the follower's loop is positive feedback at 1 Hz, so it has no phase margin" in [dict get $figures errors]}]

@@ -126,3 +126,25 @@ proc deck_figures {deckfile {from root}} {
     }
     return $figures
 }
+
+# Copy a case with one text replaced, failing when the text is not there
+proc altered {source from to name} {
+    set channel [open $source]
+    fconfigure $channel -encoding utf-8
+    set text [read $channel]
+    close $channel
+    if {[string first $from $text] < 0} {
+        error "$source holds no \"$from\""
+    }
+    return [file normalize [tcltest::makeFile [string map [list $from $to] $text] $name]]
+}
+
+# Compare a figure with its hand value
+proc near {figures name value tolerance} {
+    expr {abs([dict get $figures $name] - $value) < $tolerance}
+}
+
+# Second pole of the two-pole stand-in, from its output resistance and the load
+proc load_pole {cload} {
+    expr {1 / (2 * acos(-1) * 15.91549e3 * $cload)}
+}

@@ -42,11 +42,6 @@ proc run_chain {gain poles zeros} {
     return [run_loop [case standin_crossings.spice] $header]
 }
 
-# Compare a figure with its hand value
-proc near {figures name value tolerance} {
-    expr {abs([dict get $figures $name] - $value) < $tolerance}
-}
-
 tcltest::test refloop-break-amp {the amplifier's output devices move to vbp_amp, in either channel order} -body {
     set text [refloop::break_line [case refloop_extracted.spice]]
     list [regexp -line {^X1 ta na vbp_amp ta } $text] [regexp -line {^X3 vbp_amp nm vss vss } $text]
