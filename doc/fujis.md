@@ -57,7 +57,7 @@ Without `-start` the sizer sizes from the tables, choosing Cc, the pair's length
 | Pair | at each length, the width that gives gm1 at the side current, widened to the area that keeps half of the σ(Vos) variance at the limit and to gm/ID 6 at most, for the tail's headroom. Where no width reaches gm1, the pair at its area takes the current that does. The sizer keeps the lengths within 2% of the least side current and, among those whose right-half-plane zero gm/cdg lies 5 times over fun, the least excess of gm over gm1 and then the longest length, for the pair's output resistance; where no zero lies that high, the highest zero |
 | Tail | the side current in units of the reference's unit current at tt, from the reference's table |
 | Mirror top | units of 20/0.5, the layout's row of top devices, at the top's gm/ID |
-| Second stage | gm2 = 2π·CL·1.9·fun·tan(pm target), with fun the larger of its target and the pair's own gm/2πCc: the exact non-dominant pair of the signed-off block sat at 0.8·gm2/2πCL at tt (30.8 MHz against 38.8 MHz in the sizer's evaluation of the committed sizing at tt and 0.4 V, run on 2026-12-26), so 1.9 leaves it 1.5 times over the equivalent pole. It replaces the 4.5 load units a tail unit of the default specification. The stage is `nfet_01v8_lvt` units of 16.5/0.5 at the level of `d1`, with at most the load units that nine tenths of `-itotal` leave at ff 125 °C beside the reference and the tail |
+| Second stage | gm2 = 2π·CL·1.9·fun·tan(pm target), with fun the larger of its target and the pair's own gm/2πCc: the exact non-dominant pair sat at 0.8·gm2/2πCL at tt and 0.4 V in the sizer's evaluation of the sizing that the sizer wrote (30.8 MHz against 38.8 MHz, run on 2026-12-26), and at 0.77 in its evaluation of the committed sizing, whose three values set by hand raise gm2 (33.0 MHz against 42.9 MHz, the evaluation run of the `opamp_ifc` guide), so 1.9 leaves it about 1.5 times over the equivalent pole. It replaces the 4.5 load units a tail unit of the default specification. The stage is `nfet_01v8_lvt` units of 16.5/0.5 at the level of `d1`, with at most the load units that nine tenths of `-itotal` leave at ff 125 °C beside the reference and the tail |
 
 ### Search
 

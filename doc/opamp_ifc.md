@@ -236,7 +236,7 @@ The stretch rows of 0.1% settling in 200 ns and 40 dB of PSRR at 1 MHz are measu
 
 The `tran` bench runs the block at a gain of −1 around 0.55 V through 1 pF and 1 pF, because a follower's inputs would have to move by 0.5 V, beyond the 0.4 V to 0.7 V over which the specification holds the amplifier. On the schematic at tt the same bench settles in 159.9 ns and 241.6 ns, and a hand estimate from the slew and the closed-loop time constant gives 223 ns (see the compensation comparison). The extracted block settles in about twice that, because of a slow tail. The falling output step kicks the bias line `vbp` by 3.2 mV through the extracted coupling of `out` to `vbp` (14.8 fF), and `vbp` returns through the reference's regulation loop over about 1 µs (bypass study run without the capacitor). The output follows it, which holds it outside the 0.5 mV band until about 1.5 µs.
 
-The PSRR of the follower at 1 MHz equals the open loop's A_dm/A_supply at tt on the schematic (35.48 dB against 35.47 dB, test `bench-psrr-open-loop`). It is set by the supply ripple that reaches the output through the PMOS sources m7 and mtail, whose gate line `vbp` does not follow `vdd` at 1 MHz.
+The PSRR of the follower at 1 MHz equals the open loop's A_dm/A_supply at tt on the schematic (35.67 dB against 35.65 dB, test `bench-psrr-open-loop`). It is set by the supply ripple that reaches the output through the PMOS sources m7 and mtail, whose gate line `vbp` does not follow `vdd` at 1 MHz.
 
 One change helps both rows: a capacitor from `vbp` to `vdd`, which holds the PMOS sources' gate-source voltage at high frequency and keeps the step's kick off `vbp`. Added to the extracted netlist at tt (study runs of the `tran` and `psrr` decks with the capacitor in the deck):
 
